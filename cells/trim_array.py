@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Write cells/trim_array.sch: three equal sub-banks of cap_cmim units on one TRIM code."""
+
+import sys
+
+FIXED_UNITS = 37
+BITS = 5
+UNIT_UM = 8.34
+SWITCH = "model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1"
+
+
+def text(lines, x, y, size=0.2):
+    return f"T {{{lines}}} {x} {y} 0 0 {size} {size} {{}}"
+
+
+def label(name, x, y, net, flip=0):
+    return f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name={name} lab={net}}}"
+
+
+def cap(name, x, y, top, bottom, units, labels):
+    return [
+        f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
+        f"w=wu l=lu m={units} spiceprefix=X}}",
+        label(next(labels), x, y - 30, top, 1),
+        label(next(labels), x, y + 30, bottom, 1),
+    ]
+
+
+def wire_load(name, x, y, net, value, labels):
+    return [
+        f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}",
+        label(next(labels), x, y - 30, net, 1),
+        label(next(labels), x, y + 30, "VSS", 1),
+    ]
+
+
+def switch(name, x, y, drain, gate, labels):
+    return [
+        f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 {{name={name} {SWITCH} spiceprefix=X}}",
+        label(next(labels), x - 20, y, gate),
+        label(next(labels), x + 20, y - 30, drain, 1),
+        label(next(labels), x + 20, y + 30, "VSS", 1),
+        label(next(labels), x + 20, y, "VSS", 1),
+    ]
+
+
+def sub_bank(bank, top, y, labels):
+    lines = [text(f"sub-bank {bank} on {top}", 0, y - 160, 0.3)]
+    lines += cap(f"C{bank}_F", 0, y, top, "VSS", FIXED_UNITS, labels)
+    for bit in range(BITS):
+        x = 400 * (bit + 1)
+        plate = f"BP{bank}_{bit}"
+        lines += cap(f"C{bank}_{bit}", x, y, top, plate, 2**bit, labels)
+        lines += switch(f"M{bank}_{bit}", x - 20, y + 140, plate, f"TRIM{bit}", labels)
+        lines += wire_load(f"CW{bank}_{bit}", x + 160, y + 80, plate,
+                           f"{2 + 0.5 * 2**bit:g}f", labels)
+    return lines
+
+
+def schematic():
+    labels = (f"l{n}" for n in range(1, 1000))
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             text("trim_array, typed out by cells/trim_array.py", -600, -700, 0.4)]
+    pins = [("iopin", "A"), ("iopin", "B")] + [("ipin", f"TRIM{b}") for b in reversed(range(BITS))]
+    pins.append(("iopin", "VSS"))
+    for number, (kind, net) in enumerate(pins, 1):
+        lines.append(f"C {{{kind}.sym}} -560 {-600 + 40 * number} 0 0 {{name=p{number} lab={net}}}")
+
+    lines.append(f'C {{code_shown.sym}} -560 -160 0 0 {{name=s1 only_toplevel=false '
+                 f'value=".param wu={UNIT_UM}u lu={UNIT_UM}u"}}')
+    lines.append(text(f"unit 105.7 fF with its fringe, 0.02 of the bank at code 16\n"
+                      f"fixed part {FIXED_UNITS} units, so the codes span 0.74 to 1.36", -560, -100))
+    lines.append(text("thick-oxide switches, because the lv device leaks\n"
+                      "below 0.4 Gohm when off at ff and 70 C", -560, -20))
+    lines.append(text("bottom-plate wire loads are 2 fF of route and 0.5 fF a unit", -560, 40))
+
+    for bank, top in ((1, "A"), (2, "B"), (3, "B")):
+        lines += sub_bank(bank, top, 600 * bank - 400, labels)
+
+    lines += wire_load("CWA", -400, 200, "A", "20f", labels)
+    lines += wire_load("CWB", -200, 200, "B", "20f", labels)
+    lines.append(text("estimated wire load", -440, 120))
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.stdout.write(schematic())
