@@ -1,17 +1,13 @@
 * ledgelowpass in its bench: supplies, reference, trim drive, source and load
 * v(sig) is the bench's own signal about vcm
 
-.param tramp=100u code=16
+.param code=16
 .param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
 
-* supplies, vddd after vdd
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vddd vddd 0 pwl(0 0 {2*tramp} 0 {3*tramp} {vddd})
-
 * 10 nA reference with its source impedance
-iref vdd ibias pwl(0 0 {tramp} 10n)
+* each bench sets vdd, vddd and iref, steady or ramped
 rref ibias 0 1g
 cref ibias 0 1p
 

@@ -3,6 +3,12 @@ ledgelowpass top bench: power-up, idle current, 500 Hz and 16 kHz tones
 .include $ROOT/spice/ledgelowpass.spice
 .include $ROOT/benches/fixture.inc
 
+* vdd, then vddd, then the reference
+.param tramp=100u
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vddd vddd 0 pwl(0 0 {2*tramp} 0 {3*tramp} {vddd})
+iref vdd ibias pwl(0 0 {tramp} 10n)
+
 * both tones at once from 2 ms, 37.5 mV each so the sum stays in the 150 mVpp range
 .param amp=37.5m tone=2m t1=3m t2=7m
 bsig sig2 0 v={time > tone ? amp*(sin(2*pi*500*(time-tone)) + sin(2*pi*16k*(time-tone))) : 0}

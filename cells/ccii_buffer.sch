@@ -27,71 +27,183 @@ C {lab_pin.sym} 420 -130 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l8 lab=N2}
 T {matched to M1} 460 -60 0 0 0.2 0.2 {}
-T {mirror load} 0 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 l=10u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l9 lab=N2}
-C {lab_pin.sym} 20 170 0 1 {name=l10 lab=N1}
-C {lab_pin.sym} 20 230 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
-T {75 um2, matched pair with M6} 60 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M6 l=10u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 200 0 0 {name=l13 lab=N2}
-C {lab_pin.sym} 420 170 0 1 {name=l14 lab=N2}
-C {lab_pin.sym} 420 230 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
-T {diode on the x side keeps the loop negative} 460 240 0 0 0.2 0.2 {}
+T {mirror load} 0 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 280 0 0 {name=ls4 lab=N2}
+C {lab_pin.sym} 20 250 0 1 {name=ls5 lab=N1}
+C {lab_pin.sym} 20 310 0 1 {name=ls6 lab=M7_1}
+C {lab_pin.sym} 20 280 0 1 {name=ls7 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=M7B l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 920 0 0 {name=ls8 lab=N2}
+C {lab_pin.sym} 20 890 0 1 {name=ls9 lab=M7_1}
+C {lab_pin.sym} 20 950 0 1 {name=ls10 lab=M7_2}
+C {lab_pin.sym} 20 920 0 1 {name=ls11 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M7C l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1000 0 0 {name=ls12 lab=N2}
+C {lab_pin.sym} 20 970 0 1 {name=ls13 lab=M7_2}
+C {lab_pin.sym} 20 1030 0 1 {name=ls14 lab=M7_3}
+C {lab_pin.sym} 20 1000 0 1 {name=ls15 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=M7D l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1080 0 0 {name=ls16 lab=N2}
+C {lab_pin.sym} 20 1050 0 1 {name=ls17 lab=M7_3}
+C {lab_pin.sym} 20 1110 0 1 {name=ls18 lab=VSS}
+C {lab_pin.sym} 20 1080 0 1 {name=ls19 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M6A l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 280 0 0 {name=ls20 lab=N2}
+C {lab_pin.sym} 420 250 0 1 {name=ls21 lab=N2}
+C {lab_pin.sym} 420 310 0 1 {name=ls22 lab=M6_1}
+C {lab_pin.sym} 420 280 0 1 {name=ls23 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 920 0 0 {name=M6B l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 920 0 0 {name=ls24 lab=N2}
+C {lab_pin.sym} 420 890 0 1 {name=ls25 lab=M6_1}
+C {lab_pin.sym} 420 950 0 1 {name=ls26 lab=M6_2}
+C {lab_pin.sym} 420 920 0 1 {name=ls27 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M6C l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1000 0 0 {name=ls28 lab=N2}
+C {lab_pin.sym} 420 970 0 1 {name=ls29 lab=M6_2}
+C {lab_pin.sym} 420 1030 0 1 {name=ls30 lab=M6_3}
+C {lab_pin.sym} 420 1000 0 1 {name=ls31 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1080 0 0 {name=M6D l=10u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1080 0 0 {name=ls32 lab=N2}
+C {lab_pin.sym} 420 1050 0 1 {name=ls33 lab=M6_3}
+C {lab_pin.sym} 420 1110 0 1 {name=ls34 lab=VSS}
+C {lab_pin.sym} 420 1080 0 1 {name=ls35 lab=VSS}
+T {four in series, so the M6 diode sits near 150 mV
+and stays saturated; 160 um2 against flicker} 60 580 0 0 0.2 0.2 {}
+T {diode on the x side keeps the loop negative} 460 580 0 0 0.2 0.2 {}
 T {class-a stage and z copy} 800 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=4u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -100 0 0 {name=l17 lab=N1}
-C {lab_pin.sym} 820 -130 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 820 -100 0 1 {name=l19 lab=X}
-C {lab_pin.sym} 820 -70 0 1 {name=l20 lab=XD}
-T {narrow, so the source junction that X
-forward-biases leaks little at 70 C} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M4 l=4u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -100 0 0 {name=l21 lab=N1}
-C {lab_pin.sym} 1220 -130 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1220 -100 0 1 {name=l23 lab=X}
-C {lab_pin.sym} 1220 -70 0 1 {name=l24 lab=Z}
-T {copy of M3, same gate and well} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8 l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l25 lab=VBN}
-C {lab_pin.sym} 820 170 0 1 {name=l26 lab=XD}
-C {lab_pin.sym} 820 230 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 200 0 1 {name=l28 lab=VSS}
-T {16 nA from the 10 nA diode,
-M4 on XD doubles it into the 2 pF load} 860 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9 l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l29 lab=VBN}
-C {lab_pin.sym} 1220 170 0 1 {name=l30 lab=Z}
-C {lab_pin.sym} 1220 230 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1220 200 0 1 {name=l32 lab=VSS}
-T {copy of M8} 1260 240 0 0 0.2 0.2 {}
+T {two in series, narrow, so the source junction that X
+forward-biases leaks little at 70 C} 860 10 0 0 0.2 0.2 {}
+T {copy of M3, same gate and well} 1260 10 0 0 0.2 0.2 {}
+T {16 nA from the bias diode, eight in series
+M4 on XD doubles it into the 2 pF load} 860 860 0 0 0.2 0.2 {}
+T {copy of M8} 1260 860 0 0 0.2 0.2 {}
 T {compensation} 1600 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -130 0 1 {name=l33 lab=N1}
 C {lab_pin.sym} 1600 -70 0 1 {name=l34 lab=X}
-T {0.3 pF, follower near 50 kHz with no peaking;
+T {0.6 pF, 0.35 dB of peaking into 2 pF at typical
 bottom plate on the driven node} 1640 -60 0 0 0.2 0.2 {}
-T {n-well to substrate, not in the MOS model} 0 460 0 0 0.3 0.3 {}
-C {capa.sym} 0 560 0 0 {name=C2 m=1 value=37f}
-C {lab_pin.sym} 0 530 0 1 {name=l35 lab=Y}
-C {lab_pin.sym} 0 590 0 1 {name=l36 lab=VSS}
-T {M1 well, 10.5 x 13 um} 40 600 0 0 0.2 0.2 {}
-C {capa.sym} 400 560 0 0 {name=C3 m=1 value=65f}
-C {lab_pin.sym} 400 530 0 1 {name=l37 lab=X}
-C {lab_pin.sym} 400 590 0 1 {name=l38 lab=VSS}
-T {shared well of M2, M3 and M4} 440 600 0 0 0.2 0.2 {}
-T {estimated wire load} 800 460 0 0 0.3 0.3 {}
-C {capa.sym} 800 560 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 800 530 0 1 {name=l39 lab=N1}
-C {lab_pin.sym} 800 590 0 1 {name=l40 lab=VSS}
-C {capa.sym} 1000 560 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 1000 530 0 1 {name=l41 lab=N2}
-C {lab_pin.sym} 1000 590 0 1 {name=l42 lab=VSS}
-C {capa.sym} 1200 560 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 1200 530 0 1 {name=l43 lab=XD}
-C {lab_pin.sym} 1200 590 0 1 {name=l44 lab=VSS}
-C {capa.sym} 1400 560 0 0 {name=C7 m=1 value=5f}
-C {lab_pin.sym} 1400 530 0 1 {name=l45 lab=Z}
-C {lab_pin.sym} 1400 590 0 1 {name=l46 lab=VSS}
+T {n-well to substrate, not in the MOS model} 0 1340 0 0 0.3 0.3 {}
+C {capa.sym} 0 1440 0 0 {name=C2 m=1 value=37f}
+C {lab_pin.sym} 0 1410 0 1 {name=l35 lab=Y}
+C {lab_pin.sym} 0 1470 0 1 {name=l36 lab=VSS}
+T {M1 well, 10.5 x 13 um} 40 1480 0 0 0.2 0.2 {}
+C {capa.sym} 400 1440 0 0 {name=C3 m=1 value=65f}
+C {lab_pin.sym} 400 1410 0 1 {name=l37 lab=X}
+C {lab_pin.sym} 400 1470 0 1 {name=l38 lab=VSS}
+T {shared well of M2, M3 and M4} 440 1480 0 0 0.2 0.2 {}
+T {estimated wire load} 800 1340 0 0 0.3 0.3 {}
+C {capa.sym} 800 1440 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 800 1410 0 1 {name=l39 lab=N1}
+C {lab_pin.sym} 800 1470 0 1 {name=l40 lab=VSS}
+C {capa.sym} 1000 1440 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 1000 1410 0 1 {name=l41 lab=N2}
+C {lab_pin.sym} 1000 1470 0 1 {name=l42 lab=VSS}
+C {capa.sym} 1200 1440 0 0 {name=C6 m=1 value=5f}
+C {lab_pin.sym} 1200 1410 0 1 {name=l43 lab=XD}
+C {lab_pin.sym} 1200 1470 0 1 {name=l44 lab=VSS}
+C {capa.sym} 1400 1440 0 0 {name=C7 m=1 value=5f}
+C {lab_pin.sym} 1400 1410 0 1 {name=l45 lab=Z}
+C {lab_pin.sym} 1400 1470 0 1 {name=l46 lab=VSS}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=M8A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 280 0 0 {name=lk1g lab=VBN}
+C {lab_pin.sym} 820 250 0 1 {name=lk1d lab=XD}
+C {lab_pin.sym} 820 310 0 1 {name=lk1s lab=M8_1}
+C {lab_pin.sym} 820 280 0 1 {name=lk1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=M8B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 360 0 0 {name=lk2g lab=VBN}
+C {lab_pin.sym} 820 330 0 1 {name=lk2d lab=M8_1}
+C {lab_pin.sym} 820 390 0 1 {name=lk2s lab=M8_2}
+C {lab_pin.sym} 820 360 0 1 {name=lk2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=M8C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 440 0 0 {name=lk3g lab=VBN}
+C {lab_pin.sym} 820 410 0 1 {name=lk3d lab=M8_2}
+C {lab_pin.sym} 820 470 0 1 {name=lk3s lab=M8_3}
+C {lab_pin.sym} 820 440 0 1 {name=lk3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M8D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 520 0 0 {name=lk4g lab=VBN}
+C {lab_pin.sym} 820 490 0 1 {name=lk4d lab=M8_3}
+C {lab_pin.sym} 820 550 0 1 {name=lk4s lab=M8_4}
+C {lab_pin.sym} 820 520 0 1 {name=lk4b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M8E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=lk5g lab=VBN}
+C {lab_pin.sym} 820 570 0 1 {name=lk5d lab=M8_4}
+C {lab_pin.sym} 820 630 0 1 {name=lk5s lab=M8_5}
+C {lab_pin.sym} 820 600 0 1 {name=lk5b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=M8F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 680 0 0 {name=lk6g lab=VBN}
+C {lab_pin.sym} 820 650 0 1 {name=lk6d lab=M8_5}
+C {lab_pin.sym} 820 710 0 1 {name=lk6s lab=M8_6}
+C {lab_pin.sym} 820 680 0 1 {name=lk6b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 760 0 0 {name=lk7g lab=VBN}
+C {lab_pin.sym} 820 730 0 1 {name=lk7d lab=M8_6}
+C {lab_pin.sym} 820 790 0 1 {name=lk7s lab=M8_7}
+C {lab_pin.sym} 820 760 0 1 {name=lk7b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 840 0 0 {name=M8H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 840 0 0 {name=lk8g lab=VBN}
+C {lab_pin.sym} 820 810 0 1 {name=lk8d lab=M8_7}
+C {lab_pin.sym} 820 870 0 1 {name=lk8s lab=VSS}
+C {lab_pin.sym} 820 840 0 1 {name=lk8b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=M9A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 280 0 0 {name=lk9g lab=VBN}
+C {lab_pin.sym} 1220 250 0 1 {name=lk9d lab=Z}
+C {lab_pin.sym} 1220 310 0 1 {name=lk9s lab=M9_1}
+C {lab_pin.sym} 1220 280 0 1 {name=lk9b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=M9B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 360 0 0 {name=lk10g lab=VBN}
+C {lab_pin.sym} 1220 330 0 1 {name=lk10d lab=M9_1}
+C {lab_pin.sym} 1220 390 0 1 {name=lk10s lab=M9_2}
+C {lab_pin.sym} 1220 360 0 1 {name=lk10b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M9C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 440 0 0 {name=lk11g lab=VBN}
+C {lab_pin.sym} 1220 410 0 1 {name=lk11d lab=M9_2}
+C {lab_pin.sym} 1220 470 0 1 {name=lk11s lab=M9_3}
+C {lab_pin.sym} 1220 440 0 1 {name=lk11b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M9D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 520 0 0 {name=lk12g lab=VBN}
+C {lab_pin.sym} 1220 490 0 1 {name=lk12d lab=M9_3}
+C {lab_pin.sym} 1220 550 0 1 {name=lk12s lab=M9_4}
+C {lab_pin.sym} 1220 520 0 1 {name=lk12b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M9E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=lk13g lab=VBN}
+C {lab_pin.sym} 1220 570 0 1 {name=lk13d lab=M9_4}
+C {lab_pin.sym} 1220 630 0 1 {name=lk13s lab=M9_5}
+C {lab_pin.sym} 1220 600 0 1 {name=lk13b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 680 0 0 {name=M9F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 680 0 0 {name=lk14g lab=VBN}
+C {lab_pin.sym} 1220 650 0 1 {name=lk14d lab=M9_5}
+C {lab_pin.sym} 1220 710 0 1 {name=lk14s lab=M9_6}
+C {lab_pin.sym} 1220 680 0 1 {name=lk14b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M9G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 760 0 0 {name=lk15g lab=VBN}
+C {lab_pin.sym} 1220 730 0 1 {name=lk15d lab=M9_6}
+C {lab_pin.sym} 1220 790 0 1 {name=lk15s lab=M9_7}
+C {lab_pin.sym} 1220 760 0 1 {name=lk15b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 840 0 0 {name=M9H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 840 0 0 {name=lk16g lab=VBN}
+C {lab_pin.sym} 1220 810 0 1 {name=lk16d lab=M9_7}
+C {lab_pin.sym} 1220 870 0 1 {name=lk16s lab=VSS}
+C {lab_pin.sym} 1220 840 0 1 {name=lk16b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3A l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -100 0 0 {name=lk17g lab=N1}
+C {lab_pin.sym} 820 -130 0 1 {name=lk17d lab=VDD}
+C {lab_pin.sym} 820 -70 0 1 {name=lk17s lab=M3_1}
+C {lab_pin.sym} 820 -100 0 1 {name=lk17b lab=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -20 0 0 {name=M3B l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -20 0 0 {name=lk18g lab=N1}
+C {lab_pin.sym} 820 -50 0 1 {name=lk18d lab=M3_1}
+C {lab_pin.sym} 820 10 0 1 {name=lk18s lab=XD}
+C {lab_pin.sym} 820 -20 0 1 {name=lk18b lab=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M4A l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -100 0 0 {name=lk19g lab=N1}
+C {lab_pin.sym} 1220 -130 0 1 {name=lk19d lab=VDD}
+C {lab_pin.sym} 1220 -70 0 1 {name=lk19s lab=M4_1}
+C {lab_pin.sym} 1220 -100 0 1 {name=lk19b lab=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -20 0 0 {name=M4B l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -20 0 0 {name=lk20g lab=N1}
+C {lab_pin.sym} 1220 -50 0 1 {name=lk20d lab=M4_1}
+C {lab_pin.sym} 1220 10 0 1 {name=lk20s lab=Z}
+C {lab_pin.sym} 1220 -20 0 1 {name=lk20b lab=X}
