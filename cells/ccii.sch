@@ -28,49 +28,9 @@ C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l8 lab=N2}
 T {matched to M1} 460 -60 0 0 0.2 0.2 {}
 T {mirror load} 0 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 280 0 0 {name=ls4 lab=N2}
-C {lab_pin.sym} 20 250 0 1 {name=ls5 lab=N1}
-C {lab_pin.sym} 20 310 0 1 {name=ls6 lab=M7_1}
-C {lab_pin.sym} 20 280 0 1 {name=ls7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=M7B l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 920 0 0 {name=ls8 lab=N2}
-C {lab_pin.sym} 20 890 0 1 {name=ls9 lab=M7_1}
-C {lab_pin.sym} 20 950 0 1 {name=ls10 lab=M7_2}
-C {lab_pin.sym} 20 920 0 1 {name=ls11 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M7C l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=ls12 lab=N2}
-C {lab_pin.sym} 20 970 0 1 {name=ls13 lab=M7_2}
-C {lab_pin.sym} 20 1030 0 1 {name=ls14 lab=M7_3}
-C {lab_pin.sym} 20 1000 0 1 {name=ls15 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=M7D l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1080 0 0 {name=ls16 lab=N2}
-C {lab_pin.sym} 20 1050 0 1 {name=ls17 lab=M7_3}
-C {lab_pin.sym} 20 1110 0 1 {name=ls18 lab=VSS}
-C {lab_pin.sym} 20 1080 0 1 {name=ls19 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M6A l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 280 0 0 {name=ls20 lab=N2}
-C {lab_pin.sym} 420 250 0 1 {name=ls21 lab=N2}
-C {lab_pin.sym} 420 310 0 1 {name=ls22 lab=M6_1}
-C {lab_pin.sym} 420 280 0 1 {name=ls23 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 920 0 0 {name=M6B l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 920 0 0 {name=ls24 lab=N2}
-C {lab_pin.sym} 420 890 0 1 {name=ls25 lab=M6_1}
-C {lab_pin.sym} 420 950 0 1 {name=ls26 lab=M6_2}
-C {lab_pin.sym} 420 920 0 1 {name=ls27 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M6C l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1000 0 0 {name=ls28 lab=N2}
-C {lab_pin.sym} 420 970 0 1 {name=ls29 lab=M6_2}
-C {lab_pin.sym} 420 1030 0 1 {name=ls30 lab=M6_3}
-C {lab_pin.sym} 420 1000 0 1 {name=ls31 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1080 0 0 {name=M6D l=10u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1080 0 0 {name=ls32 lab=N2}
-C {lab_pin.sym} 420 1050 0 1 {name=ls33 lab=M6_3}
-C {lab_pin.sym} 420 1110 0 1 {name=ls34 lab=VSS}
-C {lab_pin.sym} 420 1080 0 1 {name=ls35 lab=VSS}
-T {four in series, so the M6 diode sits near 150 mV
-and stays saturated; 200 um2 against flicker} 60 580 0 0 0.2 0.2 {}
-T {diode on the x side keeps the loop negative} 460 580 0 0 0.2 0.2 {}
+T {eight in series, so the M6 diode keeps 150 mV
+and stays saturated at ff and 70 C; 160 um2 against flicker} 60 940 0 0 0.2 0.2 {}
+T {diode on the x side keeps the loop negative} 460 940 0 0 0.2 0.2 {}
 T {class-a stage and z copy} 800 -200 0 0 0.3 0.3 {}
 T {two in series, narrow, so the source junction that X
 forward-biases leaks little at 70 C, long for the Z output resistance} 860 10 0 0 0.2 0.2 {}
@@ -207,3 +167,83 @@ C {lab_pin.sym} 1180 -20 0 0 {name=lk20g lab=N1}
 C {lab_pin.sym} 1220 -50 0 1 {name=lk20d lab=M4_1}
 C {lab_pin.sym} 1220 10 0 1 {name=lk20s lab=Z}
 C {lab_pin.sym} 1220 -20 0 1 {name=lk20b lab=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 280 0 0 {name=lmM70g lab=N2}
+C {lab_pin.sym} 20 250 0 1 {name=lmM70d lab=N1}
+C {lab_pin.sym} 20 310 0 1 {name=lmM70s lab=M7_1}
+C {lab_pin.sym} 20 280 0 1 {name=lmM70b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M7B l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 360 0 0 {name=lmM71g lab=N2}
+C {lab_pin.sym} 20 330 0 1 {name=lmM71d lab=M7_1}
+C {lab_pin.sym} 20 390 0 1 {name=lmM71s lab=M7_2}
+C {lab_pin.sym} 20 360 0 1 {name=lmM71b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M7C l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 440 0 0 {name=lmM72g lab=N2}
+C {lab_pin.sym} 20 410 0 1 {name=lmM72d lab=M7_2}
+C {lab_pin.sym} 20 470 0 1 {name=lmM72s lab=M7_3}
+C {lab_pin.sym} 20 440 0 1 {name=lmM72b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M7D l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 520 0 0 {name=lmM73g lab=N2}
+C {lab_pin.sym} 20 490 0 1 {name=lmM73d lab=M7_3}
+C {lab_pin.sym} 20 550 0 1 {name=lmM73s lab=M7_4}
+C {lab_pin.sym} 20 520 0 1 {name=lmM73b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M7E l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=lmM74g lab=N2}
+C {lab_pin.sym} 20 570 0 1 {name=lmM74d lab=M7_4}
+C {lab_pin.sym} 20 630 0 1 {name=lmM74s lab=M7_5}
+C {lab_pin.sym} 20 600 0 1 {name=lmM74b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 680 0 0 {name=M7F l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 680 0 0 {name=lmM75g lab=N2}
+C {lab_pin.sym} 20 650 0 1 {name=lmM75d lab=M7_5}
+C {lab_pin.sym} 20 710 0 1 {name=lmM75s lab=M7_6}
+C {lab_pin.sym} 20 680 0 1 {name=lmM75b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=M7G l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 760 0 0 {name=lmM76g lab=N2}
+C {lab_pin.sym} 20 730 0 1 {name=lmM76d lab=M7_6}
+C {lab_pin.sym} 20 790 0 1 {name=lmM76s lab=M7_7}
+C {lab_pin.sym} 20 760 0 1 {name=lmM76b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M7H l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 840 0 0 {name=lmM77g lab=N2}
+C {lab_pin.sym} 20 810 0 1 {name=lmM77d lab=M7_7}
+C {lab_pin.sym} 20 870 0 1 {name=lmM77s lab=VSS}
+C {lab_pin.sym} 20 840 0 1 {name=lmM77b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M6A l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 280 0 0 {name=lmM60g lab=N2}
+C {lab_pin.sym} 420 250 0 1 {name=lmM60d lab=N2}
+C {lab_pin.sym} 420 310 0 1 {name=lmM60s lab=M6_1}
+C {lab_pin.sym} 420 280 0 1 {name=lmM60b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=M6B l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 360 0 0 {name=lmM61g lab=N2}
+C {lab_pin.sym} 420 330 0 1 {name=lmM61d lab=M6_1}
+C {lab_pin.sym} 420 390 0 1 {name=lmM61s lab=M6_2}
+C {lab_pin.sym} 420 360 0 1 {name=lmM61b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=M6C l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 440 0 0 {name=lmM62g lab=N2}
+C {lab_pin.sym} 420 410 0 1 {name=lmM62d lab=M6_2}
+C {lab_pin.sym} 420 470 0 1 {name=lmM62s lab=M6_3}
+C {lab_pin.sym} 420 440 0 1 {name=lmM62b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M6D l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 520 0 0 {name=lmM63g lab=N2}
+C {lab_pin.sym} 420 490 0 1 {name=lmM63d lab=M6_3}
+C {lab_pin.sym} 420 550 0 1 {name=lmM63s lab=M6_4}
+C {lab_pin.sym} 420 520 0 1 {name=lmM63b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M6E l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 600 0 0 {name=lmM64g lab=N2}
+C {lab_pin.sym} 420 570 0 1 {name=lmM64d lab=M6_4}
+C {lab_pin.sym} 420 630 0 1 {name=lmM64s lab=M6_5}
+C {lab_pin.sym} 420 600 0 1 {name=lmM64b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 680 0 0 {name=M6F l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 680 0 0 {name=lmM65g lab=N2}
+C {lab_pin.sym} 420 650 0 1 {name=lmM65d lab=M6_5}
+C {lab_pin.sym} 420 710 0 1 {name=lmM65s lab=M6_6}
+C {lab_pin.sym} 420 680 0 1 {name=lmM65b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6G l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 760 0 0 {name=lmM66g lab=N2}
+C {lab_pin.sym} 420 730 0 1 {name=lmM66d lab=M6_6}
+C {lab_pin.sym} 420 790 0 1 {name=lmM66s lab=M6_7}
+C {lab_pin.sym} 420 760 0 1 {name=lmM66b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 840 0 0 {name=M6H l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 840 0 0 {name=lmM67g lab=N2}
+C {lab_pin.sym} 420 810 0 1 {name=lmM67d lab=M6_7}
+C {lab_pin.sym} 420 870 0 1 {name=lmM67s lab=VSS}
+C {lab_pin.sym} 420 840 0 1 {name=lmM67b lab=VSS}
