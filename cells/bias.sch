@@ -8,24 +8,26 @@ T {bias reference and vcm divider} -600 -460 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -360 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -320 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -280 0 0 {name=p3 lab=IBIAS}
-C {opin.sym} -560 -200 0 0 {name=p5 lab=VBP}
+C {opin.sym} -560 -200 0 0 {name=p5 lab=VBP1}
+C {opin.sym} -560 -240 0 0 {name=p4 lab=VBP2}
 C {opin.sym} -560 -160 0 0 {name=p6 lab=VCM}
 
 T {reference diode, 10 nA, gate and drain on IBIAS
 eight in series as in the conveyor sinks} 40 840 0 0 0.2 0.2 {}
 
-T {16 nA for the replica
+T {16 nA for the VBP1 replica
 narrow devices carry less current per um,
 so 1.5 um and not 1.6 um} 540 840 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -100 0 0 {name=l11 lab=VBP}
+C {lab_pin.sym} 580 -100 0 0 {name=l11 lab=VBP1}
 C {lab_pin.sym} 620 -130 0 1 {name=l12 lab=VDD}
-C {lab_pin.sym} 620 -70 0 1 {name=l13 lab=VBP}
+C {lab_pin.sym} 620 -70 0 1 {name=l13 lab=VBP1}
 C {lab_pin.sym} 620 -100 0 1 {name=l14 lab=VCM}
 T {replica of the conveyor input pair
 same size and well at vcm, so each
 pair copies its current
+VBP1 feeds CCII1 alone
 the forward-biased source-to-well
 junction lifts vcm by up to 2 mV when hot} 540 -20 0 0 0.2 0.2 {}
 
@@ -51,13 +53,6 @@ C {lab_pin.sym} 1600 170 0 1 {name=l23 lab=VCM}
 C {lab_pin.sym} 1600 230 0 1 {name=l24 lab=VSS}
 T {1.95 pF vcm filter, sets the
 in-band noise with the divider current} 1540 280 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C8 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 1 {name=l40 lab=VBP}
-C {lab_pin.sym} 2000 230 0 1 {name=l41 lab=VDD}
-T {1.95 pF holds VBP to VDD, because X1 swings
-at 16 kHz and couples into VBP through the
-pair's gate-to-well capacitance} 1940 280 0 0 0.2 0.2 {}
 
 T {well capacitance, not in the MOS models
 estimated at 0.1 fF/um2 of area plus 0.5 fF/um of perimeter
@@ -85,7 +80,7 @@ C {lab_pin.sym} 600 1390 0 1 {name=l31 lab=IBIAS}
 C {lab_pin.sym} 600 1450 0 1 {name=l32 lab=VSS}
 
 C {capa.sym} 900 1420 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 900 1390 0 1 {name=l33 lab=VBP}
+C {lab_pin.sym} 900 1390 0 1 {name=l33 lab=VBP1}
 C {lab_pin.sym} 900 1450 0 1 {name=l34 lab=VSS}
 
 C {capa.sym} 1200 1420 0 0 {name=C7 m=1 value=5f}
@@ -134,7 +129,7 @@ C {lab_pin.sym} 120 790 0 1 {name=lk8s lab=VSS}
 C {lab_pin.sym} 120 760 0 1 {name=lk8b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M2A l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=lk9g lab=IBIAS}
-C {lab_pin.sym} 620 170 0 1 {name=lk9d lab=VBP}
+C {lab_pin.sym} 620 170 0 1 {name=lk9d lab=VBP1}
 C {lab_pin.sym} 620 230 0 1 {name=lk9s lab=M2_1}
 C {lab_pin.sym} 620 200 0 1 {name=lk9b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M2B l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -172,3 +167,59 @@ C {lab_pin.sym} 580 760 0 0 {name=lk16g lab=IBIAS}
 C {lab_pin.sym} 620 730 0 1 {name=lk16d lab=M2_7}
 C {lab_pin.sym} 620 790 0 1 {name=lk16s lab=VSS}
 C {lab_pin.sym} 620 760 0 1 {name=lk16b lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=M7 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -100 0 0 {name=l11r lab=VBP2}
+C {lab_pin.sym} 2020 -130 0 1 {name=l12r lab=VDD}
+C {lab_pin.sym} 2020 -70 0 1 {name=l13r lab=VBP2}
+C {lab_pin.sym} 2020 -100 0 1 {name=l14r lab=VCM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 0 {name=M6A l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 200 0 0 {name=lk9gr lab=IBIAS}
+C {lab_pin.sym} 2020 170 0 1 {name=lk9dr lab=VBP2}
+C {lab_pin.sym} 2020 230 0 1 {name=lk9sr lab=M6_1}
+C {lab_pin.sym} 2020 200 0 1 {name=lk9br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 280 0 0 {name=M6B l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 280 0 0 {name=lk10gr lab=IBIAS}
+C {lab_pin.sym} 2020 250 0 1 {name=lk10dr lab=M6_1}
+C {lab_pin.sym} 2020 310 0 1 {name=lk10sr lab=M6_2}
+C {lab_pin.sym} 2020 280 0 1 {name=lk10br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 360 0 0 {name=M6C l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 360 0 0 {name=lk11gr lab=IBIAS}
+C {lab_pin.sym} 2020 330 0 1 {name=lk11dr lab=M6_2}
+C {lab_pin.sym} 2020 390 0 1 {name=lk11sr lab=M6_3}
+C {lab_pin.sym} 2020 360 0 1 {name=lk11br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 440 0 0 {name=M6D l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 440 0 0 {name=lk12gr lab=IBIAS}
+C {lab_pin.sym} 2020 410 0 1 {name=lk12dr lab=M6_3}
+C {lab_pin.sym} 2020 470 0 1 {name=lk12sr lab=M6_4}
+C {lab_pin.sym} 2020 440 0 1 {name=lk12br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 520 0 0 {name=M6E l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 520 0 0 {name=lk13gr lab=IBIAS}
+C {lab_pin.sym} 2020 490 0 1 {name=lk13dr lab=M6_4}
+C {lab_pin.sym} 2020 550 0 1 {name=lk13sr lab=M6_5}
+C {lab_pin.sym} 2020 520 0 1 {name=lk13br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=M6F l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 600 0 0 {name=lk14gr lab=IBIAS}
+C {lab_pin.sym} 2020 570 0 1 {name=lk14dr lab=M6_5}
+C {lab_pin.sym} 2020 630 0 1 {name=lk14sr lab=M6_6}
+C {lab_pin.sym} 2020 600 0 1 {name=lk14br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 680 0 0 {name=M6G l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 680 0 0 {name=lk15gr lab=IBIAS}
+C {lab_pin.sym} 2020 650 0 1 {name=lk15dr lab=M6_6}
+C {lab_pin.sym} 2020 710 0 1 {name=lk15sr lab=M6_7}
+C {lab_pin.sym} 2020 680 0 1 {name=lk15br lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 760 0 0 {name=M6H l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 760 0 0 {name=lk16gr lab=IBIAS}
+C {lab_pin.sym} 2020 730 0 1 {name=lk16dr lab=M6_7}
+C {lab_pin.sym} 2020 790 0 1 {name=lk16sr lab=VSS}
+C {lab_pin.sym} 2020 760 0 1 {name=lk16br lab=VSS}
+T {second replica for CCII2 and the buffer
+X1 swings with IN above the cutoff and its well
+drives the gate-to-well capacitance of M2 in CCII1,
+so a shared VBP carried that swing into the buffer} 1940 -20 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1160 0 0 {name=C8 m=1 value=45f}
+C {lab_pin.sym} 2000 1130 0 1 {name=l50 lab=VCM}
+C {lab_pin.sym} 2000 1190 0 1 {name=l51 lab=VSS}
+T {M7 well, 13.7 x 13 um} 1940 1220 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1420 0 0 {name=C9 m=1 value=5f}
+C {lab_pin.sym} 1500 1390 0 1 {name=l52 lab=VBP2}
+C {lab_pin.sym} 1500 1450 0 1 {name=l53 lab=VSS}

@@ -32,8 +32,8 @@ T {eight in series, so the M6 diode keeps 150 mV
 and stays saturated at ff and 70 C; 160 um2 against flicker} 60 940 0 0 0.2 0.2 {}
 T {diode on the x side keeps the loop negative} 460 940 0 0 0.2 0.2 {}
 T {class-a stage and z copy} 800 -200 0 0 0.3 0.3 {}
-T {two in series, narrow, so the source junction that X
-forward-biases leaks little at 70 C, long for the Z output resistance} 860 10 0 0 0.2 0.2 {}
+T {narrow, so the source junction that X forward-biases
+leaks little at 70 C, W/L of 1 keeps N1 above 100 mV at ss and 0 C} 860 10 0 0 0.2 0.2 {}
 T {copy of M3, same gate and well} 1260 10 0 0 0.2 0.2 {}
 T {26 nA from the bias diode, covers the 21 nA peak into X
 eight in series, so Z and X see about 400 Mohm} 860 860 0 0 0.2 0.2 {}
@@ -147,26 +147,16 @@ C {lab_pin.sym} 1180 840 0 0 {name=lk16g lab=VBN}
 C {lab_pin.sym} 1220 810 0 1 {name=lk16d lab=M9_7}
 C {lab_pin.sym} 1220 870 0 1 {name=lk16s lab=VSS}
 C {lab_pin.sym} 1220 840 0 1 {name=lk16b lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3A l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -100 0 0 {name=lk17g lab=N1}
 C {lab_pin.sym} 820 -130 0 1 {name=lk17d lab=VDD}
-C {lab_pin.sym} 820 -70 0 1 {name=lk17s lab=M3_1}
+C {lab_pin.sym} 820 -70 0 1 {name=lk17s lab=XD}
 C {lab_pin.sym} 820 -100 0 1 {name=lk17b lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -20 0 0 {name=M3B l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -20 0 0 {name=lk18g lab=N1}
-C {lab_pin.sym} 820 -50 0 1 {name=lk18d lab=M3_1}
-C {lab_pin.sym} 820 10 0 1 {name=lk18s lab=XD}
-C {lab_pin.sym} 820 -20 0 1 {name=lk18b lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M4A l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -100 0 0 {name=lk19g lab=N1}
 C {lab_pin.sym} 1220 -130 0 1 {name=lk19d lab=VDD}
-C {lab_pin.sym} 1220 -70 0 1 {name=lk19s lab=M4_1}
+C {lab_pin.sym} 1220 -70 0 1 {name=lk19s lab=Z}
 C {lab_pin.sym} 1220 -100 0 1 {name=lk19b lab=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -20 0 0 {name=M4B l=10u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -20 0 0 {name=lk20g lab=N1}
-C {lab_pin.sym} 1220 -50 0 1 {name=lk20d lab=M4_1}
-C {lab_pin.sym} 1220 10 0 1 {name=lk20s lab=Z}
-C {lab_pin.sym} 1220 -20 0 1 {name=lk20b lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 280 0 0 {name=lmM70g lab=N2}
 C {lab_pin.sym} 20 250 0 1 {name=lmM70d lab=N1}

@@ -1,0 +1,110 @@
+ledgelowpass loop bench: follower loops of ccii1, ccii2 and the buffer, by Tian's method
+.include $ROOT/spice/lpf_core.spice
+
+.param code=16
+.param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+
+* the whole circuit with its bench, each follower open between xd and x
+* the probes are shorts and opens unless an instance gives them a level
+.subckt copy y1 b vprobe1=0 iprobe1=0 vprobe2=0 iprobe2=0 vprobe3=0 iprobe3=0
+vdd vdd 0 dc {vdd}
+vddd vddd 0 dc {vddd}
+iref vdd ibias dc 10n
+rref ibias 0 1g
+cref ibias 0 1p
+
+bt4 t4 0 v=v(vddd)*(1-bit4)
+bt3 t3 0 v=v(vddd)*(1-bit3)
+bt2 t2 0 v=v(vddd)*(1-bit2)
+bt1 t1 0 v=v(vddd)*(1-bit1)
+bt0 t0 0 v=v(vddd)*(1-bit0)
+xinv4 trim4 t4 vddd 0 sg13g2_inv_1
+xinv3 trim3 t3 vddd 0 sg13g2_inv_1
+xinv2 trim2 t2 vddd 0 sg13g2_inv_1
+xinv1 trim1 t1 vddd 0 sg13g2_inv_1
+xinv0 trim0 t0 vddd 0 sg13g2_inv_1
+
+bin src 0 v=v(vcm)
+rsrc src in 10k
+
+xbias vdd 0 ibias vbp1 vbp2 vcm bias
+xcore in a b y1 x1 xd1 x2 xd2 vcm vbp1 vbp2 ibias trim4 trim3 trim2 trim1 trim0 vdd 0 lpf_core
+xbuffer b out xd3 xd3 vbp2 ibias vdd 0 ccii_buffer
+cload out 0 2p
+
+vloop1 x1 xd1 dc 0 ac {vprobe1}
+iloop1 0 x1 dc 0 ac {iprobe1}
+vloop2 x2 xd2 dc 0 ac {vprobe2}
+iloop2 0 x2 dc 0 ac {iprobe2}
+vloop3 out xd3 dc 0 ac {vprobe3}
+iloop3 0 out dc 0 ac {iprobe3}
+.ends
+
+* ccii1
+* y1 follows b at dc only, so the filter loop through y1 stays open
+xccii1v y1v b1v copy vprobe1=1
+lhold1v y1v b1v 1e9
+chold1v y1v 0 1
+xccii1i y1i b1i copy iprobe1=1
+lhold1i y1i b1i 1e9
+chold1i y1i 0 1
+
+* ccii2
+xccii2v b2v b2v copy vprobe2=1
+xccii2i b2i b2i copy iprobe2=1
+
+* buffer
+xbufferv b3v b3v copy vprobe3=1
+xbufferi b3i b3i copy iprobe3=1
+
+.ac dec 100 1 10meg
+
+.control
+set num_threads=1
+save xccii1v.x1 xccii1i.x1 v.xccii1v.vloop1#branch v.xccii1i.vloop1#branch
+save xccii2v.x2 xccii2i.x2 v.xccii2v.vloop2#branch v.xccii2i.vloop2#branch
+save xbufferv.out xbufferi.out v.xbufferv.vloop3#branch v.xbufferi.vloop3#branch
+run
+
+define tian(v1, i1, v2, i2) (2*(i1*v2 - v1*i2) + v1 + i2)/(2*(v1*i2 - i1*v2) - v1 - i2 + 1)
+let loop1 = tian(v(xccii1v.x1), v.xccii1v.vloop1#branch, v(xccii1i.x1), v.xccii1i.vloop1#branch)
+let loop2 = tian(v(xccii2v.x2), v.xccii2v.vloop2#branch, v(xccii2i.x2), v.xccii2i.vloop2#branch)
+let loop3 = tian(v(xbufferv.out), v.xbufferv.vloop3#branch, v(xbufferi.out), v.xbufferi.vloop3#branch)
+let phase1 = 180/pi*cph(loop1)
+let phase2 = 180/pi*cph(loop2)
+let phase3 = 180/pi*cph(loop3)
+
+meas ac t0_ccii1_db find vdb(loop1) at=1
+meas ac t0_ccii2_db find vdb(loop2) at=1
+meas ac t0_buffer_db find vdb(loop3) at=1
+
+* a failed measure keeps its old value, so start each crossing at 0
+let ugf_ccii1 = 0
+let ugf_ccii2 = 0
+let ugf_buffer = 0
+meas ac ugf_ccii1 when vdb(loop1)=0 fall=last
+meas ac ugf_ccii2 when vdb(loop2)=0 fall=last
+meas ac ugf_buffer when vdb(loop3)=0 fall=last
+
+if ugf_ccii1 > 0
+  meas ac lag_ccii1 find phase1 at=ugf_ccii1
+  let pm_ccii1_deg = 180 + lag_ccii1
+  let ugf_ccii1_khz = ugf_ccii1/1000
+  print pm_ccii1_deg ugf_ccii1_khz
+end
+if ugf_ccii2 > 0
+  meas ac lag_ccii2 find phase2 at=ugf_ccii2
+  let pm_ccii2_deg = 180 + lag_ccii2
+  let ugf_ccii2_khz = ugf_ccii2/1000
+  print pm_ccii2_deg ugf_ccii2_khz
+end
+if ugf_buffer > 0
+  meas ac lag_buffer find phase3 at=ugf_buffer
+  let pm_buffer_deg = 180 + lag_buffer
+  let ugf_buffer_khz = ugf_buffer/1000
+  print pm_buffer_deg ugf_buffer_khz
+end
+.endc
+.end
