@@ -1,7 +1,7 @@
 * ledgelowpass in its bench: supplies, reference, trim drive, source and load
 * v(sig) is the bench's own signal about vcm
 
-.param code=16
+.param code=13
 .param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}

@@ -6,8 +6,8 @@ ledgelowpass loop bench: follower loops of ccii1, ccii2 and the buffer, by Tian'
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit0={code-2*floor(code/2)}
 
-* the whole circuit with its bench, each follower open between xd and x
-* the probes are shorts and opens unless an instance gives them a level
+* the whole circuit in its bench, with a Tian probe between each xd and x
+* a probe is a plain short until an instance gives it an ac level
 .subckt copy y1 b vprobe1=0 iprobe1=0 vprobe2=0 iprobe2=0 vprobe3=0 iprobe3=0
 vdd vdd 0 dc {vdd}
 vddd vddd 0 dc {vddd}
@@ -42,24 +42,27 @@ vloop3 out xd3 dc 0 ac {vprobe3}
 iloop3 0 out dc 0 ac {iprobe3}
 .ends
 
-* ccii1
+* filter conveyors
 * y1 follows b at dc only, so the filter loop through y1 stays open
+* and each probe reads its own follower
 xccii1v y1v b1v copy vprobe1=1
 lhold1v y1v b1v 1e9
 chold1v y1v 0 1
 xccii1i y1i b1i copy iprobe1=1
 lhold1i y1i b1i 1e9
 chold1i y1i 0 1
-
-* ccii2
-xccii2v b2v b2v copy vprobe2=1
-xccii2i b2i b2i copy iprobe2=1
+xccii2v y2v b2v copy vprobe2=1
+lhold2v y2v b2v 1e9
+chold2v y2v 0 1
+xccii2i y2i b2i copy iprobe2=1
+lhold2i y2i b2i 1e9
+chold2i y2i 0 1
 
 * buffer
 xbufferv b3v b3v copy vprobe3=1
 xbufferi b3i b3i copy iprobe3=1
 
-.ac dec 100 1 10meg
+.ac dec 50 1 10meg
 
 .control
 set num_threads=1
@@ -80,7 +83,7 @@ meas ac t0_ccii1_db find vdb(loop1) at=1
 meas ac t0_ccii2_db find vdb(loop2) at=1
 meas ac t0_buffer_db find vdb(loop3) at=1
 
-* a failed measure keeps its old value, so start each crossing at 0
+* a failed measure keeps its old value, so each crossing starts at 0
 let ugf_ccii1 = 0
 let ugf_ccii2 = 0
 let ugf_buffer = 0
@@ -88,21 +91,23 @@ meas ac ugf_ccii1 when vdb(loop1)=0 fall=last
 meas ac ugf_ccii2 when vdb(loop2)=0 fall=last
 meas ac ugf_buffer when vdb(loop3)=0 fall=last
 
+* the phase is read unwrapped and folded into +-180 only at the crossing,
+* because a wrap between two points would otherwise fake a margin
 if ugf_ccii1 > 0
-  meas ac lag_ccii1 find phase1 at=ugf_ccii1
-  let pm_ccii1_deg = 180 + lag_ccii1
+  meas ac phase_ccii1 find phase1 at=ugf_ccii1
+  let pm_ccii1_deg = 180 - abs(phase_ccii1 - 360*floor(phase_ccii1/360 + 0.5))
   let ugf_ccii1_khz = ugf_ccii1/1000
   print pm_ccii1_deg ugf_ccii1_khz
 end
 if ugf_ccii2 > 0
-  meas ac lag_ccii2 find phase2 at=ugf_ccii2
-  let pm_ccii2_deg = 180 + lag_ccii2
+  meas ac phase_ccii2 find phase2 at=ugf_ccii2
+  let pm_ccii2_deg = 180 - abs(phase_ccii2 - 360*floor(phase_ccii2/360 + 0.5))
   let ugf_ccii2_khz = ugf_ccii2/1000
   print pm_ccii2_deg ugf_ccii2_khz
 end
 if ugf_buffer > 0
-  meas ac lag_buffer find phase3 at=ugf_buffer
-  let pm_buffer_deg = 180 + lag_buffer
+  meas ac phase_buffer find phase3 at=ugf_buffer
+  let pm_buffer_deg = 180 - abs(phase_buffer - 360*floor(phase_buffer/360 + 0.5))
   let ugf_buffer_khz = ugf_buffer/1000
   print pm_buffer_deg ugf_buffer_khz
 end

@@ -3,9 +3,9 @@
 
 import sys
 
-FIXED_UNITS = 37
+FIXED_UNITS = 34
 BITS = 5
-UNIT_UM = 8.34
+UNIT_UM = 8.87
 SWITCH = "model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1"
 
 
@@ -68,8 +68,9 @@ def schematic():
 
     lines.append(f'C {{code_shown.sym}} -560 -160 0 0 {{name=s1 only_toplevel=false '
                  f'value=".param wu={UNIT_UM}u lu={UNIT_UM}u"}}')
-    lines.append(text(f"unit 105.7 fF with its fringe, 0.02 of the bank at code 16\n"
-                      f"fixed part {FIXED_UNITS} units, so the codes span 0.74 to 1.36", -560, -100))
+    lines.append(text(f"unit {UNIT_UM} um square, fixed part {FIXED_UNITS} units\n"
+                      "codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),\n"
+                      "which covers the untrimmed cutoff at ss and ff with 4 % to spare", -560, -100))
     lines.append(text("thick-oxide switches, because the lv device leaks\n"
                       "below 0.4 Gohm when off at ff and 70 C", -560, -20))
     lines.append(text("bottom-plate wire loads are 2 fF of route and 0.5 fF a unit", -560, 40))

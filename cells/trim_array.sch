@@ -13,14 +13,15 @@ C {ipin.sym} -560 -400 0 0 {name=p5 lab=TRIM2}
 C {ipin.sym} -560 -360 0 0 {name=p6 lab=TRIM1}
 C {ipin.sym} -560 -320 0 0 {name=p7 lab=TRIM0}
 C {iopin.sym} -560 -280 0 0 {name=p8 lab=VSS}
-C {code_shown.sym} -560 -160 0 0 {name=s1 only_toplevel=false value=".param wu=8.34u lu=8.34u"}
-T {unit 105.7 fF with its fringe, 0.02 of the bank at code 16
-fixed part 37 units, so the codes span 0.74 to 1.36} -560 -100 0 0 0.2 0.2 {}
+C {code_shown.sym} -560 -160 0 0 {name=s1 only_toplevel=false value=".param wu=8.87u lu=8.87u"}
+T {unit 8.87 um square, fixed part 34 units
+codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),
+which covers the untrimmed cutoff at ss and ff with 4 % to spare} -560 -100 0 0 0.2 0.2 {}
 T {thick-oxide switches, because the lv device leaks
 below 0.4 Gohm when off at ff and 70 C} -560 -20 0 0 0.2 0.2 {}
 T {bottom-plate wire loads are 2 fF of route and 0.5 fF a unit} -560 40 0 0 0.2 0.2 {}
 T {sub-bank 1 on A} 0 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1_F model=cap_cmim w=wu l=lu m=37 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1_F model=cap_cmim w=wu l=lu m=34 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l1 lab=A}
 C {lab_pin.sym} 0 230 0 1 {name=l2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1_0 model=cap_cmim w=wu l=lu m=1 spiceprefix=X}
@@ -79,7 +80,7 @@ C {capa.sym} 2160 280 0 0 {name=CW1_4 m=1 value=10f}
 C {lab_pin.sym} 2160 250 0 1 {name=l41 lab=BP1_4}
 C {lab_pin.sym} 2160 310 0 1 {name=l42 lab=VSS}
 T {sub-bank 2 on B} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_F model=cap_cmim w=wu l=lu m=37 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_F model=cap_cmim w=wu l=lu m=34 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l43 lab=B}
 C {lab_pin.sym} 0 830 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C2_0 model=cap_cmim w=wu l=lu m=1 spiceprefix=X}
@@ -138,7 +139,7 @@ C {capa.sym} 2160 880 0 0 {name=CW2_4 m=1 value=10f}
 C {lab_pin.sym} 2160 850 0 1 {name=l83 lab=BP2_4}
 C {lab_pin.sym} 2160 910 0 1 {name=l84 lab=VSS}
 T {sub-bank 3 on B} 0 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3_F model=cap_cmim w=wu l=lu m=37 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3_F model=cap_cmim w=wu l=lu m=34 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l85 lab=B}
 C {lab_pin.sym} 0 1430 0 1 {name=l86 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=C3_0 model=cap_cmim w=wu l=lu m=1 spiceprefix=X}
