@@ -4,11 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist clean
+.PHONY: all netlist top test unit signoff clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) spice/lpf_core.spice
 
 # xschem writes a top schematic as a commented subcircuit; the sed turns it into a real one
 build/%.spice: cells/%.sch | build/.xschem
@@ -16,6 +16,28 @@ build/%.spice: cells/%.sch | build/.xschem
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*.spice > $@
+
+spice/lpf_core.spice: spice/lpf_core.py
+	python3 $< > $@
+
+cells/trim_array.sch: cells/trim_array.py
+	python3 $< > $@
+
+# main job: the whole circuit from power-up at the typical corner
+top: netlist
+	signoff sim signoff/ledgelowpass.toml top --corner typical
+
+test: unit signoff
+
+unit:
+	python3 tests/run_unit.py
+
+signoff: netlist
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 build/.xschem:
 	mkdir -p build/.xschem build/xschem
