@@ -1,37 +1,72 @@
-* bias cell: vcm, mirror currents and supply current after power-up
+ledgelowpass bias bench: vcm, conveyor and bias cell currents, supply current
+.include $ROOT/spice/lpf_core.spice
+.include $ROOT/spice/ledgelowpass.spice
+.include $ROOT/benches/fixture.inc
 
-.param tramp=100u tstop=5m
+vdd vdd 0 dc {vdd}
+vddd vddd 0 dc {vddd}
+iref vdd ibias dc 10n
+vsig sig 0 dc 0
 
-* supplies and reference ramp from 0
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vprobe vddp 0 pwl(0 0 {tramp} {vdd})
-emid mid 0 vdd 0 0.5
-iref vdd ibias pwl(0 0 {tramp} 10n)
-rref ibias 0 1g
-cref ibias 0 1p
-
-xdut vdd 0 ibias vbn vbp vcm bias
-
-* loads: two conveyor input pairs and one 26 nA sink
-xpa da vbp vddp vcm sg13_lv_pmos w=10u l=10u ng=1 m=1
-xpb db vbp vddp vcm sg13_lv_pmos w=10u l=10u ng=1 m=1
-xns dn vbn 0 0 sg13_lv_nmos w=2.6u l=20u ng=1 m=1
-vsa da mid 0
-vsb db mid 0
-vsn mid dn 0
-
-.tran 1u {tstop}
-
-* the reference is drawn from vdd, so bias_idd_na includes its 10 nA
-.meas tran vcm_error_mv find par('1000*(v(vcm)-v(vdd)/2)') at={tstop}
-.meas tran stage1_na find par('1e9*i(vsa)') at={tstop}
-.meas tran sink_na find par('1e9*i(vsn)') at={tstop}
-.meas tran bias_idd_na find par('-1e9*i(vdd)') at={tstop}
-.meas tran vbp find v(vbp) at={tstop}
-.meas tran vbn find v(vbn) at={tstop}
+.param tstop=2m
+.csparam tstop={tstop}
+.tran 10u {tstop} 0 10u
 
 .control
 set num_threads=1
-.endc
+save vdd vcm ibias xdut.vbp1 xdut.vbp2 vdd#branch
+save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids]
+save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids]
+save @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids]
+save @n.xdut.xbias.xm1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm2a.nsg13_lv_nmos[ids]
+save @n.xdut.xbias.xm6a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm4.nsg13_lv_pmos[ids]
+save @n.xdut.xbias.xm5.nsg13_lv_pmos[ids]
+run
 
+* values at the end of the run, printed only if the run got there
+let last = length(time) - 1
+if time[last] lt tstop*(1 - 1e-9)
+  echo bias: the transient stopped at $&time[last] s
+  quit
+end
+
+let vcm_error_mv = 1000*(vcm[last] - vdd[last]/2)
+let vbn_v = ibias[last]
+let vbp1_v = xdut.vbp1[last]
+let vbp2_v = xdut.vbp2[last]
+
+* conveyors: input pair, class-A device and sink
+let ccii1_m1_na = 1e9*@n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids][last]
+let ccii1_m2_na = 1e9*@n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids][last]
+let ccii1_m3_na = 1e9*@n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids][last]
+let ccii1_m8_na = 1e9*@n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids][last]
+let ccii2_m1_na = 1e9*@n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids][last]
+let ccii2_m2_na = 1e9*@n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids][last]
+let ccii2_m3_na = 1e9*@n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids][last]
+let ccii2_m8_na = 1e9*@n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids][last]
+let buffer_m1_na = 1e9*@n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids][last]
+let buffer_m2_na = 1e9*@n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids][last]
+let buffer_m3_na = 1e9*@n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids][last]
+let buffer_m8_na = 1e9*@n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids][last]
+
+* bias cell branches
+let bias_reference_na = 1e9*@n.xdut.xbias.xm1a.nsg13_lv_nmos[ids][last]
+let bias_vbp1_na = 1e9*@n.xdut.xbias.xm2a.nsg13_lv_nmos[ids][last]
+let bias_vbp2_na = 1e9*@n.xdut.xbias.xm6a.nsg13_lv_nmos[ids][last]
+let bias_divider_na = 1e9*@n.xdut.xbias.xm4.nsg13_lv_pmos[ids][last]
+let bias_divider_low_na = 1e9*@n.xdut.xbias.xm5.nsg13_lv_pmos[ids][last]
+
+* the 10 nA reference is drawn from vdd, so it is part of idd_na
+let idd_na = -1e9*vdd#branch[last]
+
+print vcm_error_mv vbn_v vbp1_v vbp2_v
+print ccii1_m1_na ccii1_m2_na ccii1_m3_na ccii1_m8_na
+print ccii2_m1_na ccii2_m2_na ccii2_m3_na ccii2_m8_na
+print buffer_m1_na buffer_m2_na buffer_m3_na buffer_m8_na
+print bias_reference_na bias_vbp1_na bias_vbp2_na bias_divider_na bias_divider_low_na
+print idd_na
+.endc
 .end
