@@ -1,6 +1,7 @@
 ledgelowpass ac bench: passband gain and cutoff
 .include $ROOT/spice/lpf_core.spice
 .include $ROOT/spice/ledgelowpass.spice
+.include $ROOT/benches/trim_drive.inc
 .include $ROOT/benches/fixture.inc
 
 vdd vdd 0 dc {vdd}

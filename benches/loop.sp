@@ -1,11 +1,6 @@
 ledgelowpass loop bench: follower loops of ccii1, ccii2 and the buffer, by Tian's method
 .include $ROOT/spice/lpf_core.spice
 
-.param code=16
-.param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit0={code-2*floor(code/2)}
-
 * the whole circuit in its bench, with a Tian probe between each xd and x
 * a probe is a plain short until an instance gives it an ac level
 .subckt copy y1 b vprobe1=0 iprobe1=0 vprobe2=0 iprobe2=0 vprobe3=0 iprobe3=0
@@ -15,16 +10,7 @@ iref vdd ibias dc 10n
 rref ibias 0 1g
 cref ibias 0 1p
 
-bt4 t4 0 v=v(vddd)*(1-bit4)
-bt3 t3 0 v=v(vddd)*(1-bit3)
-bt2 t2 0 v=v(vddd)*(1-bit2)
-bt1 t1 0 v=v(vddd)*(1-bit1)
-bt0 t0 0 v=v(vddd)*(1-bit0)
-xinv4 trim4 t4 vddd 0 sg13g2_inv_1
-xinv3 trim3 t3 vddd 0 sg13g2_inv_1
-xinv2 trim2 t2 vddd 0 sg13g2_inv_1
-xinv1 trim1 t1 vddd 0 sg13g2_inv_1
-xinv0 trim0 t0 vddd 0 sg13g2_inv_1
+.include $ROOT/benches/trim_drive.inc
 
 bin src 0 v=v(vcm)
 rsrc src in 10k

@@ -1,6 +1,7 @@
 ledgelowpass noise bench: input-referred noise from 10 Hz to 4 kHz and the share of each block
 .include $ROOT/spice/lpf_core.spice
 .include $ROOT/spice/ledgelowpass.spice
+.include $ROOT/benches/trim_drive.inc
 .include $ROOT/benches/fixture.inc
 
 vdd vdd 0 dc {vdd}

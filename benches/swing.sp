@@ -1,6 +1,7 @@
 ledgelowpass swing bench: class-A current of each conveyor under a 150 mVpp tone from 1 to 10 kHz
 .include $ROOT/spice/lpf_core.spice
 .include $ROOT/spice/ledgelowpass.spice
+.include $ROOT/benches/trim_drive.inc
 .include $ROOT/benches/fixture.inc
 
 vdd vdd 0 dc {vdd}

@@ -1,6 +1,7 @@
 ledgelowpass thd bench: 150 mVpp, 1 kHz at the input, harmonics 2 to 9 at the buffered output
 .include $ROOT/spice/lpf_core.spice
 .include $ROOT/spice/ledgelowpass.spice
+.include $ROOT/benches/trim_drive.inc
 .include $ROOT/benches/fixture.inc
 
 vdd vdd 0 dc {vdd}

@@ -1,6 +1,7 @@
 ledgelowpass top bench: power-up, idle current, 500 Hz and 16 kHz tones
 .include $ROOT/spice/lpf_core.spice
 .include $ROOT/spice/ledgelowpass.spice
+.include $ROOT/benches/trim_drive.inc
 .include $ROOT/benches/fixture.inc
 
 * vdd, then vddd, then the reference

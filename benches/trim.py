@@ -16,15 +16,15 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4000.0
 RESET_CODE = 13
 LEVELS = [ROOT / "spice" / "lpf_core.spice", ROOT / "spice" / "ledgelowpass.spice"]
-FIXTURE = ROOT / "benches" / "fixture.inc"
+FIXTURES = [ROOT / "benches" / "trim_drive.inc", ROOT / "benches" / "fixture.inc"]
 
 
 class MeasurementError(RuntimeError):
     pass
 
 
-def deck(header, netlists, code, levels=LEVELS, fixture=FIXTURE):
-    includes = [header, *netlists, *levels, fixture]
+def deck(header, netlists, code, levels=LEVELS, fixtures=FIXTURES):
+    includes = [header, *netlists, *levels, *fixtures]
     lines = ["ledgelowpass cutoff at one trim code"]
     lines += [f".include {path}" for path in includes]
     lines += [

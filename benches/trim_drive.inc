@@ -1,0 +1,16 @@
+* reset code 13, the typical centre, from kit inverters at vddd
+.param code=13
+.param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit0={code-2*floor(code/2)}
+
+bt4 t4 0 v=v(vddd)*(1-bit4)
+bt3 t3 0 v=v(vddd)*(1-bit3)
+bt2 t2 0 v=v(vddd)*(1-bit2)
+bt1 t1 0 v=v(vddd)*(1-bit1)
+bt0 t0 0 v=v(vddd)*(1-bit0)
+xinv4 trim4 t4 vddd 0 sg13g2_inv_1
+xinv3 trim3 t3 vddd 0 sg13g2_inv_1
+xinv2 trim2 t2 vddd 0 sg13g2_inv_1
+xinv1 trim1 t1 vddd 0 sg13g2_inv_1
+xinv0 trim0 t0 vddd 0 sg13g2_inv_1
