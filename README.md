@@ -1,0 +1,116 @@
+# ledgelowpass
+
+ledgelowpass is a second-order Butterworth low-pass hard macro with a 4 kHz
+cutoff for the baseband of an always-on wake-up receiver. It runs from 0.45 to
+0.55 V, draws about 250 nA and is built on IHP SG13G2. Two bulk-driven current
+conveyors (CCII+) with rppd resistors and trimmed cap_cmim banks form the
+filter, and a third conveyor buffers the output into 2 pF. A 5-bit code sets
+the cutoff in production.
+
+This revision is a first cut from schematics. The filter does its job at the
+typical corner. Several rows of the specification are not met yet, and the
+model, the trim register and the layout are still to be built. They are listed
+in [signoff/pending](signoff/pending).
+
+## Block diagram
+
+```
+              VDD   VCM   IBIAS                     TRIM[4:0]
+               |     |      |                           |
+          +----+-----+------+----+              +-------+-------+
+          |         bias         |  VBP1, VBP2  |   trim_array  |
+          |  VCM = VDD/2, VBN    |------+       | C1 on A,      |
+          +----------------------+      |       | C2 = 2 C1 on B|
+                                        |       +---+-------+---+
+  IN --[ R1 ]-- X1 [CCII1] Z1 --------------------- A       |
+                     Y1 <-------------------------------- B-+
+           A --[ R2 ]-- X2 [CCII2] Z2 ------------------- B
+                          Y2 = VCM
+                                         B --> Y3 [buffer] X3 = OUT (2 pF)
+                                                 Z3 joined to XD3
+```
+
+CCII1 holds X1 at the output node B, so R1 carries (IN - B)/R1, and Z1 draws
+that current from node A. CCII2 holds X2 at VCM, so R2 carries A/R2 (from
+VCM), and Z2 draws it from node B. With node voltages taken from VCM,
+
+    H(s) = 1 / (1 + s R1 C2 + s^2 R1 R2 C1 C2)
+
+R1 and R2 are 15 and 14 equal rppd units of 341 kohm. C2 is two copies of the
+C1 sub-bank, and all three sub-banks take the same code, so the code moves the
+cutoff and leaves Q alone.
+
+## Ports
+
+| port | direction | level |
+|---|---|---|
+| VDD, VSS | supply | 0.45 to 0.55 V |
+| IN | input | centred on VCM, 150 mVpp full scale, DC-coupled |
+| OUT | output | follows IN in the passband, drives 2 pF |
+| VCM | output | VDD/2 for the stage that drives IN, no load |
+| IBIAS | input | 10 nA into the pin |
+| TRIM4 to TRIM0 | input | 0 or VDDD (1.08 to 1.32 V) |
+
+TRIM sets the bank to 34 + code units of 8.87 um square in each sub-bank.
+Code 13 centres the typical corner and is the reset code.
+
+The trim register (trim_reg, not built yet) shifts five bits in on SDI at each
+rising CLK, MSB first, and shows the last bit of the shift register on SDO. A
+rising CLK edge with LATCH high copies the five bits already held to TRIM and
+does not shift, so a load takes six rising edges. RST_N (active low,
+asynchronous) clears the shift register and loads the reset code into TRIM. It
+must stay low until both VDD and VDDD are up.
+
+## Results
+
+All figures come from the schematic, with estimated well and wire
+capacitances, from `signoff sim signoff/ledgelowpass.toml BENCH --corner
+CORNER` on this revision. The corners are typical (tt, 0.5 V, 27 C), slow (ss,
+0.45 V, 0 C, resistors and capacitors wcs) and fast (ff, 0.55 V, 70 C, bcs).
+The trim code is the reset code 13 throughout.
+
+| row | limit | bench | typical | slow | fast |
+|---|---|---|---|---|---|
+| supply current | 300 nA at most, typical | top | 244.1 nA | | |
+| rejection, 500 Hz over 16 kHz | 22.9 dB at typical, 18 dB at each corner | top | 23.9 dB | 28.0 dB | 20.2 dB |
+| passband gain at 100 Hz | -0.5 to +0.2 dB | ac | -0.20 dB | -0.26 dB | -0.61 dB (missed) |
+| input noise, 10 Hz to 4 kHz | 200 uVrms at most | noise | 210.7 (missed) | 228.1 (missed) | 204.3 (missed) |
+| THD, 150 mVpp at 1 kHz | -40 dB at most | thd | -36.1 dB (missed) | -34.7 dB (missed) | -30.6 dB (missed) |
+| phase margin, CCII1 | 55 deg at least | loop | 110.2 deg | 111.5 deg | 108.6 deg |
+| phase margin, CCII2 | 55 deg at least | loop | 110.3 deg | 115.7 deg | 94.7 deg |
+| phase margin, buffer | 55 deg at least | loop | 78.7 deg | 82.0 deg | 76.7 deg |
+| untrimmed cutoff at 27 C, 0.5 V | reported | trim | -0.2 % | -20.0 % | +32.4 % |
+| class-A headroom (own row) | 20 % at least | swing | 19.1 % (missed) | 34.2 % | 13.5 % (missed) |
+| VCM - VDD/2 (own row) | within 15 mV | bias | 0.03 mV | 0.02 mV | 0.23 mV |
+
+The cutoff rows need the trim code that the model picks, and the model is not
+built. The trim bench therefore applies the reset code and says so in its
+output. The design failures met so far, with their causes and fixes, are in
+[doc/failures.rst](doc/failures.rst), and the review of the plan is in
+[doc/design_review.rst](doc/design_review.rst).
+
+## Running
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 and
+the `signoff` command, which is the project's sign-off tool. Two commands do
+all the set-up on a fresh machine:
+
+    .ci/top     # builds the netlists and runs the top bench at typical, printing its figures
+    .ci/run     # builds, runs the unit tests, then signoff run on each configuration in signoff/
+
+The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is on the pending list.
+
+`make netlist` turns the xschem cells into SPICE under build/. cells/trim_array.sch
+is typed out by cells/trim_array.py, and spice/lpf_core.spice by
+spice/lpf_core.py. The other cells and spice/ledgelowpass.spice are
+hand-written.
+
+| folder | content |
+|---|---|
+| cells | leaf cells as xschem schematics: ccii, ccii_buffer, bias, trim_array |
+| spice | lpf_core and ledgelowpass, the SPICE levels above the cells |
+| benches | ngspice testbenches and the trim bench script |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | unit tests of the trim measurement, their cases and the planted faults |
+| doc | design review and design failures |
