@@ -15,16 +15,15 @@ vsig sig 0 dc 0
 
 .control
 set num_threads=1
-save vdd vcm ibias xdut.vbp1 xdut.vbp2 vdd#branch
-save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids]
-save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids]
-save @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids]
-save @n.xdut.xbias.xm1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm2a.nsg13_lv_nmos[ids]
-save @n.xdut.xbias.xm6a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm4.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xm5.nsg13_lv_pmos[ids]
+save vdd vcm ibias vdd#branch
+save xdut.xcore.xccii1.vbp xdut.xcore.xccii2.vbp xdut.xbuffer.vbp
+save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids]
+save @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids]
+save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids]
+save @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids]
+save @n.xdut.xbias.xm1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm2.nsg13_lv_pmos[ids]
 run
 
 * values at the end of the run, printed only if the run got there
@@ -36,38 +35,38 @@ end
 
 let vcm_error_mv = 1000*(vcm[last] - vdd[last]/2)
 let vbn_v = ibias[last]
-let vbp1_v = xdut.vbp1[last]
-let vbp2_v = xdut.vbp2[last]
+let vbp_ccii1_v = xdut.xcore.xccii1.vbp[last]
+let vbp_ccii2_v = xdut.xcore.xccii2.vbp[last]
+let vbp_buffer_v = xdut.xbuffer.vbp[last]
+print vcm_error_mv vbn_v vbp_ccii1_v vbp_ccii2_v vbp_buffer_v
 
-* conveyors: input pair, class-A device and sink
+* conveyors: input pair, class-A device, sink and pair replica
 let ccii1_m1_na = 1e9*@n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids][last]
 let ccii1_m2_na = 1e9*@n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids][last]
 let ccii1_m3_na = 1e9*@n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids][last]
 let ccii1_m8_na = 1e9*@n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids][last]
+let ccii1_replica_na = 1e9*@n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ids][last]
+print ccii1_m1_na ccii1_m2_na ccii1_m3_na ccii1_m8_na ccii1_replica_na
 let ccii2_m1_na = 1e9*@n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids][last]
 let ccii2_m2_na = 1e9*@n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids][last]
 let ccii2_m3_na = 1e9*@n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids][last]
 let ccii2_m8_na = 1e9*@n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids][last]
+let ccii2_replica_na = 1e9*@n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ids][last]
+print ccii2_m1_na ccii2_m2_na ccii2_m3_na ccii2_m8_na ccii2_replica_na
 let buffer_m1_na = 1e9*@n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids][last]
 let buffer_m2_na = 1e9*@n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids][last]
 let buffer_m3_na = 1e9*@n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids][last]
 let buffer_m8_na = 1e9*@n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids][last]
+let buffer_replica_na = 1e9*@n.xdut.xbuffer.xm5.nsg13_lv_pmos[ids][last]
+print buffer_m1_na buffer_m2_na buffer_m3_na buffer_m8_na buffer_replica_na
 
 * bias cell branches
 let bias_reference_na = 1e9*@n.xdut.xbias.xm1a.nsg13_lv_nmos[ids][last]
-let bias_vbp1_na = 1e9*@n.xdut.xbias.xm2a.nsg13_lv_nmos[ids][last]
-let bias_vbp2_na = 1e9*@n.xdut.xbias.xm6a.nsg13_lv_nmos[ids][last]
-let bias_divider_na = 1e9*@n.xdut.xbias.xm4.nsg13_lv_pmos[ids][last]
-let bias_divider_low_na = 1e9*@n.xdut.xbias.xm5.nsg13_lv_pmos[ids][last]
+let bias_divider_na = 1e9*@n.xdut.xbias.xm2.nsg13_lv_pmos[ids][last]
 
 * the 10 nA reference is drawn from vdd, so it is part of idd_na
 let idd_na = -1e9*vdd#branch[last]
 
-print vcm_error_mv vbn_v vbp1_v vbp2_v
-print ccii1_m1_na ccii1_m2_na ccii1_m3_na ccii1_m8_na
-print ccii2_m1_na ccii2_m2_na ccii2_m3_na ccii2_m8_na
-print buffer_m1_na buffer_m2_na buffer_m3_na buffer_m8_na
-print bias_reference_na bias_vbp1_na bias_vbp2_na bias_divider_na bias_divider_low_na
-print idd_na
+print bias_reference_na bias_divider_na idd_na
 .endc
 .end

@@ -15,9 +15,9 @@ cref ibias 0 1p
 bin src 0 v=v(vcm)
 rsrc src in 10k
 
-xbias vdd 0 ibias vbp1 vbp2 vcm bias
-xcore in a b y1 x1 xd1 x2 xd2 vcm vbp1 vbp2 ibias trim4 trim3 trim2 trim1 trim0 vdd 0 lpf_core
-xbuffer b out xd3 xd3 vbp2 ibias vdd 0 ccii_buffer
+xbias vdd 0 ibias vcm bias
+xcore in a b y1 x1 xd1 x2 xd2 vcm ibias trim4 trim3 trim2 trim1 trim0 vdd 0 lpf_core
+xbuffer b out xd3 xd3 ibias vdd 0 ccii_buffer
 cload out 0 2p
 
 vloop1 x1 xd1 dc 0 ac {vprobe1}

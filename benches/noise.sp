@@ -32,12 +32,21 @@ set body = .nr1_body
 let ccii1 = 0
 let ccii2 = 0
 let buffer = 0
-foreach device xm1 xm2 xm3 xm4
+foreach device xm1 xm2 xm3 xm4 xm5
   let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$pmos "^2
   let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$pmos "^2
   let buffer = buffer + "inoise_total_n.xdut.xbuffer.$device$pmos "^2
 end
-foreach stack xm6 xm7 xm8 xm9
+foreach device xm6a xm6b xm7a xm7b
+  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$nmos "^2
+  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$nmos "^2
+  let buffer = buffer + "inoise_total_n.xdut.xbuffer.$device$nmos "^2
+end
+foreach device xm6c xm6d xm7c xm7d
+  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$nmos "^2
+  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$nmos "^2
+end
+foreach stack xm8 xm9 xm10
   foreach letter a b c d e f g h
     let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$stack$letter$nmos "^2
     let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$stack$letter$nmos "^2
@@ -47,12 +56,10 @@ end
 
 * bias cell
 let bias = 0
-foreach stack xm1 xm2 xm6
-  foreach letter a b c d e f g h
-    let bias = bias + "inoise_total_n.xdut.xbias.$stack$letter$nmos "^2
-  end
+foreach letter a b c d e f g h
+  let bias = bias + "inoise_total_n.xdut.xbias.xm1$letter$nmos "^2
 end
-foreach device xm3 xm4 xm5 xm7
+foreach device xm2 xm3
   let bias = bias + "inoise_total_n.xdut.xbias.$device$pmos "^2
 end
 

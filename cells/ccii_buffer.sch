@@ -4,236 +4,238 @@ K {}
 V {}
 S {}
 E {}
-T {bulk-driven ccii+, output buffer} -560 -460 0 0 0.4 0.4 {}
-C {ipin.sym} -520 -360 0 0 {name=p1 lab=Y}
-C {iopin.sym} -520 -320 0 0 {name=p2 lab=X}
-C {iopin.sym} -520 -280 0 0 {name=p3 lab=XD}
-C {iopin.sym} -520 -240 0 0 {name=p4 lab=Z}
-C {ipin.sym} -520 -200 0 0 {name=p5 lab=VBP}
-C {ipin.sym} -520 -160 0 0 {name=p6 lab=VBN}
-C {iopin.sym} -520 -120 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -520 -80 0 0 {name=p8 lab=VSS}
+T {bulk-driven ccii+, output buffer} -560 -560 0 0 0.4 0.4 {}
+C {ipin.sym} -520 -460 0 0 {name=p1 lab=Y}
+C {iopin.sym} -520 -420 0 0 {name=p2 lab=X}
+C {iopin.sym} -520 -380 0 0 {name=p3 lab=XD}
+C {iopin.sym} -520 -340 0 0 {name=p4 lab=Z}
+C {ipin.sym} -520 -300 0 0 {name=p5 lab=VBN}
+C {iopin.sym} -520 -260 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -520 -220 0 0 {name=p7 lab=VSS}
+
 T {input pair} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=Y}
 C {lab_pin.sym} 20 -70 0 1 {name=l4 lab=N1}
-T {75 um2 against flicker noise,
-12 nA from the shared VBP, 3/4 of the filter pair} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M2 l=10u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 nA, because the buffer's noise reaches OUT unfiltered
+150 um2 against flicker noise} 60 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M2 l=10u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -100 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 420 -130 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l8 lab=N2}
 T {matched to M1} 460 -60 0 0 0.2 0.2 {}
-T {mirror load} 0 180 0 0 0.3 0.3 {}
-T {eight in series, so the M6 diode keeps 150 mV
-and stays saturated at ff and 70 C; 120 um2 against flicker} 60 940 0 0 0.2 0.2 {}
-T {diode on the x side keeps the loop negative} 460 940 0 0 0.2 0.2 {}
-T {class-a stage and z copy} 800 -200 0 0 0.3 0.3 {}
-T {narrow, so the source junction that X forward-biases
-leaks little at 70 C, sized with the filter cell's current density} 860 10 0 0 0.2 0.2 {}
-T {copy of M3, same gate and well} 1260 10 0 0 0.2 0.2 {}
-T {16 nA from the bias diode, eight in series
-M4 on XD doubles it into the 2 pF load} 860 860 0 0 0.2 0.2 {}
-T {copy of M8} 1260 860 0 0 0.2 0.2 {}
-T {compensation} 1600 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -130 0 1 {name=l33 lab=N1}
-C {lab_pin.sym} 1600 -70 0 1 {name=l34 lab=X}
-T {0.6 pF, 0.35 dB of peaking into 2 pF at typical
-bottom plate on the driven node} 1640 -60 0 0 0.2 0.2 {}
-T {n-well to substrate, not in the MOS model} 0 1340 0 0 0.3 0.3 {}
-C {capa.sym} 0 1440 0 0 {name=C2 m=1 value=37f}
-C {lab_pin.sym} 0 1410 0 1 {name=l35 lab=Y}
-C {lab_pin.sym} 0 1470 0 1 {name=l36 lab=VSS}
-T {M1 well, 10.5 x 13 um} 40 1480 0 0 0.2 0.2 {}
-C {capa.sym} 400 1440 0 0 {name=C3 m=1 value=65f}
-C {lab_pin.sym} 400 1410 0 1 {name=l37 lab=X}
-C {lab_pin.sym} 400 1470 0 1 {name=l38 lab=VSS}
-T {shared well of M2, M3 and M4} 440 1480 0 0 0.2 0.2 {}
-T {estimated wire load} 800 1340 0 0 0.3 0.3 {}
-C {capa.sym} 800 1440 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 800 1410 0 1 {name=l39 lab=N1}
-C {lab_pin.sym} 800 1470 0 1 {name=l40 lab=VSS}
-C {capa.sym} 1000 1440 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 1000 1410 0 1 {name=l41 lab=N2}
-C {lab_pin.sym} 1000 1470 0 1 {name=l42 lab=VSS}
-C {capa.sym} 1200 1440 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 1200 1410 0 1 {name=l43 lab=XD}
-C {lab_pin.sym} 1200 1470 0 1 {name=l44 lab=VSS}
-C {capa.sym} 1400 1440 0 0 {name=C7 m=1 value=5f}
-C {lab_pin.sym} 1400 1410 0 1 {name=l45 lab=Z}
-C {lab_pin.sym} 1400 1470 0 1 {name=l46 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=M8A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 280 0 0 {name=lk1g lab=VBN}
-C {lab_pin.sym} 820 250 0 1 {name=lk1d lab=XD}
-C {lab_pin.sym} 820 310 0 1 {name=lk1s lab=M8_1}
-C {lab_pin.sym} 820 280 0 1 {name=lk1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=M8B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 360 0 0 {name=lk2g lab=VBN}
-C {lab_pin.sym} 820 330 0 1 {name=lk2d lab=M8_1}
-C {lab_pin.sym} 820 390 0 1 {name=lk2s lab=M8_2}
-C {lab_pin.sym} 820 360 0 1 {name=lk2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=M8C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 440 0 0 {name=lk3g lab=VBN}
-C {lab_pin.sym} 820 410 0 1 {name=lk3d lab=M8_2}
-C {lab_pin.sym} 820 470 0 1 {name=lk3s lab=M8_3}
-C {lab_pin.sym} 820 440 0 1 {name=lk3b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M8D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 520 0 0 {name=lk4g lab=VBN}
-C {lab_pin.sym} 820 490 0 1 {name=lk4d lab=M8_3}
-C {lab_pin.sym} 820 550 0 1 {name=lk4s lab=M8_4}
-C {lab_pin.sym} 820 520 0 1 {name=lk4b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M8E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 600 0 0 {name=lk5g lab=VBN}
-C {lab_pin.sym} 820 570 0 1 {name=lk5d lab=M8_4}
-C {lab_pin.sym} 820 630 0 1 {name=lk5s lab=M8_5}
-C {lab_pin.sym} 820 600 0 1 {name=lk5b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=M8F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 680 0 0 {name=lk6g lab=VBN}
-C {lab_pin.sym} 820 650 0 1 {name=lk6d lab=M8_5}
-C {lab_pin.sym} 820 710 0 1 {name=lk6s lab=M8_6}
-C {lab_pin.sym} 820 680 0 1 {name=lk6b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 760 0 0 {name=lk7g lab=VBN}
-C {lab_pin.sym} 820 730 0 1 {name=lk7d lab=M8_6}
-C {lab_pin.sym} 820 790 0 1 {name=lk7s lab=M8_7}
-C {lab_pin.sym} 820 760 0 1 {name=lk7b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 840 0 0 {name=M8H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 840 0 0 {name=lk8g lab=VBN}
-C {lab_pin.sym} 820 810 0 1 {name=lk8d lab=M8_7}
-C {lab_pin.sym} 820 870 0 1 {name=lk8s lab=VSS}
-C {lab_pin.sym} 820 840 0 1 {name=lk8b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=M9A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 280 0 0 {name=lk9g lab=VBN}
-C {lab_pin.sym} 1220 250 0 1 {name=lk9d lab=Z}
-C {lab_pin.sym} 1220 310 0 1 {name=lk9s lab=M9_1}
-C {lab_pin.sym} 1220 280 0 1 {name=lk9b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=M9B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 360 0 0 {name=lk10g lab=VBN}
-C {lab_pin.sym} 1220 330 0 1 {name=lk10d lab=M9_1}
-C {lab_pin.sym} 1220 390 0 1 {name=lk10s lab=M9_2}
-C {lab_pin.sym} 1220 360 0 1 {name=lk10b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M9C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 440 0 0 {name=lk11g lab=VBN}
-C {lab_pin.sym} 1220 410 0 1 {name=lk11d lab=M9_2}
-C {lab_pin.sym} 1220 470 0 1 {name=lk11s lab=M9_3}
-C {lab_pin.sym} 1220 440 0 1 {name=lk11b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M9D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 520 0 0 {name=lk12g lab=VBN}
-C {lab_pin.sym} 1220 490 0 1 {name=lk12d lab=M9_3}
-C {lab_pin.sym} 1220 550 0 1 {name=lk12s lab=M9_4}
-C {lab_pin.sym} 1220 520 0 1 {name=lk12b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M9E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 600 0 0 {name=lk13g lab=VBN}
-C {lab_pin.sym} 1220 570 0 1 {name=lk13d lab=M9_4}
-C {lab_pin.sym} 1220 630 0 1 {name=lk13s lab=M9_5}
-C {lab_pin.sym} 1220 600 0 1 {name=lk13b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 680 0 0 {name=M9F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 680 0 0 {name=lk14g lab=VBN}
-C {lab_pin.sym} 1220 650 0 1 {name=lk14d lab=M9_5}
-C {lab_pin.sym} 1220 710 0 1 {name=lk14s lab=M9_6}
-C {lab_pin.sym} 1220 680 0 1 {name=lk14b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M9G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 760 0 0 {name=lk15g lab=VBN}
-C {lab_pin.sym} 1220 730 0 1 {name=lk15d lab=M9_6}
-C {lab_pin.sym} 1220 790 0 1 {name=lk15s lab=M9_7}
-C {lab_pin.sym} 1220 760 0 1 {name=lk15b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 840 0 0 {name=M9H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 840 0 0 {name=lk16g lab=VBN}
-C {lab_pin.sym} 1220 810 0 1 {name=lk16d lab=M9_7}
-C {lab_pin.sym} 1220 870 0 1 {name=lk16s lab=VSS}
-C {lab_pin.sym} 1220 840 0 1 {name=lk16b lab=VSS}
+T {mirror load} 0 180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 280 0 0 {name=l9 lab=N2}
+C {lab_pin.sym} 20 250 0 1 {name=l10 lab=N1}
+C {lab_pin.sym} 20 280 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 310 0 1 {name=l12 lab=M7_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M7B l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 360 0 0 {name=l13 lab=N2}
+C {lab_pin.sym} 20 330 0 1 {name=l14 lab=M7_1}
+C {lab_pin.sym} 20 360 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 390 0 1 {name=l16 lab=VSS}
+T {two in series at 0.75 um, so the M6 diode keeps 150 mV
+and its pole stays clear of the crossover into 2 pF} 60 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M6A l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 280 0 0 {name=l25 lab=N2}
+C {lab_pin.sym} 420 250 0 1 {name=l26 lab=N2}
+C {lab_pin.sym} 420 280 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 420 310 0 1 {name=l28 lab=M6_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=M6B l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 360 0 0 {name=l29 lab=N2}
+C {lab_pin.sym} 420 330 0 1 {name=l30 lab=M6_1}
+C {lab_pin.sym} 420 360 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 420 390 0 1 {name=l32 lab=VSS}
+T {diode on the x side keeps the loop negative} 460 480 0 0 0.2 0.2 {}
+
+T {class-a stage and z copy} 800 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -100 0 0 {name=lk17g lab=N1}
-C {lab_pin.sym} 820 -130 0 1 {name=lk17d lab=VDD}
-C {lab_pin.sym} 820 -70 0 1 {name=lk17s lab=XD}
-C {lab_pin.sym} 820 -100 0 1 {name=lk17b lab=X}
+C {lab_pin.sym} 780 -100 0 0 {name=l41 lab=N1}
+C {lab_pin.sym} 820 -130 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 820 -100 0 1 {name=l43 lab=X}
+C {lab_pin.sym} 820 -70 0 1 {name=l44 lab=XD}
+T {narrow, so the source junction that X forward-biases
+leaks little at 70 C; the filter cell's current density} 860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M4 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -100 0 0 {name=lk19g lab=N1}
-C {lab_pin.sym} 1220 -130 0 1 {name=lk19d lab=VDD}
-C {lab_pin.sym} 1220 -70 0 1 {name=lk19s lab=Z}
-C {lab_pin.sym} 1220 -100 0 1 {name=lk19b lab=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 280 0 0 {name=lmM70g lab=N2}
-C {lab_pin.sym} 20 250 0 1 {name=lmM70d lab=N1}
-C {lab_pin.sym} 20 310 0 1 {name=lmM70s lab=M7_1}
-C {lab_pin.sym} 20 280 0 1 {name=lmM70b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M7B l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 360 0 0 {name=lmM71g lab=N2}
-C {lab_pin.sym} 20 330 0 1 {name=lmM71d lab=M7_1}
-C {lab_pin.sym} 20 390 0 1 {name=lmM71s lab=M7_2}
-C {lab_pin.sym} 20 360 0 1 {name=lmM71b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M7C l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 440 0 0 {name=lmM72g lab=N2}
-C {lab_pin.sym} 20 410 0 1 {name=lmM72d lab=M7_2}
-C {lab_pin.sym} 20 470 0 1 {name=lmM72s lab=M7_3}
-C {lab_pin.sym} 20 440 0 1 {name=lmM72b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M7D l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 520 0 0 {name=lmM73g lab=N2}
-C {lab_pin.sym} 20 490 0 1 {name=lmM73d lab=M7_3}
-C {lab_pin.sym} 20 550 0 1 {name=lmM73s lab=M7_4}
-C {lab_pin.sym} 20 520 0 1 {name=lmM73b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M7E l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=lmM74g lab=N2}
-C {lab_pin.sym} 20 570 0 1 {name=lmM74d lab=M7_4}
-C {lab_pin.sym} 20 630 0 1 {name=lmM74s lab=M7_5}
-C {lab_pin.sym} 20 600 0 1 {name=lmM74b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 680 0 0 {name=M7F l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 680 0 0 {name=lmM75g lab=N2}
-C {lab_pin.sym} 20 650 0 1 {name=lmM75d lab=M7_5}
-C {lab_pin.sym} 20 710 0 1 {name=lmM75s lab=M7_6}
-C {lab_pin.sym} 20 680 0 1 {name=lmM75b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 760 0 0 {name=M7G l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 760 0 0 {name=lmM76g lab=N2}
-C {lab_pin.sym} 20 730 0 1 {name=lmM76d lab=M7_6}
-C {lab_pin.sym} 20 790 0 1 {name=lmM76s lab=M7_7}
-C {lab_pin.sym} 20 760 0 1 {name=lmM76b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=M7H l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 840 0 0 {name=lmM77g lab=N2}
-C {lab_pin.sym} 20 810 0 1 {name=lmM77d lab=M7_7}
-C {lab_pin.sym} 20 870 0 1 {name=lmM77s lab=VSS}
-C {lab_pin.sym} 20 840 0 1 {name=lmM77b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M6A l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 280 0 0 {name=lmM60g lab=N2}
-C {lab_pin.sym} 420 250 0 1 {name=lmM60d lab=N2}
-C {lab_pin.sym} 420 310 0 1 {name=lmM60s lab=M6_1}
-C {lab_pin.sym} 420 280 0 1 {name=lmM60b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=M6B l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 360 0 0 {name=lmM61g lab=N2}
-C {lab_pin.sym} 420 330 0 1 {name=lmM61d lab=M6_1}
-C {lab_pin.sym} 420 390 0 1 {name=lmM61s lab=M6_2}
-C {lab_pin.sym} 420 360 0 1 {name=lmM61b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=M6C l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 440 0 0 {name=lmM62g lab=N2}
-C {lab_pin.sym} 420 410 0 1 {name=lmM62d lab=M6_2}
-C {lab_pin.sym} 420 470 0 1 {name=lmM62s lab=M6_3}
-C {lab_pin.sym} 420 440 0 1 {name=lmM62b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 520 0 0 {name=M6D l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 520 0 0 {name=lmM63g lab=N2}
-C {lab_pin.sym} 420 490 0 1 {name=lmM63d lab=M6_3}
-C {lab_pin.sym} 420 550 0 1 {name=lmM63s lab=M6_4}
-C {lab_pin.sym} 420 520 0 1 {name=lmM63b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M6E l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 600 0 0 {name=lmM64g lab=N2}
-C {lab_pin.sym} 420 570 0 1 {name=lmM64d lab=M6_4}
-C {lab_pin.sym} 420 630 0 1 {name=lmM64s lab=M6_5}
-C {lab_pin.sym} 420 600 0 1 {name=lmM64b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 680 0 0 {name=M6F l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 680 0 0 {name=lmM65g lab=N2}
-C {lab_pin.sym} 420 650 0 1 {name=lmM65d lab=M6_5}
-C {lab_pin.sym} 420 710 0 1 {name=lmM65s lab=M6_6}
-C {lab_pin.sym} 420 680 0 1 {name=lmM65b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 760 0 0 {name=M6G l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 760 0 0 {name=lmM66g lab=N2}
-C {lab_pin.sym} 420 730 0 1 {name=lmM66d lab=M6_6}
-C {lab_pin.sym} 420 790 0 1 {name=lmM66s lab=M6_7}
-C {lab_pin.sym} 420 760 0 1 {name=lmM66b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 840 0 0 {name=M6H l=10u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 840 0 0 {name=lmM67g lab=N2}
-C {lab_pin.sym} 420 810 0 1 {name=lmM67d lab=M6_7}
-C {lab_pin.sym} 420 870 0 1 {name=lmM67s lab=VSS}
-C {lab_pin.sym} 420 840 0 1 {name=lmM67b lab=VSS}
+C {lab_pin.sym} 1180 -100 0 0 {name=l45 lab=N1}
+C {lab_pin.sym} 1220 -130 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 1220 -100 0 1 {name=l47 lab=X}
+C {lab_pin.sym} 1220 -70 0 1 {name=l48 lab=Z}
+T {copy of M3, same gate and well} 1260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l49 lab=VBN}
+C {lab_pin.sym} 820 170 0 1 {name=l50 lab=XD}
+C {lab_pin.sym} 820 200 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 820 230 0 1 {name=l52 lab=M8_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=M8B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 280 0 0 {name=l53 lab=VBN}
+C {lab_pin.sym} 820 250 0 1 {name=l54 lab=M8_1}
+C {lab_pin.sym} 820 280 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 820 310 0 1 {name=l56 lab=M8_2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=M8C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 360 0 0 {name=l57 lab=VBN}
+C {lab_pin.sym} 820 330 0 1 {name=l58 lab=M8_2}
+C {lab_pin.sym} 820 360 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 820 390 0 1 {name=l60 lab=M8_3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=M8D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 440 0 0 {name=l61 lab=VBN}
+C {lab_pin.sym} 820 410 0 1 {name=l62 lab=M8_3}
+C {lab_pin.sym} 820 440 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 820 470 0 1 {name=l64 lab=M8_4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M8E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 520 0 0 {name=l65 lab=VBN}
+C {lab_pin.sym} 820 490 0 1 {name=l66 lab=M8_4}
+C {lab_pin.sym} 820 520 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 820 550 0 1 {name=l68 lab=M8_5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M8F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 600 0 0 {name=l69 lab=VBN}
+C {lab_pin.sym} 820 570 0 1 {name=l70 lab=M8_5}
+C {lab_pin.sym} 820 600 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 820 630 0 1 {name=l72 lab=M8_6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=M8G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 680 0 0 {name=l73 lab=VBN}
+C {lab_pin.sym} 820 650 0 1 {name=l74 lab=M8_6}
+C {lab_pin.sym} 820 680 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 820 710 0 1 {name=l76 lab=M8_7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 760 0 0 {name=l77 lab=VBN}
+C {lab_pin.sym} 820 730 0 1 {name=l78 lab=M8_7}
+C {lab_pin.sym} 820 760 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 820 790 0 1 {name=l80 lab=VSS}
+T {16 nA from the bias diode; M4 on XD doubles it
+into the 2 pF load} 860 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 200 0 0 {name=l81 lab=VBN}
+C {lab_pin.sym} 1220 170 0 1 {name=l82 lab=Z}
+C {lab_pin.sym} 1220 200 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1220 230 0 1 {name=l84 lab=M9_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=M9B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 280 0 0 {name=l85 lab=VBN}
+C {lab_pin.sym} 1220 250 0 1 {name=l86 lab=M9_1}
+C {lab_pin.sym} 1220 280 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1220 310 0 1 {name=l88 lab=M9_2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=M9C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 360 0 0 {name=l89 lab=VBN}
+C {lab_pin.sym} 1220 330 0 1 {name=l90 lab=M9_2}
+C {lab_pin.sym} 1220 360 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 1220 390 0 1 {name=l92 lab=M9_3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M9D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 440 0 0 {name=l93 lab=VBN}
+C {lab_pin.sym} 1220 410 0 1 {name=l94 lab=M9_3}
+C {lab_pin.sym} 1220 440 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1220 470 0 1 {name=l96 lab=M9_4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M9E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 520 0 0 {name=l97 lab=VBN}
+C {lab_pin.sym} 1220 490 0 1 {name=l98 lab=M9_4}
+C {lab_pin.sym} 1220 520 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1220 550 0 1 {name=l100 lab=M9_5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M9F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l101 lab=VBN}
+C {lab_pin.sym} 1220 570 0 1 {name=l102 lab=M9_5}
+C {lab_pin.sym} 1220 600 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 1220 630 0 1 {name=l104 lab=M9_6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 680 0 0 {name=M9G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 680 0 0 {name=l105 lab=VBN}
+C {lab_pin.sym} 1220 650 0 1 {name=l106 lab=M9_6}
+C {lab_pin.sym} 1220 680 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1220 710 0 1 {name=l108 lab=M9_7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M9H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 760 0 0 {name=l109 lab=VBN}
+C {lab_pin.sym} 1220 730 0 1 {name=l110 lab=M9_7}
+C {lab_pin.sym} 1220 760 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1220 790 0 1 {name=l112 lab=VSS}
+T {copy of M8} 1260 820 0 0 0.2 0.2 {}
+
+T {pair bias} 1600 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M5 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -100 0 0 {name=l113 lab=VBP}
+C {lab_pin.sym} 1620 -130 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 1620 -100 0 1 {name=l115 lab=Y}
+C {lab_pin.sym} 1620 -70 0 1 {name=l116 lab=VBP}
+T {replica of M1 at a sixth of its size and current,
+with its well on Y as in the filter cell} 1660 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M10A l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 200 0 0 {name=l117 lab=VBN}
+C {lab_pin.sym} 1620 170 0 1 {name=l118 lab=VBP}
+C {lab_pin.sym} 1620 200 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1620 230 0 1 {name=l120 lab=M10_1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=M10B l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 280 0 0 {name=l121 lab=VBN}
+C {lab_pin.sym} 1620 250 0 1 {name=l122 lab=M10_1}
+C {lab_pin.sym} 1620 280 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1620 310 0 1 {name=l124 lab=M10_2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 360 0 0 {name=M10C l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 360 0 0 {name=l125 lab=VBN}
+C {lab_pin.sym} 1620 330 0 1 {name=l126 lab=M10_2}
+C {lab_pin.sym} 1620 360 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1620 390 0 1 {name=l128 lab=M10_3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=M10D l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 440 0 0 {name=l129 lab=VBN}
+C {lab_pin.sym} 1620 410 0 1 {name=l130 lab=M10_3}
+C {lab_pin.sym} 1620 440 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 1620 470 0 1 {name=l132 lab=M10_4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M10E l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 520 0 0 {name=l133 lab=VBN}
+C {lab_pin.sym} 1620 490 0 1 {name=l134 lab=M10_4}
+C {lab_pin.sym} 1620 520 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1620 550 0 1 {name=l136 lab=M10_5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M10F l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 600 0 0 {name=l137 lab=VBN}
+C {lab_pin.sym} 1620 570 0 1 {name=l138 lab=M10_5}
+C {lab_pin.sym} 1620 600 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1620 630 0 1 {name=l140 lab=M10_6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 680 0 0 {name=M10G l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 680 0 0 {name=l141 lab=VBN}
+C {lab_pin.sym} 1620 650 0 1 {name=l142 lab=M10_6}
+C {lab_pin.sym} 1620 680 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1620 710 0 1 {name=l144 lab=M10_7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=M10H l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 760 0 0 {name=l145 lab=VBN}
+C {lab_pin.sym} 1620 730 0 1 {name=l146 lab=M10_7}
+C {lab_pin.sym} 1620 760 0 1 {name=l147 lab=VSS}
+C {lab_pin.sym} 1620 790 0 1 {name=l148 lab=VSS}
+T {4 nA sink for the replica} 1660 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -130 0 1 {name=l149 lab=VBP}
+C {lab_pin.sym} 2200 -70 0 1 {name=l150 lab=VDD}
+T {1 pF holds VBP to VDD, because the X swing reaches VBP
+through the gate-to-well capacitance of M2 and cost 45 deg
+of margin without it} 2240 -60 0 0 0.2 0.2 {}
+
+T {compensation} 2800 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -130 0 1 {name=l151 lab=N1}
+C {lab_pin.sym} 2800 -70 0 1 {name=l152 lab=X}
+T {1.2 pF for 60 deg into 2 pF, bottom plate on the driven node} 2840 -60 0 0 0.2 0.2 {}
+
+T {n-well to substrate, not in the MOS model} 0 1000 0 0 0.3 0.3 {}
+C {capa.sym} 0 1100 0 0 {name=C2 m=1 value=60f}
+C {lab_pin.sym} 0 1070 0 1 {name=l153 lab=Y}
+C {lab_pin.sym} 0 1130 0 1 {name=l154 lab=VSS}
+T {shared well of M1 and M5} 40 1140 0 0 0.2 0.2 {}
+C {capa.sym} 400 1100 0 0 {name=C3 m=1 value=85f}
+C {lab_pin.sym} 400 1070 0 1 {name=l155 lab=X}
+C {lab_pin.sym} 400 1130 0 1 {name=l156 lab=VSS}
+T {shared well of M2, M3 and M4} 440 1140 0 0 0.2 0.2 {}
+
+T {estimated wire load} 800 1000 0 0 0.3 0.3 {}
+C {capa.sym} 800 1100 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 800 1070 0 1 {name=l157 lab=N1}
+C {lab_pin.sym} 800 1130 0 1 {name=l158 lab=VSS}
+C {capa.sym} 1000 1100 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 1000 1070 0 1 {name=l159 lab=N2}
+C {lab_pin.sym} 1000 1130 0 1 {name=l160 lab=VSS}
+C {capa.sym} 1200 1100 0 0 {name=C6 m=1 value=5f}
+C {lab_pin.sym} 1200 1070 0 1 {name=l161 lab=XD}
+C {lab_pin.sym} 1200 1130 0 1 {name=l162 lab=VSS}
+C {capa.sym} 1400 1100 0 0 {name=C7 m=1 value=5f}
+C {lab_pin.sym} 1400 1070 0 1 {name=l163 lab=Z}
+C {lab_pin.sym} 1400 1130 0 1 {name=l164 lab=VSS}
+C {capa.sym} 1600 1100 0 0 {name=C9 m=1 value=5f}
+C {lab_pin.sym} 1600 1070 0 1 {name=l165 lab=VBP}
+C {lab_pin.sym} 1600 1130 0 1 {name=l166 lab=VSS}

@@ -70,7 +70,7 @@ def schematic():
                  f'value=".param wu={UNIT_UM}u lu={UNIT_UM}u"}}')
     lines.append(text(f"unit {UNIT_UM} um square, fixed part {FIXED_UNITS} units\n"
                       "codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),\n"
-                      "which covers the untrimmed cutoff at ss and ff with 4 % to spare", -560, -100))
+                      "which covers the untrimmed cutoff at ss and ff with 10 % to spare", -560, -100))
     lines.append(text("thick-oxide switches, because the lv device leaks\n"
                       "below 0.4 Gohm when off at ff and 70 C", -560, -20))
     lines.append(text("bottom-plate wire loads are 2 fF of route and 0.5 fF a unit", -560, 40))

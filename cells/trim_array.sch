@@ -16,7 +16,7 @@ C {iopin.sym} -560 -280 0 0 {name=p8 lab=VSS}
 C {code_shown.sym} -560 -160 0 0 {name=s1 only_toplevel=false value=".param wu=8.87u lu=8.87u"}
 T {unit 8.87 um square, fixed part 34 units
 codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),
-which covers the untrimmed cutoff at ss and ff with 4 % to spare} -560 -100 0 0 0.2 0.2 {}
+which covers the untrimmed cutoff at ss and ff with 10 % to spare} -560 -100 0 0 0.2 0.2 {}
 T {thick-oxide switches, because the lv device leaks
 below 0.4 Gohm when off at ff and 70 C} -560 -20 0 0 0.2 0.2 {}
 T {bottom-plate wire loads are 2 fF of route and 0.5 fF a unit} -560 40 0 0 0.2 0.2 {}

@@ -1,13 +1,12 @@
 * ledgelowpass: lpf_core with each X joined to its XD, bias and output buffer
 * the buffer's Z joins XD, so M4 doubles the drive into OUT
-* CCII1 has a VBP of its own, because its X swings with IN above the cutoff
 
 .subckt ledgelowpass VDD VSS IN OUT VCM IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-xbias VDD VSS IBIAS VBP1 VBP2 VCM bias
+xbias VDD VSS IBIAS VCM bias
 
-xcore IN A B B X1 X1 X2 X2 VCM VBP1 VBP2 IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS lpf_core
+xcore IN A B B X1 X1 X2 X2 VCM IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS lpf_core
 
-xbuffer B OUT OUT OUT VBP2 IBIAS VDD VSS ccii_buffer
+xbuffer B OUT OUT OUT IBIAS VDD VSS ccii_buffer
 
 .ends ledgelowpass

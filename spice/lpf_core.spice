@@ -1,11 +1,11 @@
 * lpf_core, typed out by spice/lpf_core.py
 * Y1, X1, XD1, X2 and XD2 are pins so that the loop bench can open each follower
 
-.subckt lpf_core IN A B Y1 X1 XD1 X2 XD2 VCM VBP1 VBP2 VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt lpf_core IN A B Y1 X1 XD1 X2 XD2 VCM VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * conveyors
-xccii1 Y1 X1 XD1 A VBP1 VBN VDD VSS ccii
-xccii2 VCM X2 XD2 B VBP2 VBN VDD VSS ccii
+xccii1 Y1 X1 XD1 A VBN VDD VSS ccii
+xccii2 VCM X2 XD2 B VBN VDD VSS ccii
 
 * r1, 15 units of 341 kohm
 xr1_1 IN r1_1 VSS rppd w=0.5u l=663u b=0 m=1
