@@ -105,6 +105,10 @@ all the set-up on a fresh machine:
     .ci/top     # builds the netlists and runs the top bench at typical, printing its figures
     .ci/run     # builds, runs the unit tests, then signoff run on each configuration in signoff/
 
+Both install the distribution packages that they use (make, patch, python3,
+git) when they are missing. Once that is done, `make top` and `make test` do
+the same two jobs, and `make test` is what CI runs.
+
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is on the pending list.
 
