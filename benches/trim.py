@@ -82,11 +82,13 @@ def main():
 
     untrimmed = simulate(deck(header, netlists, RESET_CODE), folder, "reset_code")
 
+    error = error_pct(untrimmed)
+
     print("note: the model is not built, so the reset code stands in for the trimmed code")
     print(f"code = {RESET_CODE}")
     print(f"fc_khz = {untrimmed / 1000:.5g}")
-    print(f"fc_untrimmed_error_pct = {error_pct(untrimmed):.4g}")
-    print(f"fc_error_pct = {error_pct(untrimmed):.4g}")
+    print(f"fc_untrimmed_error_pct = {error:.4g}")
+    print(f"fc_error_pct = {error:.4g}")
 
 
 if __name__ == "__main__":

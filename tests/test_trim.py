@@ -10,12 +10,16 @@ import trim
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def cutoff_of_ideal_lowpass(f0_hz):
+def cutoff_of(netlist, params=""):
     with tempfile.TemporaryDirectory() as folder:
         header = Path(folder) / "header.spice"
-        header.write_text(f".param vdd=0.5 vddd=1.2 f0={f0_hz}\n")
-        text = trim.deck(header, [CASES / "ideal_lowpass.spice"], trim.RESET_CODE, levels=[])
-        return trim.simulate(text, folder, "ideal")
+        header.write_text(f".param vdd=0.5 vddd=1.2 {params}\n")
+        text = trim.deck(header, [netlist], trim.RESET_CODE, levels=[])
+        return trim.simulate(text, folder, "case")
+
+
+def cutoff_of_ideal_lowpass(f0_hz):
+    return cutoff_of(CASES / "ideal_lowpass.spice", f"f0={f0_hz}")
 
 
 class CutoffOfKnownFilter(unittest.TestCase):
@@ -47,12 +51,8 @@ class BrokenInput(unittest.TestCase):
             trim.parse_cutoff("fc_hz               =  -4.0e+03\n")
 
     def test_simulator_error(self):
-        with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(".param vdd=0.5 vddd=1.2\n")
-            text = trim.deck(header, [Path(folder) / "missing.spice"], trim.RESET_CODE, levels=[])
-            with self.assertRaises(trim.MeasurementError):
-                trim.simulate(text, folder, "broken")
+        with self.assertRaises(trim.MeasurementError):
+            cutoff_of(CASES / "missing.spice")
 
 
 if __name__ == "__main__":
