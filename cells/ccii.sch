@@ -237,30 +237,3 @@ C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1
 C {lab_pin.sym} 2800 -130 0 1 {name=l151 lab=N1}
 C {lab_pin.sym} 2800 -70 0 1 {name=l152 lab=X}
 T {0.3 pF, bottom plate on the driven node} 2840 -60 0 0 0.2 0.2 {}
-
-T {n-well to substrate, not in the MOS model} 0 1000 0 0 0.3 0.3 {}
-C {capa.sym} 0 1100 0 0 {name=C2 m=1 value=50f}
-C {lab_pin.sym} 0 1070 0 1 {name=l153 lab=Y}
-C {lab_pin.sym} 0 1130 0 1 {name=l154 lab=VSS}
-T {shared well of M1 and M5} 40 1140 0 0 0.2 0.2 {}
-C {capa.sym} 400 1100 0 0 {name=C3 m=1 value=75f}
-C {lab_pin.sym} 400 1070 0 1 {name=l155 lab=X}
-C {lab_pin.sym} 400 1130 0 1 {name=l156 lab=VSS}
-T {shared well of M2, M3 and M4} 440 1140 0 0 0.2 0.2 {}
-
-T {estimated wire load} 800 1000 0 0 0.3 0.3 {}
-C {capa.sym} 800 1100 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 800 1070 0 1 {name=l157 lab=N1}
-C {lab_pin.sym} 800 1130 0 1 {name=l158 lab=VSS}
-C {capa.sym} 1000 1100 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 1000 1070 0 1 {name=l159 lab=N2}
-C {lab_pin.sym} 1000 1130 0 1 {name=l160 lab=VSS}
-C {capa.sym} 1200 1100 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 1200 1070 0 1 {name=l161 lab=XD}
-C {lab_pin.sym} 1200 1130 0 1 {name=l162 lab=VSS}
-C {capa.sym} 1400 1100 0 0 {name=C7 m=1 value=5f}
-C {lab_pin.sym} 1400 1070 0 1 {name=l163 lab=Z}
-C {lab_pin.sym} 1400 1130 0 1 {name=l164 lab=VSS}
-C {capa.sym} 1600 1100 0 0 {name=C9 m=1 value=5f}
-C {lab_pin.sym} 1600 1070 0 1 {name=l165 lab=VBP}
-C {lab_pin.sym} 1600 1130 0 1 {name=l166 lab=VSS}

@@ -6,11 +6,17 @@ import sys
 R1_UNITS = 15
 R2_UNITS = 14
 UNIT = "rppd w=0.5u l=663u b=0 m=1"
+Y_WELL = "50f"
+X_WELL = "75f"
 
 
 def chain(name, start, end, units):
     nodes = [start] + [f"{name}_{n}" for n in range(1, units)] + [end]
     return [f"x{name}_{n + 1} {nodes[n]} {nodes[n + 1]} VSS {UNIT}" for n in range(units)]
+
+
+def wells(number, y, x):
+    return [f"cwelly{number} {y} VSS {Y_WELL}", f"cwellx{number} {x} VSS {X_WELL}"]
 
 
 def netlist():
@@ -23,6 +29,10 @@ def netlist():
         "* conveyors",
         "xccii1 Y1 X1 XD1 A VBN VDD VSS ccii",
         "xccii2 VCM X2 XD2 B VBN VDD VSS ccii",
+        "",
+        "* n-well to substrate of each conveyor's y and x wells, which the kit's extraction leaves out",
+        *wells("1", "Y1", "X1"),
+        *wells("2", "VCM", "X2"),
         "",
         f"* r1, {R1_UNITS} units of 341 kohm",
         *chain("r1", "IN", "X1", R1_UNITS),

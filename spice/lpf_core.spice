@@ -7,6 +7,12 @@
 xccii1 Y1 X1 XD1 A VBN VDD VSS ccii
 xccii2 VCM X2 XD2 B VBN VDD VSS ccii
 
+* n-well to substrate of each conveyor's y and x wells, which the kit's extraction leaves out
+cwelly1 Y1 VSS 50f
+cwellx1 X1 VSS 75f
+cwelly2 VCM VSS 50f
+cwellx2 X2 VSS 75f
+
 * r1, 15 units of 341 kohm
 xr1_1 IN r1_1 VSS rppd w=0.5u l=663u b=0 m=1
 xr1_2 r1_1 r1_2 VSS rppd w=0.5u l=663u b=0 m=1
