@@ -3,8 +3,10 @@ export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist top test unit signoff clean
+.PHONY: all netlist layout rules picture top test unit signoff clean
 
 all: netlist
 
@@ -23,16 +25,31 @@ spice/lpf_core.spice: spice/lpf_core.py
 cells/trim_array.sch: cells/trim_array.py
 	python3 $< > $@
 
+layout: $(LAYOUTS)
+
+# Magic exits 0 after an error in its script, so the rule checks that the GDS was written
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+rules: layout
+	python3 layout/rules.py $(LAYOUTS)
+
+picture: build/layout/trim_array.gds
+	python3 layout/picture.py $< doc/trim_array.png
+
 # main job: the whole circuit from power-up at the typical corner
 top: netlist
 	signoff sim signoff/ledgelowpass.toml top --corner typical
 
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	python3 tests/run_unit.py
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

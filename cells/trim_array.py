@@ -20,17 +20,9 @@ def label(name, x, y, net, flip=0):
 def cap(name, x, y, top, bottom, units, labels):
     return [
         f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
-        f"w=wu l=lu m={units} spiceprefix=X}}",
+        f"w={UNIT_UM}u l={UNIT_UM}u m={units} spiceprefix=X}}",
         label(next(labels), x, y - 30, top, 1),
         label(next(labels), x, y + 30, bottom, 1),
-    ]
-
-
-def wire_load(name, x, y, net, value, labels):
-    return [
-        f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}",
-        label(next(labels), x, y - 30, net, 1),
-        label(next(labels), x, y + 30, "VSS", 1),
     ]
 
 
@@ -52,8 +44,6 @@ def sub_bank(bank, top, y, labels):
         plate = f"BP{bank}_{bit}"
         lines += cap(f"C{bank}_{bit}", x, y, top, plate, 2**bit, labels)
         lines += switch(f"M{bank}_{bit}", x - 20, y + 140, plate, f"TRIM{bit}", labels)
-        lines += wire_load(f"CW{bank}_{bit}", x + 160, y + 80, plate,
-                           f"{2 + 0.5 * 2**bit:g}f", labels)
     return lines
 
 
@@ -66,21 +56,17 @@ def schematic():
     for number, (kind, net) in enumerate(pins, 1):
         lines.append(f"C {{{kind}.sym}} -560 {-600 + 40 * number} 0 0 {{name=p{number} lab={net}}}")
 
-    lines.append(f'C {{code_shown.sym}} -560 -160 0 0 {{name=s1 only_toplevel=false '
-                 f'value=".param wu={UNIT_UM}u lu={UNIT_UM}u"}}')
     lines.append(text(f"unit {UNIT_UM} um square, fixed part {FIXED_UNITS} units\n"
                       "codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),\n"
                       "which covers the untrimmed cutoff at ss and ff with 10 % to spare", -560, -100))
     lines.append(text("thick-oxide switches, because the lv device leaks\n"
                       "below 0.4 Gohm when off at ff and 70 C", -560, -20))
-    lines.append(text("bottom-plate wire loads are 2 fF of route and 0.5 fF a unit", -560, 40))
+    lines.append(text("drawn by layout/trim_array.tcl, whose extraction gives the wire loads;\n"
+                      "the dummy ring has both plates on VSS and is left out here", -560, 40))
 
     for bank, top in ((1, "A"), (2, "B"), (3, "B")):
         lines += sub_bank(bank, top, 600 * bank - 400, labels)
 
-    lines += wire_load("CWA", -400, 200, "A", "20f", labels)
-    lines += wire_load("CWB", -200, 200, "B", "20f", labels)
-    lines.append(text("estimated wire load", -440, 120))
     return "\n".join(lines) + "\n"
 
 
