@@ -14,7 +14,7 @@ set rows 13
 set columns 15
 set a_columns {1 4 7 10 13}
 
-set track_pitch 0.6
+set track_pitch 0.9
 set track_width 0.3
 set bus_pitch 1.2
 set bus_width 0.38
