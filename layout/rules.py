@@ -118,11 +118,15 @@ def wide_lines(layout, cell):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        pairs = metal.separation_check(wide, round(space / dbu), False, db.Region.Projection, None,
-                                       round(run / dbu) + 1, None)
+        # every space under the limit over a long enough run, kept where one side is a wide line
+        pairs = metal.space_check(round(space / dbu), False, db.Region.Projection, None, round(run / dbu) + 1, None)
+        wide_edges = wide.edges()
         seen = set()
         for pair in pairs.each():
-            measured_run = run_length(pair.first, pair.second) * dbu
+            measured_run = 0.0
+            for mine, other in ((pair.first, pair.second), (pair.second, pair.first)):
+                for part in (db.Edges([mine]) & wide_edges).each():
+                    measured_run = max(measured_run, run_length(part, other) * dbu)
             measured_space = edge_space(pair.first, pair.second) * dbu
             box = pair.bbox()
             if measured_run <= run or measured_space >= space or str(box) in seen:
