@@ -10,7 +10,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg1
                                 "tech", "sg13g2.lyp")
 
 
-def main(gds, png, width=900, height=900):
+def main(gds, png, width=800, height=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

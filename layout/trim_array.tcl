@@ -1,5 +1,3 @@
-# trim_array: three cap_cmim sub-banks on one common centroid, switches along the bottom edge
-
 drc off
 crashbackups stop
 file mkdir build/layout
