@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 rules: layout
-	python3 layout/rules.py $(LAYOUTS)
+	python3 layout/rules.py build/layout/*.gds
 
 picture: build/layout/trim_array.gds
 	python3 layout/picture.py $< doc/trim_array.png
