@@ -1,0 +1,5 @@
+* stand-in for trim_array with ideal capacitors: 10 pF on A, 3 pF on B
+.subckt trim_array A B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS
+ca A VSS 10p
+cb B VSS 3p
+.ends
