@@ -41,6 +41,8 @@ proc place {cell x y} {
 }
 
 # device cells
+# The top-plate contact covers 40 % of the unit's width, which keeps the TopMetal1 of the
+# A and B columns 6 um apart and so halves their coupling.
 load trim_array_unit
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit ccov 40 doports 0]]
 save trim_array_unit
@@ -66,7 +68,7 @@ proc half_cells {wanted} {
     set cells {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            if {([lsearch $wanted $column] < 0) == 0} {
+            if {[lsearch $wanted $column] >= 0} {
                 set index [expr {$row * $columns + $column}]
                 set mirror [expr {($rows - 1 - $row) * $columns + $columns - 1 - $column}]
                 if {$index < $mirror} {
