@@ -42,7 +42,7 @@ proc place {cell x y} {
 
 # device cells
 # The top-plate contact covers 40 % of the unit's width, which keeps the TopMetal1 of the
-# A and B columns 6 um apart and so halves their coupling.
+# A and B columns 6 um apart and cuts their coupling to less than half.
 load trim_array_unit
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $unit l $unit ccov 40 doports 0]]
 save trim_array_unit
