@@ -25,6 +25,12 @@ spice/lpf_core.spice: spice/lpf_core.py
 cells/trim_array.sch: cells/trim_array.py
 	python3 $< > $@
 
+cells/ccii.sch cells/ccii_buffer.sch: cells/%.sch: cells/ccii.py cells/schematic.py
+	python3 $< $* > $@
+
+cells/bias.sch: cells/bias.py cells/schematic.py
+	python3 $< > $@
+
 layout: $(LAYOUTS)
 
 # Magic exits 0 after an error in its script, so the rule checks that the GDS was written

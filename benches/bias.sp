@@ -9,13 +9,16 @@ vddd vddd 0 dc {vddd}
 iref vdd ibias dc 10n
 vsig sig 0 dc 0
 
+* the circuit's temperature, for the design value of vcm
+btemp celsius 0 v=temper
+
 .param tstop=2m
 .csparam tstop={tstop}
 .tran 10u {tstop} 0 10u
 
 .control
 set num_threads=1
-save vdd vcm ibias vdd#branch
+save vdd vcm ibias vdd#branch celsius
 save xdut.xcore.xccii1.vbp xdut.xcore.xccii2.vbp xdut.xbuffer.vbp
 save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids]
 save @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids]
@@ -24,6 +27,15 @@ save @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm8a.nsg13
 save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids]
 save @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xm1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm2.nsg13_lv_pmos[ids]
+* source and drain junctions of every device in a signal well
+save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijd]
+save @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijd]
+save @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijd]
+save @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijd]
+save @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijd]
+save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijd] @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijd]
+save @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijd] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijd]
+save @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijd]
 run
 
 * values at the end of the run, printed only if the run got there
@@ -33,12 +45,17 @@ if time[last] lt tstop*(1 - 1e-9)
   quit
 end
 
-let vcm_error_mv = 1000*(vcm[last] - vdd[last]/2)
+* design value: the divider's upper diode has 16 times the W/L of the lower one,
+* so VCM sits n kT/2q ln 16 above VDD/2, with n = 1.2 for the kit's lv PMOS there
+let kelvin = celsius[last] + 273.15
+let vcm_design = vdd[last]/2 + 1.2*8.617e-5*kelvin/2*ln(16)
+let vcm_error_mv = 1000*(vcm[last] - vcm_design)
+let vcm_offset_mv = 1000*(vcm[last] - vdd[last]/2)
 let vbn_v = ibias[last]
 let vbp_ccii1_v = xdut.xcore.xccii1.vbp[last]
 let vbp_ccii2_v = xdut.xcore.xccii2.vbp[last]
 let vbp_buffer_v = xdut.xbuffer.vbp[last]
-print vcm_error_mv vbn_v vbp_ccii1_v vbp_ccii2_v vbp_buffer_v
+print vcm_error_mv vcm_offset_mv vbn_v vbp_ccii1_v vbp_ccii2_v vbp_buffer_v
 
 * conveyors: input pair, class-A device, sink and pair replica
 let ccii1_m1_na = 1e9*@n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids][last]
@@ -59,6 +76,15 @@ let buffer_m3_na = 1e9*@n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids][last]
 let buffer_m8_na = 1e9*@n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids][last]
 let buffer_replica_na = 1e9*@n.xdut.xbuffer.xm5.nsg13_lv_pmos[ids][last]
 print buffer_m1_na buffer_m2_na buffer_m3_na buffer_m8_na buffer_replica_na
+
+* junction current into each signal well, from its sources and drains
+let well_ccii1_y_pa = 1e12*(@n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijd][last])
+let well_ccii1_x_pa = 1e12*(@n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijd][last])
+let well_ccii2_y_pa = 1e12*(@n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijd][last])
+let well_ccii2_x_pa = 1e12*(@n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijd][last])
+let well_buffer_y_pa = 1e12*(@n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijd][last] + @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijd][last])
+let well_buffer_x_pa = 1e12*(@n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijd][last] + @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijd][last] + @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijd][last])
+print well_ccii1_y_pa well_ccii1_x_pa well_ccii2_y_pa well_ccii2_x_pa well_buffer_y_pa well_buffer_x_pa
 
 * bias cell branches
 let bias_reference_na = 1e9*@n.xdut.xbias.xm1a.nsg13_lv_nmos[ids][last]

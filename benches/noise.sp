@@ -46,12 +46,17 @@ foreach device xm6c xm6d xm7c xm7d
   let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$nmos "^2
   let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$nmos "^2
 end
-foreach stack xm8 xm9 xm10
+foreach stack xm8 xm9
   foreach letter a b c d e f g h
     let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$stack$letter$nmos "^2
     let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$stack$letter$nmos "^2
     let buffer = buffer + "inoise_total_n.xdut.xbuffer.$stack$letter$nmos "^2
   end
+end
+foreach letter a b c d
+  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.xm10$letter$nmos "^2
+  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.xm10$letter$nmos "^2
+  let buffer = buffer + "inoise_total_n.xdut.xbuffer.xm10$letter$nmos "^2
 end
 
 * bias cell

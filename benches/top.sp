@@ -33,12 +33,16 @@ meas tran c1 integ q2 from=3m to=7m
 meas tran s2 integ q3 from=3m to=7m
 meas tran c2 integ q4 from=3m to=7m
 meas tran vcm_v find v(vcm) at=2m
+meas tran vcm_early find v(vcm) at=1m
 let idd_na = -1e9*idd_avg
 let a500 = 2*sqrt(s1^2 + c1^2)/4m
 let a16k = 2*sqrt(s2^2 + c2^2)/4m
 let gain_500_db = db(a500/37.5m)
 let gain_16k_db = db(a16k/37.5m)
 let rejection_db = gain_500_db - gain_16k_db
-print idd_na gain_500_db gain_16k_db rejection_db vcm_v
+
+* vcm must have settled before the tones start
+let vcm_settling_mv = 1000*abs(vcm_v - vcm_early)
+print idd_na gain_500_db gain_16k_db rejection_db vcm_v vcm_settling_mv
 .endc
 .end

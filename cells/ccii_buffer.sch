@@ -4,238 +4,237 @@ K {}
 V {}
 S {}
 E {}
-T {bulk-driven ccii+, output buffer} -560 -560 0 0 0.4 0.4 {}
-C {ipin.sym} -520 -460 0 0 {name=p1 lab=Y}
-C {iopin.sym} -520 -420 0 0 {name=p2 lab=X}
-C {iopin.sym} -520 -380 0 0 {name=p3 lab=XD}
-C {iopin.sym} -520 -340 0 0 {name=p4 lab=Z}
-C {ipin.sym} -520 -300 0 0 {name=p5 lab=VBN}
-C {iopin.sym} -520 -260 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -520 -220 0 0 {name=p7 lab=VSS}
-
-T {input pair} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=10u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=VBP}
-C {lab_pin.sym} 20 -130 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=Y}
-C {lab_pin.sym} 20 -70 0 1 {name=l4 lab=N1}
-T {24 nA, because the buffer's noise reaches OUT unfiltered
-150 um2 against flicker noise} 60 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M2 l=10u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -100 0 0 {name=l5 lab=VBP}
-C {lab_pin.sym} 420 -130 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 420 -100 0 1 {name=l7 lab=X}
-C {lab_pin.sym} 420 -70 0 1 {name=l8 lab=N2}
-T {matched to M1} 460 -60 0 0 0.2 0.2 {}
-
-T {mirror load} 0 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M7A l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 280 0 0 {name=l9 lab=N2}
-C {lab_pin.sym} 20 250 0 1 {name=l10 lab=N1}
-C {lab_pin.sym} 20 280 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 310 0 1 {name=l12 lab=M7_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M7B l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 360 0 0 {name=l13 lab=N2}
-C {lab_pin.sym} 20 330 0 1 {name=l14 lab=M7_1}
-C {lab_pin.sym} 20 360 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 390 0 1 {name=l16 lab=VSS}
-T {two in series at 0.75 um, so the M6 diode keeps 150 mV
-and its pole stays clear of the crossover into 2 pF} 60 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=M6A l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 280 0 0 {name=l25 lab=N2}
-C {lab_pin.sym} 420 250 0 1 {name=l26 lab=N2}
-C {lab_pin.sym} 420 280 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 420 310 0 1 {name=l28 lab=M6_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=M6B l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 360 0 0 {name=l29 lab=N2}
-C {lab_pin.sym} 420 330 0 1 {name=l30 lab=M6_1}
-C {lab_pin.sym} 420 360 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 420 390 0 1 {name=l32 lab=VSS}
-T {diode on the x side keeps the loop negative} 460 480 0 0 0.2 0.2 {}
-
-T {class-a stage and z copy} 800 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -100 0 0 {name=l41 lab=N1}
-C {lab_pin.sym} 820 -130 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 820 -100 0 1 {name=l43 lab=X}
-C {lab_pin.sym} 820 -70 0 1 {name=l44 lab=XD}
-T {narrow, so the source junction that X forward-biases
-leaks little at 70 C; the filter cell's current density} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M4 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -100 0 0 {name=l45 lab=N1}
-C {lab_pin.sym} 1220 -130 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 1220 -100 0 1 {name=l47 lab=X}
-C {lab_pin.sym} 1220 -70 0 1 {name=l48 lab=Z}
-T {copy of M3, same gate and well} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l49 lab=VBN}
-C {lab_pin.sym} 820 170 0 1 {name=l50 lab=XD}
-C {lab_pin.sym} 820 200 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 820 230 0 1 {name=l52 lab=M8_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=M8B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 280 0 0 {name=l53 lab=VBN}
-C {lab_pin.sym} 820 250 0 1 {name=l54 lab=M8_1}
-C {lab_pin.sym} 820 280 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 820 310 0 1 {name=l56 lab=M8_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=M8C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 360 0 0 {name=l57 lab=VBN}
-C {lab_pin.sym} 820 330 0 1 {name=l58 lab=M8_2}
-C {lab_pin.sym} 820 360 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 820 390 0 1 {name=l60 lab=M8_3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=M8D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 440 0 0 {name=l61 lab=VBN}
-C {lab_pin.sym} 820 410 0 1 {name=l62 lab=M8_3}
-C {lab_pin.sym} 820 440 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 820 470 0 1 {name=l64 lab=M8_4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=M8E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 520 0 0 {name=l65 lab=VBN}
-C {lab_pin.sym} 820 490 0 1 {name=l66 lab=M8_4}
-C {lab_pin.sym} 820 520 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 820 550 0 1 {name=l68 lab=M8_5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M8F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 600 0 0 {name=l69 lab=VBN}
-C {lab_pin.sym} 820 570 0 1 {name=l70 lab=M8_5}
-C {lab_pin.sym} 820 600 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 820 630 0 1 {name=l72 lab=M8_6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 680 0 0 {name=M8G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 680 0 0 {name=l73 lab=VBN}
-C {lab_pin.sym} 820 650 0 1 {name=l74 lab=M8_6}
-C {lab_pin.sym} 820 680 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 820 710 0 1 {name=l76 lab=M8_7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 760 0 0 {name=M8H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 760 0 0 {name=l77 lab=VBN}
-C {lab_pin.sym} 820 730 0 1 {name=l78 lab=M8_7}
-C {lab_pin.sym} 820 760 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 820 790 0 1 {name=l80 lab=VSS}
-T {16 nA from the bias diode; M4 on XD doubles it
-into the 2 pF load} 860 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M9A l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l81 lab=VBN}
-C {lab_pin.sym} 1220 170 0 1 {name=l82 lab=Z}
-C {lab_pin.sym} 1220 200 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1220 230 0 1 {name=l84 lab=M9_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 280 0 0 {name=M9B l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 280 0 0 {name=l85 lab=VBN}
-C {lab_pin.sym} 1220 250 0 1 {name=l86 lab=M9_1}
-C {lab_pin.sym} 1220 280 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 1220 310 0 1 {name=l88 lab=M9_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=M9C l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 360 0 0 {name=l89 lab=VBN}
-C {lab_pin.sym} 1220 330 0 1 {name=l90 lab=M9_2}
-C {lab_pin.sym} 1220 360 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1220 390 0 1 {name=l92 lab=M9_3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=M9D l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 440 0 0 {name=l93 lab=VBN}
-C {lab_pin.sym} 1220 410 0 1 {name=l94 lab=M9_3}
-C {lab_pin.sym} 1220 440 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1220 470 0 1 {name=l96 lab=M9_4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=M9E l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 520 0 0 {name=l97 lab=VBN}
-C {lab_pin.sym} 1220 490 0 1 {name=l98 lab=M9_4}
-C {lab_pin.sym} 1220 520 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1220 550 0 1 {name=l100 lab=M9_5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M9F l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 600 0 0 {name=l101 lab=VBN}
-C {lab_pin.sym} 1220 570 0 1 {name=l102 lab=M9_5}
-C {lab_pin.sym} 1220 600 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1220 630 0 1 {name=l104 lab=M9_6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 680 0 0 {name=M9G l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 680 0 0 {name=l105 lab=VBN}
-C {lab_pin.sym} 1220 650 0 1 {name=l106 lab=M9_6}
-C {lab_pin.sym} 1220 680 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 1220 710 0 1 {name=l108 lab=M9_7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 760 0 0 {name=M9H l=10u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 760 0 0 {name=l109 lab=VBN}
-C {lab_pin.sym} 1220 730 0 1 {name=l110 lab=M9_7}
-C {lab_pin.sym} 1220 760 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1220 790 0 1 {name=l112 lab=VSS}
-T {copy of M8} 1260 820 0 0 0.2 0.2 {}
-
-T {pair bias} 1600 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -100 0 0 {name=M5 l=10u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -100 0 0 {name=l113 lab=VBP}
-C {lab_pin.sym} 1620 -130 0 1 {name=l114 lab=VDD}
-C {lab_pin.sym} 1620 -100 0 1 {name=l115 lab=Y}
-C {lab_pin.sym} 1620 -70 0 1 {name=l116 lab=VBP}
-T {replica of M1 at a sixth of its size and current,
-with its well on Y as in the filter cell} 1660 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M10A l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 200 0 0 {name=l117 lab=VBN}
-C {lab_pin.sym} 1620 170 0 1 {name=l118 lab=VBP}
-C {lab_pin.sym} 1620 200 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1620 230 0 1 {name=l120 lab=M10_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 280 0 0 {name=M10B l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 280 0 0 {name=l121 lab=VBN}
-C {lab_pin.sym} 1620 250 0 1 {name=l122 lab=M10_1}
-C {lab_pin.sym} 1620 280 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1620 310 0 1 {name=l124 lab=M10_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 360 0 0 {name=M10C l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 360 0 0 {name=l125 lab=VBN}
-C {lab_pin.sym} 1620 330 0 1 {name=l126 lab=M10_2}
-C {lab_pin.sym} 1620 360 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1620 390 0 1 {name=l128 lab=M10_3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 440 0 0 {name=M10D l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 440 0 0 {name=l129 lab=VBN}
-C {lab_pin.sym} 1620 410 0 1 {name=l130 lab=M10_3}
-C {lab_pin.sym} 1620 440 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1620 470 0 1 {name=l132 lab=M10_4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=M10E l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 520 0 0 {name=l133 lab=VBN}
-C {lab_pin.sym} 1620 490 0 1 {name=l134 lab=M10_4}
-C {lab_pin.sym} 1620 520 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 1620 550 0 1 {name=l136 lab=M10_5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M10F l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 600 0 0 {name=l137 lab=VBN}
-C {lab_pin.sym} 1620 570 0 1 {name=l138 lab=M10_5}
-C {lab_pin.sym} 1620 600 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1620 630 0 1 {name=l140 lab=M10_6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 680 0 0 {name=M10G l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 680 0 0 {name=l141 lab=VBN}
-C {lab_pin.sym} 1620 650 0 1 {name=l142 lab=M10_6}
-C {lab_pin.sym} 1620 680 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1620 710 0 1 {name=l144 lab=M10_7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 760 0 0 {name=M10H l=10u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 760 0 0 {name=l145 lab=VBN}
-C {lab_pin.sym} 1620 730 0 1 {name=l146 lab=M10_7}
-C {lab_pin.sym} 1620 760 0 1 {name=l147 lab=VSS}
-C {lab_pin.sym} 1620 790 0 1 {name=l148 lab=VSS}
-T {4 nA sink for the replica} 1660 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 -100 0 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -130 0 1 {name=l149 lab=VBP}
-C {lab_pin.sym} 2200 -70 0 1 {name=l150 lab=VDD}
-T {1 pF holds VBP to VDD, because the X swing reaches VBP
-through the gate-to-well capacitance of M2 and cost 45 deg
-of margin without it} 2240 -60 0 0 0.2 0.2 {}
-
-T {compensation} 2800 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -100 0 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -130 0 1 {name=l151 lab=N1}
-C {lab_pin.sym} 2800 -70 0 1 {name=l152 lab=X}
-T {1.2 pF for 60 deg into 2 pF, bottom plate on the driven node} 2840 -60 0 0 0.2 0.2 {}
-
-T {n-well to substrate, not in the MOS model} 0 1000 0 0 0.3 0.3 {}
-C {capa.sym} 0 1100 0 0 {name=C2 m=1 value=60f}
-C {lab_pin.sym} 0 1070 0 1 {name=l153 lab=Y}
-C {lab_pin.sym} 0 1130 0 1 {name=l154 lab=VSS}
-T {shared well of M1 and M5} 40 1140 0 0 0.2 0.2 {}
-C {capa.sym} 400 1100 0 0 {name=C3 m=1 value=85f}
-C {lab_pin.sym} 400 1070 0 1 {name=l155 lab=X}
-C {lab_pin.sym} 400 1130 0 1 {name=l156 lab=VSS}
-T {shared well of M2, M3 and M4} 440 1140 0 0 0.2 0.2 {}
-
-T {estimated wire load} 800 1000 0 0 0.3 0.3 {}
-C {capa.sym} 800 1100 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 800 1070 0 1 {name=l157 lab=N1}
-C {lab_pin.sym} 800 1130 0 1 {name=l158 lab=VSS}
-C {capa.sym} 1000 1100 0 0 {name=C5 m=1 value=5f}
-C {lab_pin.sym} 1000 1070 0 1 {name=l159 lab=N2}
-C {lab_pin.sym} 1000 1130 0 1 {name=l160 lab=VSS}
-C {capa.sym} 1200 1100 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 1200 1070 0 1 {name=l161 lab=XD}
-C {lab_pin.sym} 1200 1130 0 1 {name=l162 lab=VSS}
-C {capa.sym} 1400 1100 0 0 {name=C7 m=1 value=5f}
-C {lab_pin.sym} 1400 1070 0 1 {name=l163 lab=Z}
-C {lab_pin.sym} 1400 1130 0 1 {name=l164 lab=VSS}
-C {capa.sym} 1600 1100 0 0 {name=C9 m=1 value=5f}
-C {lab_pin.sym} 1600 1070 0 1 {name=l165 lab=VBP}
-C {lab_pin.sym} 1600 1130 0 1 {name=l166 lab=VSS}
+T {bulk-driven ccii+, output buffer into 2 pF} -940 -620 0 0 0.4 0.4 {}
+C {ipin.sym} -900 -520 0 0 {name=p1 lab=Y}
+C {iopin.sym} -900 -480 0 0 {name=p2 lab=X}
+C {iopin.sym} -900 -440 0 0 {name=p3 lab=XD}
+C {iopin.sym} -900 -400 0 0 {name=p4 lab=Z}
+C {ipin.sym} -900 -360 0 0 {name=p5 lab=VBN}
+C {iopin.sym} -900 -320 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -900 -280 0 0 {name=p7 lab=VSS}
+T {input pair} -40 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M1 l=8u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=M2 l=8u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 nA a side for noise, narrower than the filter pair
+because its Y well leaks into B} 60 -300 0 0 0.2 0.2 {}
+N 20 -120 60 -120 {}
+C {lab_pin.sym} 60 -120 0 1 {name=l1 lab=Y}
+N 320 -120 360 -120 {}
+C {lab_pin.sym} 360 -120 0 1 {name=l2 lab=X}
+T {mirror} -160 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M7A l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M7B l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 90 20 110 {}
+N -20 60 -20 140 {}
+N 20 60 40 60 {}
+N 20 140 40 140 {}
+N 40 60 40 140 {}
+C {lab_pin.sym} 40 140 0 1 {name=l3 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M6A l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=M6B l=10u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 320 90 320 110 {}
+N 280 60 280 140 {}
+N 320 60 340 60 {}
+N 320 140 340 140 {}
+N 340 60 340 140 {}
+C {lab_pin.sym} 340 140 0 1 {name=l4 lab=VSS}
+T {short stack keeps the mirror pole
+clear of the 2 pF crossover} 60 220 0 0 0.2 0.2 {}
+N 20 -90 20 -40 {}
+N 20 -40 20 30 {}
+C {lab_wire.sym} 20 -40 0 0 {name=l5 lab=N1}
+N 320 -90 320 0 {}
+N 320 0 320 30 {}
+C {lab_wire.sym} 320 0 0 0 {name=l6 lab=N2}
+N 320 0 280 0 {}
+N 280 0 280 60 {}
+N 280 0 -20 0 {}
+N -20 0 -20 60 {}
+T {class-a stage and z copy} 560 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Z joins XD above, so M3 and M4
+together drive the 2 pF load} 660 -300 0 0 0.2 0.2 {}
+N 620 -120 660 -120 {}
+C {lab_pin.sym} 660 -120 0 1 {name=l7 lab=X}
+N 920 -120 960 -120 {}
+C {lab_pin.sym} 960 -120 0 1 {name=l8 lab=X}
+N 20 -40 450 -40 {}
+N 450 -40 560 -40 {}
+N 560 -40 560 -120 {}
+N 560 -120 580 -120 {}
+N 560 -40 860 -40 {}
+N 860 -40 860 -120 {}
+N 860 -120 880 -120 {}
+C {sg13g2_pr/cap_cmim.sym} 450 20 0 0 {name=C1 model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+N 450 -40 450 -10 {}
+C {lab_pin.sym} 450 50 0 1 {name=l9 lab=X}
+T {1.2 pF for 60 deg into 2 pF} 470 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M8A l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M8B l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M8C l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M8D l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 380 0 0 {name=M8E l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=M8F l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 540 0 0 {name=M8G l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=M8H l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 620 90 620 110 {}
+N 580 60 580 140 {}
+N 620 170 620 190 {}
+N 580 140 580 220 {}
+N 620 250 620 270 {}
+N 580 220 580 300 {}
+N 620 330 620 350 {}
+N 580 300 580 380 {}
+N 620 410 620 430 {}
+N 580 380 580 460 {}
+N 620 490 620 510 {}
+N 580 460 580 540 {}
+N 620 570 620 590 {}
+N 580 540 580 620 {}
+N 620 60 640 60 {}
+N 620 140 640 140 {}
+N 620 220 640 220 {}
+N 620 300 640 300 {}
+N 620 380 640 380 {}
+N 620 460 640 460 {}
+N 620 540 640 540 {}
+N 620 620 640 620 {}
+N 640 60 640 140 {}
+N 640 140 640 220 {}
+N 640 220 640 300 {}
+N 640 300 640 380 {}
+N 640 380 640 460 {}
+N 640 460 640 540 {}
+N 640 540 640 620 {}
+C {lab_pin.sym} 640 620 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 580 60 0 0 {name=l11 lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=M9A l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 140 0 0 {name=M9B l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=M9C l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M9D l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 380 0 0 {name=M9E l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 460 0 0 {name=M9F l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=M9G l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=M9H l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 920 90 920 110 {}
+N 880 60 880 140 {}
+N 920 170 920 190 {}
+N 880 140 880 220 {}
+N 920 250 920 270 {}
+N 880 220 880 300 {}
+N 920 330 920 350 {}
+N 880 300 880 380 {}
+N 920 410 920 430 {}
+N 880 380 880 460 {}
+N 920 490 920 510 {}
+N 880 460 880 540 {}
+N 920 570 920 590 {}
+N 880 540 880 620 {}
+N 920 60 940 60 {}
+N 920 140 940 140 {}
+N 920 220 940 220 {}
+N 920 300 940 300 {}
+N 920 380 940 380 {}
+N 920 460 940 460 {}
+N 920 540 940 540 {}
+N 920 620 940 620 {}
+N 940 60 940 140 {}
+N 940 140 940 220 {}
+N 940 220 940 300 {}
+N 940 300 940 380 {}
+N 940 380 940 460 {}
+N 940 460 940 540 {}
+N 940 540 940 620 {}
+C {lab_pin.sym} 940 620 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 880 60 0 0 {name=l13 lab=VBN}
+T {14 nA each} 700 700 0 0 0.2 0.2 {}
+N 620 -90 620 -60 {}
+N 620 -60 620 30 {}
+N 620 -60 700 -60 {}
+C {lab_pin.sym} 700 -60 0 1 {name=l14 lab=XD}
+N 920 -90 920 -60 {}
+N 920 -60 920 30 {}
+N 920 -60 1000 -60 {}
+C {lab_pin.sym} 1000 -60 0 1 {name=l15 lab=Z}
+T {pair bias} -460 -330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -380 -120 -340 -120 {}
+C {lab_pin.sym} -340 -120 0 1 {name=l16 lab=Y}
+T {a sixth of M1's W/L at 4.5 nA, well on Y} -700 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M10A l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=M10B l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M10C l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M10D l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -380 90 -380 110 {}
+N -420 60 -420 140 {}
+N -380 170 -380 190 {}
+N -420 140 -420 220 {}
+N -380 250 -380 270 {}
+N -420 220 -420 300 {}
+N -380 60 -360 60 {}
+N -380 140 -360 140 {}
+N -380 220 -360 220 {}
+N -380 300 -360 300 {}
+N -360 60 -360 140 {}
+N -360 140 -360 220 {}
+N -360 220 -360 300 {}
+C {lab_pin.sym} -360 300 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} -420 60 0 0 {name=l18 lab=VBN}
+T {as in the filter conveyor} -700 380 0 0 0.2 0.2 {}
+N -380 -90 -380 -40 {}
+N -380 -40 -380 30 {}
+C {lab_wire.sym} -380 -40 0 0 {name=l19 lab=VBP}
+N -420 -120 -420 -40 {}
+N -420 -40 -380 -40 {}
+C {sg13g2_pr/cap_cmim.sym} -250 -160 2 0 {name=C8 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {1 pF holds VBP} -230 -200 0 0 0.2 0.2 {}
+N -380 -40 -250 -40 {}
+N -250 -40 -250 -130 {}
+N -250 -40 -60 -40 {}
+N -60 -40 -60 -120 {}
+N -60 -120 -20 -120 {}
+N -60 -120 -60 -200 {}
+N -60 -200 260 -200 {}
+N 260 -200 260 -120 {}
+N 260 -120 280 -120 {}
+N -380 -150 -380 -240 {}
+N -250 -190 -250 -240 {}
+N 20 -150 20 -240 {}
+N 320 -150 320 -240 {}
+N 620 -150 620 -240 {}
+N 920 -150 920 -240 {}
+N -460 -240 -380 -240 {}
+N -380 -240 -250 -240 {}
+N -250 -240 20 -240 {}
+N 20 -240 320 -240 {}
+N 320 -240 620 -240 {}
+N 620 -240 920 -240 {}
+C {lab_pin.sym} -460 -240 0 0 {name=l20 lab=VDD}
+N -380 330 -380 690 {}
+N 20 170 20 690 {}
+N 320 170 320 690 {}
+N 620 650 620 690 {}
+N 920 650 920 690 {}
+N -460 690 -380 690 {}
+N -380 690 20 690 {}
+N 20 690 320 690 {}
+N 320 690 620 690 {}
+N 620 690 920 690 {}
+C {lab_pin.sym} -460 690 0 0 {name=l21 lab=VSS}
+T {estimated wire load} 1100 -330 0 0 0.3 0.3 {}
+C {capa.sym} 1140 -200 0 0 {name=C2 m=1 value=5f}
+C {lab_pin.sym} 1140 -230 0 1 {name=l22 lab=N1}
+C {lab_pin.sym} 1140 -170 0 1 {name=l23 lab=VSS}
+C {capa.sym} 1260 -200 0 0 {name=C3 m=1 value=5f}
+C {lab_pin.sym} 1260 -230 0 1 {name=l24 lab=N2}
+C {lab_pin.sym} 1260 -170 0 1 {name=l25 lab=VSS}
+C {capa.sym} 1380 -200 0 0 {name=C4 m=1 value=5f}
+C {lab_pin.sym} 1380 -230 0 1 {name=l26 lab=XD}
+C {lab_pin.sym} 1380 -170 0 1 {name=l27 lab=VSS}
+C {capa.sym} 1500 -200 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 1500 -230 0 1 {name=l28 lab=Z}
+C {lab_pin.sym} 1500 -170 0 1 {name=l29 lab=VSS}
+C {capa.sym} 1620 -200 0 0 {name=C6 m=1 value=5f}
+C {lab_pin.sym} 1620 -230 0 1 {name=l30 lab=VBP}
+C {lab_pin.sym} 1620 -170 0 1 {name=l31 lab=VSS}

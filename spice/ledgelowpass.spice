@@ -9,4 +9,8 @@ xcore IN A B B X1 X1 X2 X2 VCM IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS lpf_c
 
 xbuffer B OUT OUT OUT IBIAS VDD VSS ccii_buffer
 
+* n-well to substrate of the buffer's y and x wells
+cwelly3 B VSS 60f
+cwellx3 OUT VSS 85f
+
 .ends ledgelowpass
