@@ -3,7 +3,7 @@
 
 import sys
 
-FIXED_UNITS = 34
+FIXED_UNITS = 30
 BITS = 5
 UNIT_UM = 8.87
 SWITCH = "model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1"
@@ -56,9 +56,9 @@ def schematic():
     for number, (kind, net) in enumerate(pins, 1):
         lines.append(f"C {{{kind}.sym}} -560 {-600 + 40 * number} 0 0 {{name=p{number} lab={net}}}")
 
-    lines.append(text(f"unit {UNIT_UM} um square, fixed part {FIXED_UNITS} units\n"
-                      "codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),\n"
-                      "which covers the untrimmed cutoff at ss and ff with 10 % to spare", -560, -100))
+    lines.append(text(f"unit {UNIT_UM} um square, fixed part {FIXED_UNITS} units,\n"
+                      f"so codes 0 to 31 give {FIXED_UNITS} to {FIXED_UNITS + 2**BITS - 1} units a sub-bank,\n"
+                      "a range that covers the measured spread of the cutoff before trim", -560, -100))
     lines.append(text("thick-oxide switches, because the lv device leaks\n"
                       "below 0.4 Gohm when off at ff and 70 C", -560, -20))
     lines.append(text("drawn by layout/trim_array.tcl, whose extraction gives the wire loads;\n"

@@ -13,15 +13,15 @@ C {ipin.sym} -560 -400 0 0 {name=p5 lab=TRIM2}
 C {ipin.sym} -560 -360 0 0 {name=p6 lab=TRIM1}
 C {ipin.sym} -560 -320 0 0 {name=p7 lab=TRIM0}
 C {iopin.sym} -560 -280 0 0 {name=p8 lab=VSS}
-T {unit 8.87 um square, fixed part 34 units
-codes 0 to 31 span 0.74 to 1.41 of the typical centre (code 12),
-which covers the untrimmed cutoff at ss and ff with 10 % to spare} -560 -100 0 0 0.2 0.2 {}
+T {unit 8.87 um square, fixed part 30 units,
+so codes 0 to 31 give 30 to 61 units a sub-bank,
+a range that covers the measured spread of the cutoff before trim} -560 -100 0 0 0.2 0.2 {}
 T {thick-oxide switches, because the lv device leaks
 below 0.4 Gohm when off at ff and 70 C} -560 -20 0 0 0.2 0.2 {}
 T {drawn by layout/trim_array.tcl, whose extraction gives the wire loads;
 the dummy ring has both plates on VSS and is left out here} -560 40 0 0 0.2 0.2 {}
 T {sub-bank 1 on A} 0 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1_F model=cap_cmim w=8.87u l=8.87u m=34 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1_F model=cap_cmim w=8.87u l=8.87u m=30 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l1 lab=A}
 C {lab_pin.sym} 0 230 0 1 {name=l2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 2000 310 0 1 {name=l30 lab=BP1_4}
 C {lab_pin.sym} 2000 370 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 2000 340 0 1 {name=l32 lab=VSS}
 T {sub-bank 2 on B} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_F model=cap_cmim w=8.87u l=8.87u m=34 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_F model=cap_cmim w=8.87u l=8.87u m=30 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l33 lab=B}
 C {lab_pin.sym} 0 830 0 1 {name=l34 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C2_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 2000 910 0 1 {name=l62 lab=BP2_4}
 C {lab_pin.sym} 2000 970 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2000 940 0 1 {name=l64 lab=VSS}
 T {sub-bank 3 on B} 0 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3_F model=cap_cmim w=8.87u l=8.87u m=34 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3_F model=cap_cmim w=8.87u l=8.87u m=30 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l65 lab=B}
 C {lab_pin.sym} 0 1430 0 1 {name=l66 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=C3_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}

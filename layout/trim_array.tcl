@@ -11,6 +11,7 @@ set pitch 10.67
 set rows 13
 set columns 15
 set a_columns {1 4 7 10 13}
+set fixed 30
 
 set track_pitch 0.9
 set track_width 0.3
@@ -60,15 +61,22 @@ save trim_array_switch
 # Cells pair up through the centre, so each bit of each sub-bank is point-symmetric. Sub-bank 1 (A)
 # takes the columns in a_columns and the centre unit for its bit 0. The single bit-0 units of
 # sub-banks 2 and 3 share one pair, so only their sum (on B) is centred.
+# The grid holds 12 units more than the banks need. The three cells at each corner are dummies,
+# which leaves 4 in the A columns and 8 in the B columns, all in point-symmetric pairs.
 set centre_row [expr {($rows - 1) / 2}]
 set centre_column [expr {($columns - 1) / 2}]
+
+proc is_dummy {row column} {
+    global rows columns
+    expr {min($row, $rows - 1 - $row) + min($column, $columns - 1 - $column) < 2}
+}
 
 proc half_cells {wanted} {
     global rows columns centre_row centre_column pitch
     set cells {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            if {[lsearch $wanted $column] >= 0} {
+            if {[lsearch $wanted $column] >= 0 && ![is_dummy $row $column]} {
                 set index [expr {$row * $columns + $column}]
                 set mirror [expr {($rows - 1 - $row) * $columns + $columns - 1 - $column}]
                 if {$index < $mirror} {
@@ -119,15 +127,25 @@ set b_columns {}
 for {set column 0} {$column < $columns} {incr column} {
     if {[lsearch $a_columns $column] < 0} {lappend b_columns $column}
 }
+set dummies {}
+for {set row 0} {$row < $rows} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        if {[is_dummy $row $column]} {
+            set bit($row,$column) D
+            lappend dummies [list $row $column]
+        }
+    }
+}
 set bank($centre_row,$centre_column) 1
 set bit($centre_row,$centre_column) 0
-assign [half_cells $a_columns] {{1 1 F 17} {1 1 4 8} {1 1 3 4} {1 1 2 2} {1 1 1 1}}
-assign [half_cells $b_columns] {{2 2 F 17} {3 3 F 17} {2 2 4 8} {3 3 4 8} {2 2 3 4} {3 3 3 4}
-    {2 2 2 2} {3 3 2 2} {2 2 1 1} {3 3 1 1} {2 3 0 1}}
+set pairs [expr {$fixed / 2}]
+assign [half_cells $a_columns] [list "1 1 F $pairs" {1 1 4 8} {1 1 3 4} {1 1 2 2} {1 1 1 1}]
+assign [half_cells $b_columns] [list "2 2 F $pairs" "3 3 F $pairs" {2 2 4 8} {3 3 4 8} {2 2 3 4} {3 3 3 4} \
+    {2 2 2 2} {3 3 2 2} {2 2 1 1} {3 3 1 1} {2 3 0 1}]
 
 proc plate_net {row column} {
     global bank bit
-    if {$bit($row,$column) eq "F"} {return VSS}
+    if {$bit($row,$column) in {F D}} {return VSS}
     return BP$bank($row,$column)_$bit($row,$column)
 }
 
@@ -154,6 +172,22 @@ set top [expr {($rows + 1) * $pitch}]
 foreach {x1 y1 x2 y2} [list 0 0 $right 0  0 $top $right $top  0 0 0 $top  $right 0 $right $top] {
     rect m5 [expr {$x1 - $half_plate}] [expr {$y1 - $half_plate}] [expr {$x2 + $half_plate}] [expr {$y2 + $half_plate}]
     rect m6 [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+}
+
+# corner dummies: top plate out to the ring, bottom plate on its column's VSS track
+foreach cell $dummies {
+    lassign $cell row column
+    set x [cell_x $column]
+    set y [cell_y $row]
+    if {$row == 0} {
+        rect m6 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $y
+    } elseif {$row == $rows - 1} {
+        rect m6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] $top
+    } elseif {$column == 0} {
+        rect m6 0 [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+    } else {
+        rect m6 $x [expr {$y - 1.0}] $right [expr {$y + 1.0}]
+    }
 }
 
 # dummy top plates to their own bottom plates, beside the lower left corner
@@ -264,12 +298,18 @@ set spine_b [expr {$top + $half_plate + 1.0}]
 set spine_a [expr {$spine_b + 6.0}]
 for {set column 0} {$column < $columns} {incr column} {
     set x [cell_x $column]
-    rect m6 [expr {$x - 1.0}] [cell_y 0] [expr {$x + 1.0}] [cell_y [expr {$rows - 1}]]
-    square via6 $x [cell_y [expr {$rows - 1}]] 1.9
+    set active {}
+    for {set row 0} {$row < $rows} {incr row} {
+        if {![is_dummy $row $column]} {lappend active $row}
+    }
+    set low [cell_y [lindex $active 0]]
+    set high [cell_y [lindex $active end]]
+    rect m6 [expr {$x - 1.0}] $low [expr {$x + 1.0}] $high
+    square via6 $x $high 1.9
     if {[lsearch $a_columns $column] >= 0} {
-        rect m7 [expr {$x - 1.5}] [expr {[cell_y [expr {$rows - 1}]] - 1.5}] [expr {$x + 1.5}] [expr {$spine_a + 3.0}]
+        rect m7 [expr {$x - 1.5}] [expr {$high - 1.5}] [expr {$x + 1.5}] [expr {$spine_a + 3.0}]
     } else {
-        rect m7 [expr {$x - 1.5}] [expr {[cell_y [expr {$rows - 1}]] - 1.5}] [expr {$x + 1.5}] [expr {$spine_b + 3.0}]
+        rect m7 [expr {$x - 1.5}] [expr {$high - 1.5}] [expr {$x + 1.5}] [expr {$spine_b + 3.0}]
         square via6 $x [expr {$spine_b + 1.5}] 1.9
     }
 }
