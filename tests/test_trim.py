@@ -1,3 +1,5 @@
+import contextlib
+import io
 import sys
 import tempfile
 import unittest
@@ -8,18 +10,61 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import trim
 
 CASES = Path(__file__).resolve().parent / "cases"
+STAND_IN = CASES / "trimmed_lowpass.spice"
 
 
-def cutoff_of(netlist, params=""):
+def cutoff_of(netlist, params="", code=None):
     with tempfile.TemporaryDirectory() as folder:
         header = Path(folder) / "header.spice"
         header.write_text(f".param vdd=0.5 vddd=1.2 {params}\n")
-        text = trim.deck(header, [netlist], trim.RESET_CODE, levels=[])
+        text = trim.deck(header, [netlist], trim.read_reset_code() if code is None else code, levels=[])
         return trim.simulate(text, folder, "case")
 
 
 def cutoff_of_ideal_lowpass(f0_hz):
     return cutoff_of(CASES / "ideal_lowpass.spice", f"f0={f0_hz}")
+
+
+def bank_law(untrimmed_hz, reset_code=12, extra_units=0):
+    """Cutoff against code for a bank with extra_units of fixed capacitance that the law leaves out."""
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        units = trim.FIXED_UNITS + extra_units
+        return untrimmed_hz * (units + reset_code) / (units + code)
+
+    return measure, calls
+
+
+def whole_run(section, vdd=0.5, temp=27, extra=""):
+    """Run the trim script on the trimmed stand-in and return its exit status, output and folder listing."""
+    with tempfile.TemporaryDirectory() as folder:
+        header = Path(folder) / "header.spice"
+        header.write_text(
+            f"* stand-in {section}\n"
+            f".lib {CASES / 'stand_in_corners.lib'} {section}\n"
+            f".temp {temp}\n"
+            f".param vdd={vdd}\n"
+            ".param vddd=1.2\n"
+            ".param f46={f46_nominal*vdd/0.5}\n"
+            f"{extra}")
+        environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN),
+                   "SIGNOFF_DIR": folder}
+        output, errors = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            status = trim.main(environ, levels=[])
+        files = sorted(path.name for path in Path(folder).iterdir())
+        return status, output.getvalue(), errors.getvalue(), files
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return values
 
 
 class CutoffOfKnownFilter(unittest.TestCase):
@@ -31,6 +76,14 @@ class CutoffOfKnownFilter(unittest.TestCase):
 
     def test_low_cutoff_is_negative(self):
         self.assertAlmostEqual(trim.error_pct(cutoff_of_ideal_lowpass(3600)), -10.0, delta=0.3)
+
+
+class CodeReachesBank(unittest.TestCase):
+    def test_each_bit_follows_law(self):
+        for code in (0, 1, 2, 4, 8, 16, 31):
+            with self.subTest(code=code):
+                expected = 4000 * 46 / (trim.FIXED_UNITS + code)
+                self.assertAlmostEqual(cutoff_of(STAND_IN, "f46=4000", code) / expected, 1.0, delta=0.002)
 
 
 class BrokenInput(unittest.TestCase):
@@ -53,6 +106,212 @@ class BrokenInput(unittest.TestCase):
     def test_simulator_error(self):
         with self.assertRaises(trim.MeasurementError):
             cutoff_of(CASES / "missing.spice")
+
+
+class ResetCode(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "reset.inc"
+            path.write_text(text)
+            return trim.read_reset_code(path)
+
+    def test_project_file(self):
+        self.assertIn(trim.read_reset_code(), range(1, trim.LAST_CODE))
+
+    def test_plain_line(self):
+        self.assertEqual(self.read("* reset\n.param reset_code=9\n"), 9)
+
+    def test_missing_file(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.read_reset_code(CASES / "missing.inc")
+
+    def test_garbled(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.read(".param reset_code=1x2\n")
+
+    def test_twice(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.read(".param reset_code=12\n.param reset_code=13\n")
+
+    def test_beyond_range(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.read(".param reset_code=32\n")
+
+
+class PickByLaw(unittest.TestCase):
+    def test_cutoff_high_takes_more_units(self):
+        # code 16 gives +1.2 %, code 17 gives -0.78 %
+        measure, calls = bank_law(4400)
+        code, cutoffs = trim.pick(measure, 12)
+        self.assertEqual(code, 17)
+        self.assertLessEqual(len(calls), 4)
+
+    def test_cutoff_low_takes_fewer_units(self):
+        # code 7 gives +0.98 %, code 8 gives -1.43 %
+        measure, calls = bank_law(3600)
+        code, cutoffs = trim.pick(measure, 12)
+        self.assertEqual(code, 7)
+        self.assertLessEqual(len(calls), 4)
+
+    def test_centred_stays(self):
+        measure, calls = bank_law(4000)
+        self.assertEqual(trim.pick(measure, 12)[0], 12)
+
+    def test_law_off_high(self):
+        # the law guesses 17, the bank with 20 more fixed units needs 19 (-0.55 %, code 18 +0.83 %)
+        measure, calls = bank_law(4400, extra_units=20)
+        code, cutoffs = trim.pick(measure, 12)
+        self.assertEqual(code, 19)
+        self.assertIn(17, calls)
+
+    def test_law_off_low(self):
+        # the law guesses 7, the bank with 20 more fixed units needs 5 (+0.68 %, code 6 -1.0 %)
+        measure, calls = bank_law(3600, extra_units=20)
+        code, cutoffs = trim.pick(measure, 12)
+        self.assertEqual(code, 5)
+
+    def test_cutoffs_are_measured(self):
+        measure, calls = bank_law(4400)
+        code, cutoffs = trim.pick(measure, 12)
+        self.assertEqual(sorted(cutoffs), sorted(set(calls)))
+        self.assertAlmostEqual(cutoffs[code], 4400 * 46 / 51)
+
+    def test_from_other_reset_code(self):
+        measure, calls = bank_law(4400 * 46 / 39, reset_code=5)
+        self.assertEqual(trim.pick(measure, 5)[0], 17)
+
+    def test_top_end(self):
+        measure, calls = bank_law(6000)
+        code = trim.pick(measure, 12)[0]
+        self.assertEqual(code, 31)
+        with self.assertRaises(trim.RangeError):
+            trim.check_range(code)
+
+    def test_bottom_end(self):
+        measure, calls = bank_law(2800)
+        code = trim.pick(measure, 12)[0]
+        self.assertEqual(code, 0)
+        with self.assertRaises(trim.RangeError):
+            trim.check_range(code)
+
+    def test_inner_codes_pass(self):
+        trim.check_range(1)
+        trim.check_range(30)
+
+    def test_cutoff_rising_with_code(self):
+        def measure(code):
+            return 4400 * (34 + code) / 46
+
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick(measure, 12)
+
+    def test_failed_run(self):
+        def measure(code):
+            if code != 12:
+                raise trim.MeasurementError("no single fc_hz in the ngspice output")
+            return 4400.0
+
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick(measure, 12)
+
+
+class PickHeader(unittest.TestCase):
+    def test_sample_loses_mismatch(self):
+        moved = trim.pick_header((CASES / "sample_header.spice").read_text())
+        self.assertNotIn("_mismatch", moved)
+        self.assertIn("cornerMOSlv.lib mos_tt\n", moved)
+        self.assertIn("cornerRES.lib res_typ\n", moved)
+        self.assertIn("cornerDIO.lib dio_tt\n", moved)
+        self.assertIn(".option seed=2 method=gear reltol=1e-4\n", moved)
+
+    def test_point_moves_to_pick(self):
+        moved = trim.pick_header((CASES / "fast_point_header.spice").read_text())
+        self.assertIn("\n.temp 27\n", moved)
+        self.assertIn("\n.param vdd=0.5\n", moved)
+        self.assertIn("\n.param vddd=1.32\n", moved)
+        self.assertIn("cornerRES.lib res_bcs\n", moved)
+        self.assertNotIn(".temp 0", moved)
+
+    def test_pick_point_unchanged(self):
+        text = (CASES / "typical_header.spice").read_text()
+        self.assertEqual(trim.pick_header(text), text)
+
+    def test_shared_param_line(self):
+        moved = trim.pick_header(".lib models.lib tt\n.temp 70\n.param vddd=1.2 vdd=0.45\n")
+        self.assertIn(".param vddd=1.2 vdd=0.5", moved)
+
+    def test_missing_temp(self):
+        text = (CASES / "fast_point_header.spice").read_text().replace(".temp 0\n", "")
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick_header(text)
+
+    def test_missing_supply(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick_header(".lib models.lib tt\n.temp 27\n.param vddd=1.2\n")
+
+    def test_two_supplies(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick_header(".lib models.lib tt\n.temp 27\n.param vdd=0.5\n.param vdd=0.45\n")
+
+    def test_no_library(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick_header(".temp 27\n.param vdd=0.5\n")
+
+    def test_empty(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.pick_header("")
+
+
+class WholeRun(unittest.TestCase):
+    def test_pick_point(self):
+        status, output, errors, files = whole_run("tt")
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(values["code"], 17)
+        self.assertAlmostEqual(values["fc_untrimmed_error_pct"], 10.0, delta=0.1)
+        self.assertAlmostEqual(values["fc_error_pct"], 100 * (4400 * 46 / 51 / 4000 - 1), delta=0.1)
+        self.assertEqual(values["fc_error_pct"], values["fc_pick_error_pct"])
+        self.assertIn("transistors", output)
+        self.assertFalse([name for name in files if name.startswith("code_")])
+
+    def test_pick_at_half_volt_applied_at_low_supply(self):
+        status, output, errors, files = whole_run("tt", vdd=0.45, temp=70)
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(values["code"], 17)
+        self.assertAlmostEqual(values["fc_khz"], 3.96 * 46 / 51, delta=0.005)
+        self.assertAlmostEqual(values["fc_untrimmed_error_pct"], 10.0, delta=0.1)
+        self.assertIn("code_17.sp", files)
+
+    def test_mismatch_sample_picks_without_mismatch(self):
+        status, output, errors, files = whole_run("tt_mismatch")
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(values["code"], 17)
+        self.assertAlmostEqual(values["fc_khz"], 4.6 * 46 / 51, delta=0.005)
+        self.assertAlmostEqual(values["fc_pick_error_pct"], 100 * (4400 * 46 / 51 / 4000 - 1), delta=0.1)
+
+    def test_top_end_fails(self):
+        status, output, errors, files = whole_run("fast")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(figures(output)["code"], 31)
+        self.assertIn("end of the trim range", errors)
+
+    def test_bottom_end_fails(self):
+        status, output, errors, files = whole_run("slow")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(figures(output)["code"], 0)
+
+    def test_missing_environment(self):
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            self.assertNotEqual(trim.main({}, levels=[]), 0)
+        self.assertIn("SIGNOFF_HEADER", errors.getvalue())
+
+    def test_garbled_header(self):
+        status, output, errors, files = whole_run("tt", extra=".temp 0\n")
+        self.assertNotEqual(status, 0)
+        self.assertEqual(output, "")
 
 
 if __name__ == "__main__":
