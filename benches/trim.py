@@ -137,9 +137,8 @@ def law_code(cutoff_hz, code, target_hz=TARGET_HZ):
 def pick(measure, reset_code, target_hz=TARGET_HZ):
     """Code nearest the target, and the cutoff of every code that was simulated.
 
-    The bank's law gives the first guess from the untrimmed cutoff. The search then
-    steps toward the target until the cutoff crosses it, and keeps the closer of the
-    two codes on either side.
+    The bank's law gives the first guess. The search then steps until the cutoff
+    crosses the target and keeps the closer of the two codes around it.
     """
     cutoffs = {reset_code: measure(reset_code)}
 
