@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist top test unit signoff clean
+.PHONY: all netlist top test unit signoff crossings clean
 
 all: netlist
 
@@ -38,6 +38,10 @@ signoff: netlist
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# each short bench at the crossings of the specification's ranges, outside CI
+crossings: netlist
+	python3 crossings/crossings.py
 
 build/.xschem:
 	mkdir -p build/.xschem build/xschem

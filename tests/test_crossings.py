@@ -1,0 +1,126 @@
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "crossings"))
+
+import crossings
+
+CASES = Path(__file__).resolve().parent / "cases"
+THD_MISSED = (CASES / "crossing_thd.txt").read_text()
+TRIM_MET = (CASES / "crossing_trim.txt").read_text()
+
+
+def fake_runner(outputs):
+    def run(arguments, **options):
+        bench, corner = arguments[3], arguments[5]
+        stdout, status = outputs.get((corner, bench), ("", 2))
+        return subprocess.CompletedProcess(arguments, status, stdout, "")
+
+    return run
+
+
+class ParseRun(unittest.TestCase):
+    def test_missed_row(self):
+        rows, failures = crossings.parse_run(THD_MISSED, "fast_hot_low")
+        self.assertEqual(failures, [])
+        self.assertEqual(len(rows), 1)
+        self.assertEqual(rows[0]["name"], "thd")
+        self.assertEqual(rows[0]["status"], "missed")
+        self.assertEqual(rows[0]["value"], "-34.38121")
+        self.assertEqual(rows[0]["unit"], "dB")
+        self.assertEqual(rows[0]["limit"], "at most -40")
+        self.assertEqual(rows[0]["where"], "")
+
+    def test_swept_rows(self):
+        rows, failures = crossings.parse_run(TRIM_MET, "fast_hot_low")
+        self.assertEqual(failures, [])
+        names = [row["name"] for row in rows]
+        self.assertEqual(names, ["cutoff", "cutoff_0v4", "untrimmed_cutoff"])
+        self.assertEqual(rows[0]["where"], "temp=70 vdd=0.55")
+        self.assertEqual(rows[0]["spread"], "9 values from -1.382 to 4.996")
+        self.assertEqual(rows[2]["status"], "measured")
+        self.assertEqual(rows[2]["limit"], "no limit")
+
+    def test_row_without_unit(self):
+        rows, failures = crossings.parse_run("row x, met on the schematic: 1 (at most 2) at typical\n",
+                                             "typical")
+        self.assertEqual(failures, [])
+        self.assertEqual((rows[0]["value"], rows[0]["unit"]), ("1", ""))
+
+    def test_not_measured(self):
+        rows, failures = crossings.parse_run(
+            "row thd, not measured: 1 of 1 runs gave no value: at slow, ngspice failed\n", "slow")
+        self.assertEqual(rows[0]["status"], "not measured")
+        self.assertEqual(len(failures), 1)
+
+    def test_garbled_row(self):
+        rows, failures = crossings.parse_run("row thd, met on the schematic -34 dB\n", "slow")
+        self.assertEqual(rows, [])
+        self.assertIn("unread line", failures[0])
+
+    def test_empty_output(self):
+        rows, failures = crossings.parse_run("", "slow")
+        self.assertEqual(rows, [])
+        self.assertEqual(failures, ["no row printed"])
+
+    def test_error_without_rows(self):
+        rows, failures = crossings.parse_run("error: no bench named thx\n", "slow")
+        self.assertIn("no bench named thx", failures[0])
+
+    def test_trim_codes(self):
+        self.assertEqual(crossings.trim_codes(TRIM_MET), [23])
+        self.assertEqual(crossings.trim_codes(THD_MISSED), [])
+
+
+class WholeDocument(unittest.TestCase):
+    def setUp(self):
+        self.corners, self.rows = crossings.read_config(crossings.CONFIG)
+        self.crossings = [("fast_hot_low", "Fast and hot at low supply"), ("slow", "Slow and cold")]
+        outputs = {
+            ("fast_hot_low", "thd"): (THD_MISSED, 1),
+            ("fast_hot_low", "trim"): (TRIM_MET, 0),
+            ("slow", "thd"): (THD_MISSED.replace("fast_hot_low", "slow").replace("missed", "met"), 0),
+        }
+        self.results = crossings.run_all(fake_runner(outputs), self.crossings, ["thd", "trim"])
+        self.text = crossings.document(self.results, self.corners, self.rows, "abc1234",
+                                       self.crossings, ["thd", "trim"])
+
+    def test_config_has_crossings(self):
+        for corner, title in crossings.CROSSINGS:
+            self.assertIn(corner, self.corners)
+        self.assertEqual(self.corners["fast_hot_low"]["vdd"], 0.45)
+        self.assertEqual(self.corners["slow_bcs"]["res"], "bcs")
+        self.assertTrue(self.rows["cutoff_0v4"]["stretch"])
+
+    def test_miss_is_marked(self):
+        self.assertIn("**missed**", self.text)
+        self.assertIn("Missed here: thd at -34.38 dB.", self.text)
+        self.assertIn("     - -34.38 dB\n", self.text)
+
+    def test_failed_run_is_listed(self):
+        self.assertIn("Runs that failed: trim: no row printed", self.text)
+        self.assertEqual(self.results[("slow", "trim")]["failures"][-1], "signoff sim exited with 2")
+
+    def test_command_and_generator(self):
+        self.assertIn("crossings/crossings.py", self.text)
+        self.assertIn("signoff sim crossings/ledgelowpass.toml BENCH --corner CROSSING", self.text)
+        self.assertIn("abc1234", self.text)
+
+    def test_stretch_and_code(self):
+        self.assertIn("met (stretch)", self.text)
+        self.assertIn("The trim bench picked code 23.", self.text)
+
+    def test_typical_row_not_counted(self):
+        output = "row function_typical, missed on the schematic: 20.5 dB (at least 22.9) at slow\n"
+        results = {("slow", "top"): {"rows": crossings.parse_run(output, "slow")[0], "failures": [],
+                                     "codes": []}}
+        self.assertIn("No row that holds at every corner is missed",
+                      crossings.summary(results, "slow", self.rows, ["top"]))
+        table = "\n".join(crossings.table(results, "slow", self.rows, ["top"]))
+        self.assertIn("**missed** (typical row only)", table)
+
+
+if __name__ == "__main__":
+    unittest.main()
