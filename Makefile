@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout rules picture top test unit signoff clean
+.PHONY: all netlist layout rules picture top test unit signoff crossings clean
 
 all: netlist
 
@@ -61,6 +61,10 @@ signoff: netlist layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# each short bench at the crossings of the specification's ranges, outside CI
+crossings: netlist
+	python3 crossings/crossings.py
 
 build/.xschem:
 	mkdir -p build/.xschem build/xschem
