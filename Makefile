@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist top test unit signoff clean
+.PHONY: all netlist layout top test unit signoff clean
 
 all: netlist
 
@@ -20,6 +20,15 @@ build/%.spice: cells/%.sch | build/.xschem
 spice/lpf_core.spice: spice/lpf_core.py
 	python3 $< > $@
 
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.magic.log 2>&1 || (tail -20 build/$*.magic.log; exit 1)
+	test -f $@
+
 cells/trim_array.sch: cells/trim_array.py
 	python3 $< > $@
 
@@ -27,7 +36,7 @@ cells/trim_array.sch: cells/trim_array.py
 top: netlist
 	signoff sim signoff/ledgelowpass.toml top --corner typical
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	python3 tests/run_unit.py
