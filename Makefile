@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist layout top test unit signoff clean
+.PHONY: all netlist layout snapshot top test unit signoff clean
 
 all: netlist
 
@@ -28,6 +28,12 @@ layout: $(LAYOUTS)
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.magic.log 2>&1 || (tail -20 build/$*.magic.log; exit 1)
 	test -f $@
+
+# pictures of the drawn cells for the documents
+snapshot: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
+
+doc/%.png: build/layout/%.gds layout/snapshot.py
+	python3 layout/snapshot.py $< $@ 1400
 
 cells/trim_array.sch: cells/trim_array.py
 	python3 $< > $@
