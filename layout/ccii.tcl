@@ -412,11 +412,12 @@ foreach {name nets} $pmos_nets {
     drop $gate $x [dict get $d gate] [dict get $ch_p $gate]
 }
 
-# capacitors right of the wells
+# C1 beside the X well, C8 over the right end of the nmos rows
 lassign [dict get $wells X] x_centre x_width
 set x_ring_right [expr {$x_centre + $x_width / 2.0}]
-set cap_left [expr {$x_ring_right + 0.46 + 1.5}]
-set cap_bottom $ring_bottom
+set plate(C1) [list [expr {$x_ring_right + 0.46 + 1.5}] $ring_bottom]
+set c8_left [expr {max($x_ring_right + 0.46 + 1.5 + $S(C1) + 1.2 + 4.0, $nmos_right + 0.75 - $S(C8) - 1.2)}]
+set plate(C8) [list $c8_left [expr {$rail0 - 0.2}]]
 foreach name {C1 C8} {
     set side $S($name)
     load cap_$name -silent
@@ -424,32 +425,38 @@ foreach name {C1 C8} {
     sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
     save cap_$name
     load ccii_top -silent
-    set cx($name) [expr {$cap_left + $side / 2.0 + 0.6}]
-    set cy($name) [expr {$cap_bottom + $side / 2.0 + 0.6}]
+    lassign $plate($name) left bottom
+    set cx($name) [expr {$left + $side / 2.0 + 0.6}]
+    set cy($name) [expr {$bottom + $side / 2.0 + 0.6}]
     getcell cap_$name child 0 0 parent $cx($name)um $cy($name)um
-    set cap_left [expr {$cap_left + $side + 1.2 + 3.0}]
 }
 
-# top plates down to the channel on metal4
-foreach {name net} {C1 N1 C8 VBP} {
-    set x [expr {$cx($name) - $S($name) / 2.0 + 1.5}]
-    set y_low [expr {$cy($name) - $S($name) / 2.0 - 0.6 - 1.6}]
-    rect m6 [expr {$x - 1.0}] $y_low [expr {$x + 1.0}] [expr {$cy($name) - $S($name) / 2.0 + 1.0}]
-    via $x $y_low 5 6
-    via $x $y_low 4 5
-    vwire m4 $x [dict get $ch_p $net] $y_low 0.3
+# top plates on TopMetal1 out of the plate, then metal4 down to the channel
+set x [expr {$cx(C1) - $S(C1) / 2.0 + 1.5}]
+set y [expr {$ring_bottom - 1.6}]
+rect m6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$ring_bottom + 1.6}]
+set top_plate(N1) [list $x $y]
+set x [expr {$c8_left - 2.0}]
+set y [expr {$ring_bottom + 1.0}]
+rect m6 $x [expr {$y - 1.0}] [expr {$c8_left + 1.6}] [expr {$y + 1.0}]
+set top_plate(VBP) [list $x $y]
+foreach net {N1 VBP} {
+    lassign $top_plate($net) x y
+    via $x $y 5 6
+    via $x $y 4 5
+    vwire m4 $x [dict get $ch_p $net] $y 0.3
     via $x [dict get $ch_p $net] 3 4
     set cap_x($net) $x
 }
 
-# C1 bottom plate to the X ring, C8 bottom plate to VDD
+# C1 bottom plate to the X ring, C8 bottom plate up to VDD
 set y_tab [expr {$cy(C1)}]
 hwire m5 $x_ring_right [expr {$cx(C1) - $S(C1) / 2.0}] $y_tab 0.8
 via $x_ring_right $y_tab 1 5
 vwire m2 $x_ring_right [expr {$y_tab - 0.4}] [expr {$y_tab + 0.4}]
 rect m1 [expr {$x_ring_right - 0.15}] [expr {$y_tab - 0.2}] [expr {$x_ring_right + 0.15}] [expr {$y_tab + 0.2}]
-set x_vdd [expr {$cx(C8) - $S(C8) / 2.0 - 1.2}]
-hwire m5 $x_vdd [expr {$cx(C8) - $S(C8) / 2.0}] $vdd_y 0.8
+set x_vdd [expr {$c8_left + 1.0}]
+vwire m5 $x_vdd [expr {$cy(C8) + $S(C8) / 2.0}] [expr {$vdd_y + 0.4}] 0.8
 via $x_vdd $vdd_y 3 5
 
 # channel tracks
