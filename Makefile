@@ -47,7 +47,7 @@ test: unit layout signoff
 unit:
 	python3 tests/run_unit.py
 
-signoff: netlist
+signoff: netlist layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
