@@ -21,6 +21,16 @@ foreach {name w l count} $sizes {
 }
 foreach {name side} $caps { set S($name) $side }
 
+# each pair of stacks shares two cross-coupled rows, one half of each stack a row
+foreach {a b} {M6 M7 M8 M9} {
+    if {$W($a) != $W($b) || $L($a) != $L($b) || $N($a) != $N($b)} {
+        error "$a and $b share their rows, so their sizes and counts must be equal"
+    }
+}
+foreach name {M6 M8 M10} {
+    if {$N($name) % 2} { error "$name is split into two rows, so its count must be even" }
+}
+
 # spacings
 set gap 0.8
 set pgap 1.0
@@ -29,8 +39,11 @@ set well_gap 2.0
 set track 0.6
 set rail_clear 0.6
 
-file mkdir build/layout
-cd build/layout
+# device cells go to a folder of their own, emptied first, because Magic would
+# load a stale cell of the same name from disk instead of drawing it again
+file delete -force build/layout/ccii_cells
+file mkdir build/layout/ccii_cells
+cd build/layout/ccii_cells
 
 # drawing primitives, in um
 proc rect {layer x1 y1 x2 y2} {
@@ -93,9 +106,20 @@ proc drop {net x y track_y} {
 proc check_legs {} {
     global legs
     set clash 0
-    foreach {n1 x1 a1 b1} $legs {
-        foreach {n2 x2 a2 b2} $legs {
-            if {$n1 ne $n2 && abs($x1 - $x2) < 0.55 && $a1 < $b2 && $a2 < $b1} {
+    set count [expr {[llength $legs] / 4}]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lrange $legs [expr {4 * $i}] [expr {4 * $i + 3}]] n1 x1 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lrange $legs [expr {4 * $j}] [expr {4 * $j + 3}]] n2 x2 a2 b2
+            set dx [expr {abs($x1 - $x2)}]
+            if {$dx >= 0.55} continue
+            # legs of one net may lie on one line, but not beside each other
+            if {$n1 eq $n2} {
+                set bad [expr {$dx > 0.001 && $a1 < $b2 + 0.5 && $a2 < $b1 + 0.5}]
+            } else {
+                set bad [expr {$a1 < $b2 && $a2 < $b1}]
+            }
+            if {$bad} {
                 puts "leg clash: $n1 at $x1 and $n2 at $x2"
                 set clash 1
             }
@@ -375,9 +399,43 @@ proc well_width {names} {
     return [expr {$total + 2 * $ring_clear + 0.3}]
 }
 set y_ring [expr {$ring_bottom + $ring_h / 2.0}]
+set well_groups {Y {M1 M5} X {M2 M3 M4}}
+
+# drain and gate columns of the pmos row when it starts at x0
+proc pmos_legs {x0} {
+    global L pgap ring_clear well_groups well_gap
+    set xs {}
+    set x $x0
+    foreach {well names} $well_groups {
+        set xd [expr {$x + 0.15 + $ring_clear}]
+        foreach name $names {
+            set centre [expr {$xd + ($L($name) + 0.68) / 2.0}]
+            lappend xs [expr {$centre - $L($name) / 2.0 - 0.19}] $centre
+            set xd [expr {$xd + $L($name) + 0.68 + $pgap}]
+        }
+        set x [expr {$x + [well_width $names] + 0.92 + $well_gap}]
+    }
+    return $xs
+}
+
+# the row moves right until no drain or gate leg lands beside a leg from below
+set low_track [expr {[tcl::mathfunc::min {*}[dict values $ch_p]] - 0.3}]
+set x0 0.46
+for {set step 0} {$step < 20} {incr step} {
+    set free 1
+    foreach px [pmos_legs $x0] {
+        foreach {net x y1 y2} $legs {
+            if {$y2 >= $low_track && abs($px - $x) < 0.55} { set free 0 }
+        }
+    }
+    if {$free} break
+    set x0 [expr {$x0 + 0.6}]
+}
+if {!$free} { error "no place for the pmos row clear of the nmos legs" }
+
 set wells {}
-set x 0.46
-foreach {well names} {Y {M1 M5} X {M2 M3 M4}} {
+set x $x0
+foreach {well names} $well_groups {
     set ring_w [well_width $names]
     set centre [expr {$x + $ring_w / 2.0}]
     load ring_$well -silent
@@ -437,7 +495,7 @@ set y [expr {$ring_bottom - 1.6}]
 rect m6 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$ring_bottom + 1.6}]
 set top_plate(N1) [list $x $y]
 set x [expr {$c8_left - 2.0}]
-set y [expr {$ring_bottom + 1.0}]
+set y [expr {min($ring_bottom + 1.0, $cy(C8) + $S(C8) / 2.0 - 1.2)}]
 rect m6 $x [expr {$y - 1.0}] [expr {$c8_left + 1.6}] [expr {$y + 1.0}]
 set top_plate(VBP) [list $x $y]
 foreach net {N1 VBP} {
@@ -450,7 +508,7 @@ foreach net {N1 VBP} {
 }
 
 # C1 bottom plate to the X ring, C8 bottom plate up to VDD
-set y_tab [expr {$cy(C1)}]
+set y_tab [expr {$ring_bottom + min($ring_h, $S(C1)) / 2.0}]
 hwire m5 $x_ring_right [expr {$cx(C1) - $S(C1) / 2.0}] $y_tab 0.8
 via $x_ring_right $y_tab 1 5
 vwire m2 $x_ring_right [expr {$y_tab - 0.4}] [expr {$y_tab + 0.4}]
@@ -497,6 +555,7 @@ pin VSS m1 0.2 $rail0 7
 
 select top cell
 puts "ccii size [box width] x [box height]"
+cd ..
 save ccii
 gds write ccii
 quit -noprompt
