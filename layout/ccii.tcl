@@ -175,8 +175,7 @@ proc place {kind w l nf gate x y} {
     }
     return [dict create x $x y $y columns $columns fingers $fingers \
         bottom [expr {$diffusion - $w / 2.0}] top [expr {$diffusion + $w / 2.0}] \
-        gate $gate_y left [expr {$x - $half}] right [expr {$x + $half}] \
-        low [expr {$y - $h}] high [expr {$y + $h}] l $l]
+        gate $gate_y left [expr {$x - $half}] right [expr {$x + $half}]]
 }
 
 proc column {device end} {
@@ -226,7 +225,7 @@ proc tap_rail {x1 x2 y} {
 load ccii_top -silent
 
 # nmos rows: two stacks in halves, cross-coupled, dummies at the ends
-proc row_slots {first second dummy_w} {
+proc row_slots {first second} {
     global L N gap
     set half1 [expr {$N($first) / 2}]
     set half2 [expr {$N($second) / 2}]
@@ -244,8 +243,8 @@ proc row_slots {first second dummy_w} {
     return [list $centres [expr {$x - $gap}]]
 }
 
-lassign [row_slots M8 M9 $W(M8)] sink_x sink_width
-lassign [row_slots M7 M6 $W(M7)] mirror_x mirror_width
+lassign [row_slots M8 M9] sink_x sink_width
+lassign [row_slots M7 M6] mirror_x mirror_width
 set bias_x [expr {$mirror_width + $well_gap + ($N(M10) / 2 * ($L(M10) + 0.38) + 0.3) / 2.0}]
 
 # rows from the bottom up
@@ -365,12 +364,10 @@ set r2 [lindex $m2row 4]
 leg M10_mid [column $r1 right] [pad_y $r1] [pad_y $r2]
 
 # mirror gates up to N2, replica sink gates down to VBN
-set n2_x {}
 foreach i {1 2} {
     set x [gate_via [lindex $m2row $i]]
     gate_via [lindex $m1row $i]
     drop N2 $x [dict get [lindex $m2row $i] gate] [dict get $ch_p N2]
-    lappend n2_x $x
 }
 set x [gate_via $r1]
 gate_via $r2
@@ -534,7 +531,7 @@ foreach {net x y1 y2} $legs { if {$net eq "VDD"} { lappend vdd_xs $x } }
 hwire m3 [expr {[tcl::mathfunc::min {*}$vdd_xs] - 0.15}] [expr {$x_vdd + 0.15}] $vdd_y
 
 paint_vias
-if {[check_legs]} { error "metal2 legs of different nets overlap" }
+if {[check_legs]} { error "metal2 legs overlap or crowd each other" }
 
 # flatten and label the pins
 flatten -nolabels ccii
@@ -551,7 +548,7 @@ pin XD m3 $xd_x [dict get $ch_p XD] 3
 pin Z m3 $z_x [dict get $ch_p Z] 4
 pin VBN m3 [lindex $vbn_x 0] $vbn_y 5
 pin VDD m3 [lindex $vdd_xs 0] $vdd_y 6
-pin VSS m1 0.2 $rail0 7
+pin VSS m1 -0.6 $rail0 7
 
 select top cell
 puts "ccii size [box width] x [box height]"
