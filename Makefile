@@ -25,9 +25,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: $(LAYOUTS)
 
+# magic exits 0 after an error in its script, so the written GDS is the only sign of success
 build/layout/%.gds: layout/%.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/$*.magic.log 2>&1 || (tail -20 build/$*.magic.log; exit 1)
-	test -f $@
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/$*.magic.log 2>&1
+	test -f $@ || (tail -20 build/$*.magic.log; exit 1)
 
 # pictures of the drawn cells for the documents
 snapshot: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
