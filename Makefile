@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout rules picture top test unit signoff crossings clean
+.PHONY: all netlist layout rules snapshot top test unit signoff crossings clean
 
 all: netlist
 
@@ -43,8 +43,11 @@ build/layout/%.gds: layout/%.tcl
 rules: layout
 	python3 layout/rules.py build/layout/*.gds
 
-picture: build/layout/trim_array.gds
-	python3 layout/picture.py $< doc/trim_array.png
+# pictures of the drawn cells for the documents
+snapshot: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
+
+doc/%.png: build/layout/%.gds layout/snapshot.py
+	python3 layout/snapshot.py $< $@ 1400
 
 # main job: the whole circuit from power-up at the typical corner
 top: netlist
