@@ -1,10 +1,14 @@
-trim_array bench: bank capacitance on A and B at the reset code 12
+trim_array bench: bank capacitance on A and B at the reset code
+.include $ROOT/benches/trim_reset.inc
 
-vtrim4 trim4 0 dc 0
-vtrim3 trim3 0 dc {vddd}
-vtrim2 trim2 0 dc {vddd}
-vtrim1 trim1 0 dc 0
-vtrim0 trim0 0 dc 0
+.param bit4={floor(reset_code/16)-2*floor(reset_code/32)} bit3={floor(reset_code/8)-2*floor(reset_code/16)}
+.param bit2={floor(reset_code/4)-2*floor(reset_code/8)} bit1={floor(reset_code/2)-2*floor(reset_code/4)}
+.param bit0={reset_code-2*floor(reset_code/2)}
+vtrim4 trim4 0 dc {vddd*bit4}
+vtrim3 trim3 0 dc {vddd*bit3}
+vtrim2 trim2 0 dc {vddd*bit2}
+vtrim1 trim1 0 dc {vddd*bit1}
+vtrim0 trim0 0 dc {vddd*bit0}
 
 * one copy driven on A, one on B, the other plate held at the common mode
 vdrive_a drive_a 0 dc {vdd-0.2} ac 1

@@ -4,12 +4,12 @@ set sizes {
     M2  10  10 1
     M3  10  10 1
     M4  10  10 1
-    M5  2.5 10 1
+    M5  1   4  1
     M6  1   10 4
     M7  1   10 4
-    M8  2.5 10 8
-    M9  2.5 10 8
-    M10 0.4 10 8
+    M8  3   10 8
+    M9  3   10 8
+    M10 0.8 41 4
 }
 # capacitors: name, side of the square (um)
 set caps {C8 26 C1 14}

@@ -13,6 +13,7 @@ def run_bench(netlist):
     title, body = DECK.read_text().split("\n", 1)
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "bank.sp"
+        body = body.replace("$ROOT", str(ROOT))
         deck.write_text(f"{title}\n.param vdd=0.5 vddd=1.2\n.include {netlist}\n{body}")
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     return done.returncode, dict((name, float(value)) for name, value in

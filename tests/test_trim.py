@@ -9,6 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import trim
 
+# the cases are worked for the stand-in's bank of 34 fixed units and reset code 12,
+# not for the product's bank, so the law is pinned to it
+trim.FIXED_UNITS = 34
+
 CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "trimmed_lowpass.spice"
 
@@ -53,7 +57,7 @@ def whole_run(section, vdd=0.5, temp=27, extra=""):
                    "SIGNOFF_DIR": folder}
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = trim.main(environ, levels=[])
+            status = trim.main(environ, levels=[], reset_file=CASES / "reset_code_12.inc")
         files = sorted(path.name for path in Path(folder).iterdir())
         return status, output.getvalue(), errors.getvalue(), files
 
