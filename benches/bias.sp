@@ -19,20 +19,11 @@ btemp celsius 0 v=temper
 .control
 set num_threads=1
 save vdd vcm ibias vdd#branch celsius
-save xdut.xcore.xccii1.vbp xdut.xcore.xccii2.vbp xdut.xbuffer.vbp
-save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids]
-save @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids]
+save xdut.xbuffer.vbp xdut.xcore.xccii1.vbp xdut.xcore.xccii2.vbp xdut.xcore.xccii1.n1 xdut.xcore.xccii2.n1
 save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids]
 save @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids]
 save @n.xdut.xbias.xm1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xm2.nsg13_lv_pmos[ids]
-* source and drain junctions of every device in a signal well
-save @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijd]
-save @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijd]
-save @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijd]
-save @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijd]
-save @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijd] @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijs] @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijd]
+* source and drain junctions of every device in the buffer's wells
 save @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijd] @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijd]
 save @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijd] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijd]
 save @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijs] @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijd]
@@ -55,21 +46,12 @@ let vbn_v = ibias[last]
 let vbp_ccii1_v = xdut.xcore.xccii1.vbp[last]
 let vbp_ccii2_v = xdut.xcore.xccii2.vbp[last]
 let vbp_buffer_v = xdut.xbuffer.vbp[last]
-print vcm_error_mv vcm_offset_mv vbn_v vbp_ccii1_v vbp_ccii2_v vbp_buffer_v
+let n1_ccii1_v = xdut.xcore.xccii1.n1[last]
+let n1_ccii2_v = xdut.xcore.xccii2.n1[last]
+print vcm_error_mv vcm_offset_mv vbn_v vbp_ccii1_v vbp_ccii2_v vbp_buffer_v n1_ccii1_v n1_ccii2_v
 
-* conveyors: input pair, class-A device, sink and pair replica
-let ccii1_m1_na = 1e9*@n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ids][last]
-let ccii1_m2_na = 1e9*@n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ids][last]
-let ccii1_m3_na = 1e9*@n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids][last]
-let ccii1_m8_na = 1e9*@n.xdut.xcore.xccii1.xm8a.nsg13_lv_nmos[ids][last]
-let ccii1_replica_na = 1e9*@n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ids][last]
-print ccii1_m1_na ccii1_m2_na ccii1_m3_na ccii1_m8_na ccii1_replica_na
-let ccii2_m1_na = 1e9*@n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ids][last]
-let ccii2_m2_na = 1e9*@n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ids][last]
-let ccii2_m3_na = 1e9*@n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids][last]
-let ccii2_m8_na = 1e9*@n.xdut.xcore.xccii2.xm8a.nsg13_lv_nmos[ids][last]
-let ccii2_replica_na = 1e9*@n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ids][last]
-print ccii2_m1_na ccii2_m2_na ccii2_m3_na ccii2_m8_na ccii2_replica_na
+* buffer: input pair, class-A device, sink and pair replica
+* the extraction renumbers the drawn conveyors' devices, so only their nets are read here
 let buffer_m1_na = 1e9*@n.xdut.xbuffer.xm1.nsg13_lv_pmos[ids][last]
 let buffer_m2_na = 1e9*@n.xdut.xbuffer.xm2.nsg13_lv_pmos[ids][last]
 let buffer_m3_na = 1e9*@n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids][last]
@@ -77,14 +59,10 @@ let buffer_m8_na = 1e9*@n.xdut.xbuffer.xm8a.nsg13_lv_nmos[ids][last]
 let buffer_replica_na = 1e9*@n.xdut.xbuffer.xm5.nsg13_lv_pmos[ids][last]
 print buffer_m1_na buffer_m2_na buffer_m3_na buffer_m8_na buffer_replica_na
 
-* junction current into each signal well, from its sources and drains
-let well_ccii1_y_pa = 1e12*(@n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm1.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm5.nsg13_lv_pmos[ijd][last])
-let well_ccii1_x_pa = 1e12*(@n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm2.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii1.xm4.nsg13_lv_pmos[ijd][last])
-let well_ccii2_y_pa = 1e12*(@n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm1.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm5.nsg13_lv_pmos[ijd][last])
-let well_ccii2_x_pa = 1e12*(@n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm2.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ijd][last] + @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijs][last] + @n.xdut.xcore.xccii2.xm4.nsg13_lv_pmos[ijd][last])
+* junction current into the buffer's wells, from their sources and drains
 let well_buffer_y_pa = 1e12*(@n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm1.nsg13_lv_pmos[ijd][last] + @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm5.nsg13_lv_pmos[ijd][last])
 let well_buffer_x_pa = 1e12*(@n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm2.nsg13_lv_pmos[ijd][last] + @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ijd][last] + @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijs][last] + @n.xdut.xbuffer.xm4.nsg13_lv_pmos[ijd][last])
-print well_ccii1_y_pa well_ccii1_x_pa well_ccii2_y_pa well_ccii2_x_pa well_buffer_y_pa well_buffer_x_pa
+print well_buffer_y_pa well_buffer_x_pa
 
 * bias cell branches
 let bias_reference_na = 1e9*@n.xdut.xbias.xm1a.nsg13_lv_nmos[ids][last]

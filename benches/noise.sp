@@ -28,34 +28,21 @@ set nmos = .nsg13_lv_nmos
 set rppd = .nr1
 set body = .nr1_body
 
-* conveyors
-let ccii1 = 0
-let ccii2 = 0
+* buffer; the extraction renumbers the drawn conveyors' devices, so the two
+* filter conveyors are the remainder below
 let buffer = 0
 foreach device xm1 xm2 xm3 xm4 xm5
-  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$pmos "^2
-  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$pmos "^2
   let buffer = buffer + "inoise_total_n.xdut.xbuffer.$device$pmos "^2
 end
 foreach device xm6a xm6b xm7a xm7b
-  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$nmos "^2
-  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$nmos "^2
   let buffer = buffer + "inoise_total_n.xdut.xbuffer.$device$nmos "^2
-end
-foreach device xm6c xm6d xm7c xm7d
-  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$device$nmos "^2
-  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$device$nmos "^2
 end
 foreach stack xm8 xm9
   foreach letter a b c d e f g h
-    let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.$stack$letter$nmos "^2
-    let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.$stack$letter$nmos "^2
     let buffer = buffer + "inoise_total_n.xdut.xbuffer.$stack$letter$nmos "^2
   end
 end
 foreach letter a b c d
-  let ccii1 = ccii1 + "inoise_total_n.xdut.xcore.xccii1.xm10$letter$nmos "^2
-  let ccii2 = ccii2 + "inoise_total_n.xdut.xcore.xccii2.xm10$letter$nmos "^2
   let buffer = buffer + "inoise_total_n.xdut.xbuffer.xm10$letter$nmos "^2
 end
 
@@ -80,21 +67,17 @@ foreach unit xr2_1 xr2_2 xr2_3 xr2_4 xr2_5 xr2_6 xr2_7 xr2_8 xr2_9 xr2_10 xr2_11
   let flicker = flicker + "inoise_total_n.xdut.xcore.$unit$body 1/f noise"^2
 end
 
-* the rest: bank switches, source resistor, reference, trim inverters
-* a device added to a listed block lands here too, so a rise in this share
-* means that a list above is missing a name.
-let other = inoise_total^2 - ccii1 - ccii2 - buffer - bias - resistors
-let other = other*(other gt 0)
+* the rest: both filter conveyors, and bank switches, source resistor, reference and
+* trim inverters, which gave under 1.2 uVrms together when the conveyors were read alone
+let filter = inoise_total^2 - buffer - bias - resistors
+let filter = filter*(filter gt 0)
 
-let share_ccii1_uvrms = 1e6*sqrt(ccii1)
-let share_ccii2_uvrms = 1e6*sqrt(ccii2)
+let share_filter_uvrms = 1e6*sqrt(filter)
 let share_buffer_uvrms = 1e6*sqrt(buffer)
 let share_resistors_uvrms = 1e6*sqrt(resistors)
 let share_bias_uvrms = 1e6*sqrt(bias)
-let share_other_uvrms = 1e6*sqrt(other)
 let resistors_flicker_uvrms = 1e6*sqrt(flicker)
 print in_uvrms out_uvrms
-print share_ccii1_uvrms share_ccii2_uvrms share_buffer_uvrms share_resistors_uvrms share_bias_uvrms
-print share_other_uvrms resistors_flicker_uvrms
+print share_filter_uvrms share_buffer_uvrms share_resistors_uvrms share_bias_uvrms resistors_flicker_uvrms
 .endc
 .end

@@ -1,12 +1,36 @@
 ledgelowpass swing bench: class-A current of each conveyor under a 150 mVpp tone from 1 to 10 kHz
 .include $ROOT/spice/lpf_core.spice
-.include $ROOT/spice/ledgelowpass.spice
 .include $ROOT/benches/trim_drive.inc
-.include $ROOT/benches/fixture.inc
 
+* the whole circuit in its bench, built here so that a 0 V source senses each
+* filter conveyor's class-A drain, since the drawn cells' devices have no fixed names
 vdd vdd 0 dc {vdd}
 vddd vddd 0 dc {vddd}
 iref vdd ibias dc 10n
+rref ibias 0 1g
+cref ibias 0 1p
+.nodeset v(vcm)={vdd/2} v(in)={vdd/2} v(out)={vdd/2} v(a)={vdd/2} v(b)={vdd/2} v(x1)={vdd/2} v(x2)={vdd/2}
+bin src 0 v=v(vcm)+v(sig)
+rsrc src in 10k
+
+xbias vdd 0 ibias vcm bias
+xcore in a b b x1 xd1 x2 xd2 vcm ibias trim4 trim3 trim2 trim1 trim0 vdd 0 lpf_core
+vxd1 x1 xd1 dc 0
+vxd2 x2 xd2 dc 0
+xbuffer b out out out ibias vdd 0 ccii_buffer
+cwelly3 b 0 60f
+cwellx3 out 0 85f
+cload out 0 2p
+
+* sink reference: a copy of the filter conveyor whose y sits 200 mV under its held x,
+* so its class-A device is nearly off and x draws the sink current less that device's
+* rest and the x-well leakage; at fast this reads the headroom about 3 points low
+* (20.7 % against 23.5 % from the schematic's device currents)
+bysink ysink 0 v=v(vcm)-0.2
+bxsink xsource 0 v=v(vcm)
+bzsink zsink 0 v=v(vcm)
+vsink xsink xsource dc 0
+xsink ysink xsink xsink zsink ibias vdd 0 ccii
 
 * quiet until the tone starts, 0.5 ms to settle, then 2 ms watched
 .param amp=75m freq=1k tone=1m
@@ -27,7 +51,7 @@ foreach freq 1k 2k 3k 4k 5k 6k 7k 8k 10k
   * reset drops the save list, so it is given again for every run
   alterparam freq=$freq
   reset
-  save @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids]
+  save vxd1#branch vxd2#branch vsink#branch @n.xbuffer.xm3.nsg13_lv_pmos[ids]
   tran 1u $&stop 0 1u
 
   let last = length(time) - 1
@@ -36,12 +60,15 @@ foreach freq 1k 2k 3k 4k 5k 6k 7k 8k 10k
   end
 
   * uniform samples, so that plain means are time averages
-  linearize @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids] @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids] @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids]
+  linearize vxd1#branch vxd2#branch vsink#branch @n.xbuffer.xm3.nsg13_lv_pmos[ids]
   let before = (time ge quiet)*(time lt tone)
   let after = time ge settled
-  let ccii1 = @n.xdut.xcore.xccii1.xm3.nsg13_lv_pmos[ids]
-  let ccii2 = @n.xdut.xcore.xccii2.xm3.nsg13_lv_pmos[ids]
-  let buffer = @n.xdut.xbuffer.xm3.nsg13_lv_pmos[ids]
+
+  * the sink's current, less the current that leaves the drain node through the sense source
+  let sink = -mean(vsink#branch*before)/mean(before)
+  let ccii1 = sink - vxd1#branch
+  let ccii2 = sink - vxd2#branch
+  let buffer = @n.xbuffer.xm3.nsg13_lv_pmos[ids]
 
   * samples before the watched window are raised by 1 A, so vecmin passes over them
   foreach block ccii1 ccii2 buffer

@@ -129,41 +129,113 @@ faster, the spread fell to -0.4 %, -17.4 % and +23.9 % (trim bench). Code 12
 centres the typical corner, the slow corner needs code 4 (11.7 % to spare
 above code 0) and the fast corner code 23 (14.1 % to spare below code 31).
 
+Distortion and passband at the fast corner
+------------------------------------------
+
+At ff, 70 C and 0.55 V the first cut gave THD -31.9 dB and a passband gain
+of -0.77 dB (thd and ac benches). An earlier account put this on the X1
+well alone. The localisation below, from scratch copies of the first cut
+with one conveyor at a time replaced by an ideal one (thd and ac benches at
+fast, not project figures), shows that it is the sum of every well that
+follows node B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - THD
+     - gain at 100 Hz
+   * - whole circuit
+     - -31.9 dB
+     - -0.77 dB
+   * - buffer ideal
+     - -36.5 dB
+     - -0.54 dB
+   * - CCII1 ideal
+     - -37.6 dB
+     - -0.33 dB
+   * - CCII1 and buffer ideal
+     - -58.8 dB
+     - -0.10 dB
+
+The bias bench prints the junction current into each signal well. For the
+first cut at fast it read 190 pA into the Y well of CCII1, 385 pA into its
+X well and 268 pA into the Y well of the buffer, all three moving with
+node B, against 181, 365 and 324 pA on wells that sit at VCM or OUT. At DC
+the filter loop forces the whole current into B's wells through R1, so
+IN - B = R1 I(B), and I grows fourfold for every 75 mV that B falls. With
+0.84 nA on B that gives a loss of about 7 % and the second harmonic seen.
+
+Four attempts were made (benches rerun by hand with edited cells):
+
+1. VCM a fixed 0.2 V below VDD from 10 nA through 20 Mohm of rppd: THD
+   -43.7 dB at fast, but the sink's shot noise across the resistor took
+   the input noise to 211.3 uVrms at typical, and still 202.1 uVrms with
+   18 pF on VCM. Rejected, because the noise row is met at typical.
+2. VCM from a PMOS diode fed 2.5 nA: its drop is 0.28 V at slow and
+   0.15 V at fast, so THD fell to -29.1 dB at slow (sinks out of headroom)
+   and reached only -36.1 dB at fast (Z copy of CCII2 out of headroom).
+3. Every well device at half W and half L: THD -50.4 dB at fast, but
+   flicker noise took typical to 230.5 uVrms. Rejected.
+4. Kept: the VCM divider's upper diode has 16 times the W/L of the lower
+   one, which puts VCM about 40 mV above VDD/2 (PTAT, 37 mV at slow and
+   61 mV at fast), so the wells see 40 to 60 mV less forward bias. The
+   replica M5 went to 1 um by 4 um and the buffer pair to 12 um by 8 um,
+   which takes 6.5 um of well edge off node B.
+
+THD is now -53.8, -46.6 and -41.4 dB and the passband gain -0.28, -0.27
+and -0.39 dB at typical, slow and fast. The plan's budgets (-46 dB and
+-0.2 dB) are not reached at fast. An ideal VCM at VDD - 0.2 V gave
+-42.6 dB there, so the raised VCM is close to what the common mode can give
+within the headroom of CCII2's Z copy (a divider ratio 32 gave -37.3 dB).
+
+Replica sink starved at the slow corner
+---------------------------------------
+
+With eight 0.4 um by 10 um devices in series, the replica sink needed more
+drain voltage than VBP leaves at ss and 0 C (VBP 0.13 V), so the pair ran
+at 12.7 nA at slow against 15.6 nA at typical, and the slow corner lost
+noise. The sink is now four devices of 0.8 um by 41 um, and the pair holds
+16.8 to 18.5 nA at every corner.
+
+Sink current falling at 70 C
+----------------------------
+
+The raised VCM cut the class-A headroom at fast from 20.9 % to 16.5 %,
+because the sinks carried 24 nA at 70 C against 27 nA at 27 C. The ratio
+of a 2.5 um sink to the 1 um reference diode drifted by -9 % at hot, and a
+2.5 um by 25 um reference drifted the other way (+14 %). A reference of
+1.6 um by 16 um holds the ratio within 2 % from 0 to 70 C. Wider sinks
+alone (2.75 um) would have taken the noise at typical to 203.4 uVrms. The
+sinks are now 3 um wide at 28 nA, and M3 keeps 24.0 % at fast.
+
+Bank re-centred after extraction
+--------------------------------
+
+The extracted bank carries 6.2 % more capacitance than the schematic at the
+same code, and the reworked conveyors moved the spread before trim, so the
+slow corner would have needed code 0 or 1. The fixed part went from 34 to
+30 units a sub-bank, and the reset code from 12 to 14.
+
+Supply current above its budget
+-------------------------------
+
+The flat sinks and replicas cost 10 nA, so the supply current is 285.2 nA
+at typical (top bench), above the plan's 280 nA and under the
+specification's 300 nA. Trimming the replica current back to 278.5 nA left
+the noise at typical 0.1 uVrms under its limit, so the current was kept.
+
 Open: noise at the slow corner
 ------------------------------
 
-Input noise is 195.0 uVrms at typical and 178.4 uVrms at fast, but
-224.6 uVrms at slow (noise bench). At slow the shares are CCII1 142, CCII2
-119, the buffer 119 and VCM 42 uVrms. Most of it is thermal noise of the
-weak-inversion devices, referred through gmb, which is only about a quarter
-of gm, so the noise power falls only with more current. Three attempts were
-recorded (noise bench rerun by hand with edited cells):
+The first cut read 224.6 uVrms at slow after three recorded attempts:
 
-1. Buffer pair from 12 to 24 nA, with the replicas in place and a 1.2 pF
-   Miller capacitor: slow 231.9 to 208.1 uVrms. Kept, once short mirrors
-   had restored its margin.
-2. Filter pairs from 16 to 24 nA as well: slow 199.4 uVrms, but with the
-   long mirrors of the time the filter margins fell to 30 to 35 deg, and
-   with short mirrors a 20 nA pair already took the supply current to
-   296 nA of 300. Not kept.
-3. Mirror areas four times larger: slow 202.9 uVrms, but the longer mirror
-   pole took the buffer margin to 49 deg at fast. Not kept.
+1. Buffer pair from 12 to 24 nA: slow 231.9 to 208.1 uVrms. Kept.
+2. Filter pairs from 16 to 24 nA: slow 199.4 uVrms, but the supply current
+   reached 296 nA with 20 nA pairs. Not kept.
+3. Mirror areas four times larger: slow 202.9 uVrms, but the buffer margin
+   fell to 49 deg at fast. Not kept.
 
-With the pairs at 15.7 nA and 23.1 nA the row stays pending at
-224.6 uVrms.
-
-Open: distortion and passband at the fast corner
-------------------------------------------------
-
-At ff, 70 C and 0.55 V, THD is -31.9 dB and the passband gain is -0.77 dB
-(thd and ac benches). With CCII1 and the buffer made ideal the THD falls to
--59.6 dB, so both come from the conveyors whose input sits on node B. The
-source-to-well junctions of M1, M2, M3 and M4 are forward-biased by VDD minus
-the signal, about 0.275 V. The kit gives 13 pA for each micrometre of
-device width at that bias, mostly at the gate edge, so it does not fall when
-the source area and perimeter are set near zero (THD -31.8 dB that way). The
-current grows fourfold for every 75 mV that X falls, is not copied to Z, and
-flows through R1, which gives both the loss and the second harmonic. The
-plan budgets 50 pA a well, and the X1 well holds 30 um of devices. Narrower
-class-A devices barely helped (-32.9 and -33.5 dB) and broke the slow
-corner. Both rows stay pending.
+The flat replica current of this revision raised the slow pair current and
+brought the slow corner to 210.5 uVrms (noise bench), still above the
+limit. The row stays pending.
