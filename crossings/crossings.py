@@ -24,7 +24,7 @@ BENCHES = ["ac", "thd", "swing", "loop", "bias", "trim", "top", "noise"]
 
 # the longest benches start first, so that two at a time finish together
 LONGEST_FIRST = ["top", "trim", "thd", "swing", "bias", "loop", "ac", "noise"]
-AT_ONCE = 2
+AT_ONCE = 3
 
 ROW = re.compile(r"^row (\w+), (met|missed|measured) on the ([\w ]+?): (\S+)(?: ([^(]*?))? "
                  r"\(([^)]*)\) at (.+?)(?:; (.+))?$")

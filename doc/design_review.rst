@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below is a case that failed in the
 first plan, with the fix that the plan took and the bench or run that now
-covers it. Figures are from the schematic of this revision, from
-``signoff sim signoff/ledgelowpass.toml BENCH --corner CORNER``, at the reset
-code 12 unless a row says otherwise. Corners are given as typical, slow and
-fast.
+covers it. Figures are from ``signoff sim signoff/ledgelowpass.toml BENCH``
+on this revision, with the filter conveyors and the bank extracted from their
+layouts and the buffer and bias cell from their schematics, at the reset code
+14 unless a row says otherwise. Corners are given as typical, slow and fast.
 
 Findings on the plan
 --------------------
@@ -29,38 +29,39 @@ Findings on the plan
      - The buffer is a cell of its own (ccii_buffer) with 2 x 14 nA of output
        current, a 24 nA pair and a 1.2 pF Miller capacitor. The function rows
        bound the rejection from below only.
-     - loop bench, pm_buffer 65.3, 72.0 and 58.5 deg. top bench, rejection
-       25.2 dB at typical. The step into 2 pF at slow has not been run.
+     - loop bench, pm_buffer 65.6, 65.7 and 67.1 deg. top bench, rejection
+       24.9 dB at typical. The step into 2 pF at slow has not been run.
    * - DR-2
      - With the buffer's Z joined to X, M4 drives OUT around the Tian probe,
        the probe reads (T/2)/(1+T/2) and pm_buffer can never be read.
      - high
      - The buffer's Z joins XD. OUT, its load, the wells and the Miller
        capacitor stay on X.
-     - loop bench, buffer loop gain 75.6 dB at 1 Hz with one falling crossing
-       at 50.4 kHz (typical).
+     - loop bench, buffer loop gain 75.2 dB at 1 Hz with one falling crossing
+       at 55.6 kHz (typical).
    * - DR-3
      - VCM from a single diode sits 57 to 125 mV off VDD/2 at the extreme
        corners, and the VBP replica then sets stage-1 currents between 0.35
        and 1.8 times their value.
      - high
-     - VCM is VDD/2 by symmetry from two matched well-tied PMOS diodes with a
-       cmim filter capacitor, and IN is centred on it. Each conveyor now
-       sets its own VBP from a replica whose well sits on its Y input, so
-       the pair current no longer depends on VCM.
-     - bias bench, own row vcm at all nine supply and temperature points of
-       each corner: within 0.28, 0.88 and 0.10 mV. Filter stage-1 currents
-       15.7, 12.7 to 13.1 and 17.7 to 18.2 nA at the corners' own points.
+     - Each conveyor sets its own VBP from a replica whose well sits on its Y
+       input, so the pair current does not depend on VCM. VCM comes from two
+       well-tied PMOS diodes whose W/L differ sixteen-fold, which places it
+       n kT/2q ln 16 above VDD/2 (see R2-1), with a 5 pF cmim filter.
+     - bias bench, own row vcm against that design value (n = 1.2) at all
+       nine supply and temperature points of each corner: -4.5 to +12.0 mV.
+       Buffer pair currents 24.9, 27.0 and 21.9 nA at the corners' own
+       points. top bench, own row vcm_settled: VCM moves 1.4 mV in the
+       millisecond before the tones at slow.
    * - DR-4
      - Follower lag raises Q and the cutoff by about 8 %, so the fast corner
        needs more capacitance than code 31 gives.
      - high
      - R1 and R2 are 15 and 14 equal rppd units. The bank range was
        re-centred on the measured untrimmed cutoff.
-     - trim bench at 27 C and 0.5 V: -0.4 %, -17.4 % and +23.9 % at code 12.
-       With 34 fixed units and 8.87 um units the slow corner needs code 4
-       (11.7 % to spare) and the fast corner code 23 (14.1 % to spare). The
-       flag for a picked code of 0 or 31 waits for the model (pending).
+     - trim bench at 27 C and 0.5 V: +0.5 %, -19.3 % and +30.3 % before
+       trim. With 30 fixed units the picked codes are 14, 5 and 29. The
+       bench fails a pick of 0 or 31.
    * - DR-5
      - Noise did not close: gmb is a quarter of gm, each Z output has four
        noisy devices and flicker noise was left out, which gives 208 uVrms at
@@ -68,37 +69,42 @@ Findings on the plan
      - high
      - Stage 1 at 16 nA a side in the filter conveyors with pair and mirror
        devices of 100 um2 or more.
-     - noise bench: 195.0, 224.6 and 178.4 uVrms. Missed at slow and
-       pending after three recorded attempts. CCII1 (142 uVrms), CCII2 and
-       the buffer (119 uVrms each) dominate at slow.
+     - noise bench: 198.0, 208.1 and 196.9 uVrms. Missed at slow and
+       pending after three recorded attempts. The two filter conveyors
+       (172 uVrms together) and the buffer (111 uVrms) dominate at slow.
    * - DR-6
      - CCII1's 25 nA class-A sink is below the 26.4 nA peak X current at the
        low rppd corner and 70 C, so M3 cuts off and Z1 clips.
      - medium
      - R near 5 Mohm and class-A near 26 nA, so M3 keeps 20 % of its current.
-     - swing bench, own row class_a_headroom: 30.0, 42.6 and 20.9 %. The
-       sinks carry 27.0 nA at typical.
+     - swing bench, own row class_a_headroom: 32.1, 40.4 and 20.9 %, read
+       about 3 points low at fast by the bench's sink reference. The sinks
+       carry 28 nA at every corner.
    * - DR-7
      - Forward-biased source junctions of wide M3 and M4 pour 0.6 to 1.1 nA
        into X at 70 C and 0.55 V, which alone gives THD of -43 to -39 dB.
      - high
-     - M3 and M4 stay narrow (10 um each here) with a long channel.
-     - thd bench: -46.3, -45.0 and -31.9 dB. Missed at fast and pending.
-       The gate-edge part of the junction current scales with device width
-       and is 13 pA/um at 70 C, so the 50 pA budget a well is out of reach
-       with these widths. Extracted runs wait for the layout.
+     - M3 and M4 stay at 10 um with a long channel. That alone failed: the
+       first cut gave -31.9 dB at fast, because every well that follows
+       node B (the Y and X wells of CCII1 and the Y well of the buffer, 0.84
+       nA together) feeds R1. The fix raises VCM about 40 to 60 mV above
+       VDD/2 and takes 6.5 um of well edge off node B (doc/failures.rst).
+     - thd bench: -53.8, -46.8 and -41.7 dB, extracted. The plan's -46 dB
+       is not reached at fast.
    * - DR-8
      - The supply budget had no room once the bias had four branches.
      - medium
      - Budget redone branch by branch, 254 nA at typical.
-     - top bench, 269.6 nA at typical, 10 % under the limit. The bias bench
-       prints every branch.
+     - top bench, 285.2 nA at typical, 5 % under the limit and above the
+       revised plan's 280 nA. The bias bench prints the branches of the
+       buffer and bias cell.
    * - DR-9
      - The cutoff budget left out the model's error, yet the code is picked
        on the model.
      - medium
      - Model error budgeted at 1 %.
-     - pending: the model and its bench are not built.
+     - pending: the model and its bench are not built. The pick runs on
+       transistors until then.
    * - DR-10
      - With TRIM from a kit inverter, no run shows trim_reg delivering the
        reset code from power-up, and a late VDDD or an early RST_N release
@@ -138,3 +144,49 @@ Cases from the second reading
        is taken at the last falling crossing. CCII1 now reads 43.7 dB at
        1 Hz and 100.0 deg at 89 kHz, CCII2 68.8 dB and 101.6 deg at 88 kHz
        (typical).
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and figure
+   * - R2-1
+     - VCM as a ratio of VDD (0.6 VDD) leaves CCII2's Z copy 105 mV at 70 C
+       and 0.45 V, and a tenfold cut of the well current by the common mode
+       alone needs 125 mV less forward bias.
+     - high
+     - A fixed drop from a current-set source was tried and failed on noise
+       (R times 10 nA, 211 uVrms at typical) and on spread (a PMOS diode,
+       0.28 V at slow and 0.15 V at fast). VCM is instead VDD/2 plus a
+       PTAT offset of about 40 mV from an asymmetric divider, and the well
+       edge on node B was cut by 6.5 um.
+     - thd bench at fast -41.7 dB. Crossings ff and ss at 70 C and 0.45 V
+       are recorded in doc/crossings.rst, where THD misses.
+   * - R2-2
+     - R1 below R2 gives Q = 0.97 and 1.1 dB of peaking that the code
+       cannot trim.
+     - high
+     - Lever dropped.
+     - none needed
+   * - R2-3
+     - A three-over-two diode stack carries 0.85 pA at ss, 0 C and 0.45 V
+       and settles in 0.3 s.
+     - high
+     - The divider keeps two diodes, the upper one wide and short, and
+       carries 0.2 nA at slow. The top bench starts its tones 4 ms after
+       power-up.
+     - top bench, own row vcm_settled: 1.4 mV at slow.
+   * - R2-4
+     - One target offset cannot centre every corner, and the mismatch row
+       takes the whole offset.
+     - medium
+     - No target offset. The pick aims at 4 kHz.
+     - trim bench, rows cutoff (-6.2 to +3.5 %) and cutoff_mismatch
+       (-3.6 to +3.6 %, 16 samples).

@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each entry gives what failed, the cause found and the fix. Figures come from
-the schematic, from the bench named, at the corner named. Where a figure came
-from a bench deck rerun by hand with edited cells, the entry says so.
+the bench named, at the corner named, on the schematic for the entries made
+before the conveyors and the bank were drawn, and on their extraction where an
+entry says so. Where a figure came from a bench deck rerun by hand with
+edited cells, the entry says so.
 
 Mirror diode out of saturation
 ------------------------------
@@ -183,8 +185,9 @@ Four attempts were made (benches rerun by hand with edited cells):
    replica M5 went to 1 um by 4 um and the buffer pair to 12 um by 8 um,
    which takes 6.5 um of well edge off node B.
 
-THD is now -53.8, -46.6 and -41.4 dB and the passband gain -0.28, -0.27
-and -0.39 dB at typical, slow and fast. The plan's budgets (-46 dB and
+THD is now -53.8, -46.8 and -41.7 dB and the passband gain -0.28, -0.27
+and -0.39 dB at typical, slow and fast (thd and ac benches, extracted
+conveyors and bank). The plan's budgets (-46 dB and
 -0.2 dB) are not reached at fast. An ideal VCM at VDD - 0.2 V gave
 -42.6 dB there, so the raised VCM is close to what the common mode can give
 within the headroom of CCII2's Z copy (a divider ratio 32 gave -37.3 dB).
@@ -207,7 +210,9 @@ of a 2.5 um sink to the 1 um reference diode drifted by -9 % at hot, and a
 2.5 um by 25 um reference drifted the other way (+14 %). A reference of
 1.6 um by 16 um holds the ratio within 2 % from 0 to 70 C. Wider sinks
 alone (2.75 um) would have taken the noise at typical to 203.4 uVrms. The
-sinks are now 3 um wide at 28 nA, and M3 keeps 24.0 % at fast.
+sinks are now 3 um wide at 28 nA, and M3 keeps 23.5 % at fast by the
+schematic's device currents. The swing bench reads the drawn conveyors
+through a sink reference instead, which gives 20.9 % there.
 
 Bank re-centred after extraction
 --------------------------------
@@ -237,5 +242,5 @@ The first cut read 224.6 uVrms at slow after three recorded attempts:
    fell to 49 deg at fast. Not kept.
 
 The flat replica current of this revision raised the slow pair current and
-brought the slow corner to 210.5 uVrms (noise bench), still above the
-limit. The row stays pending.
+brought the slow corner to 208.1 uVrms (noise bench, extracted), still
+above the limit, with 198.0 uVrms at typical. The row stays pending.
