@@ -297,16 +297,21 @@ to_rail [lindex $s2 1] left $rail0
 to_rail [lindex $s2 2] right $rail0
 
 # cross-over of the two stacks between the rows
+proc cross_over {upper lower first second high low} {
+    set a1 [lindex $upper 1]
+    set b1 [lindex $upper 2]
+    set a2 [lindex $lower 2]
+    set b2 [lindex $lower 1]
+    drop $first [column $a1 right] [pad_y $a1] $high
+    drop $first [column $a2 left] [pad_y $a2] $high
+    hwire m3 [column $a1 right] [column $a2 left] $high
+    drop $second [column $b1 right] [pad_y $b1] $low
+    drop $second [column $b2 right] [pad_y $b2] $low
+    hwire m3 [column $b2 right] [column $b1 right] $low
+}
+cross_over $s1 $s2 M8_mid M9_mid $ch_s_high $ch_s_low
 set a1 [lindex $s1 1]
 set b1 [lindex $s1 2]
-set a2 [lindex $s2 2]
-set b2 [lindex $s2 1]
-drop M8_mid [column $a1 right] [pad_y $a1] $ch_s_high
-drop M8_mid [column $a2 left] [pad_y $a2] $ch_s_high
-hwire m3 [column $a1 right] [column $a2 left] $ch_s_high
-drop M9_mid [column $b1 right] [pad_y $b1] $ch_s_low
-drop M9_mid [column $b2 right] [pad_y $b2] $ch_s_low
-hwire m3 [column $b2 right] [column $b1 right] $ch_s_low
 
 # sink gates up to VBN
 set vbn_x {}
@@ -348,16 +353,7 @@ to_rail [lindex $m2row 1] left $rail1
 to_rail [lindex $m2row 2] right $rail1
 to_rail [lindex $m2row 4] left $rail1
 
-set a1 [lindex $m1row 1]
-set b1 [lindex $m1row 2]
-set a2 [lindex $m2row 2]
-set b2 [lindex $m2row 1]
-drop M7_mid [column $a1 right] [pad_y $a1] $ch_m_high
-drop M7_mid [column $a2 left] [pad_y $a2] $ch_m_high
-hwire m3 [column $a1 right] [column $a2 left] $ch_m_high
-drop M6_mid [column $b1 right] [pad_y $b1] $ch_m_low
-drop M6_mid [column $b2 right] [pad_y $b2] $ch_m_low
-hwire m3 [column $b2 right] [column $b1 right] $ch_m_low
+cross_over $m1row $m2row M7_mid M6_mid $ch_m_high $ch_m_low
 
 set r1 [lindex $m1row 4]
 set r2 [lindex $m2row 4]
