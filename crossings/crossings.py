@@ -22,7 +22,7 @@ CROSSINGS = [
 ]
 BENCHES = ["ac", "thd", "swing", "loop", "bias", "trim", "top", "noise"]
 
-# the longest benches start first, so that two at a time finish together
+# the longest benches start first, so that the runs at once finish together
 LONGEST_FIRST = ["top", "trim", "thd", "swing", "bias", "loop", "ac", "noise"]
 AT_ONCE = 3
 
@@ -178,7 +178,8 @@ def document(results, corners, config_rows, revision_text, crossings=CROSSINGS, 
         "crossings below take them apart to the ends of the specification's ranges, and each",
         "short bench of the project runs once at each of them, outside CI. The benches and rows",
         "are those of signoff/ledgelowpass.toml, which the crossings configuration includes,",
-        "and every figure comes from the schematic with its estimated well and wire loads.",
+        "so the filter conveyors and the bank are simulated from their extracted layouts and",
+        "the buffer and the bias cell from their schematics.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -204,7 +205,7 @@ def document(results, corners, config_rows, revision_text, crossings=CROSSINGS, 
         "",
         "    " + " ".join(command("CROSSING", "BENCH")),
         "",
-        f"for each crossing and each of the benches {', '.join(benches)}, two at a time.",
+        f"for each crossing and each of the benches {', '.join(benches)}, {AT_ONCE} at a time.",
     ]
     for corner, title in crossings:
         heading = f"{title} ({corner})"

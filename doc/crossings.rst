@@ -7,7 +7,8 @@ The sign-off corners move process, passives, supply and temperature together. Th
 crossings below take them apart to the ends of the specification's ranges, and each
 short bench of the project runs once at each of them, outside CI. The benches and rows
 are those of signoff/ledgelowpass.toml, which the crossings configuration includes,
-and every figure comes from the schematic with its estimated well and wire loads.
+so the filter conveyors and the bank are simulated from their extracted layouts and
+the buffer and the bias cell from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -38,13 +39,13 @@ and passives and then sweeps the cutoff rows, and the bias bench sweeps the VCM 
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 5d2504f by ``make crossings``, which runs
+The figures were made on revision 4e5bed7 by ``make crossings``, which runs
 
 ::
 
     signoff sim crossings/ledgelowpass.toml BENCH --corner CROSSING --samples 0 -j 1 --out build/crossings/CROSSING/BENCH
 
-for each crossing and each of the benches ac, thd, swing, loop, bias, trim, top, noise, two at a time.
+for each crossing and each of the benches ac, thd, swing, loop, bias, trim, top, noise, 3 at a time.
 
 Slow and cold (slow)
 --------------------
@@ -61,90 +62,96 @@ Slow and cold (slow)
      - Result
    * - ac
      - passband
-     - -0.2951 dB
+     - -0.27 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -45.03 dB
+     - -46.79 dB
      - at the crossing
      - at most -40
      - met
    * - swing
      - class_a_headroom
-     - 42.58 %
+     - 40.38 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 102.5 deg
+     - 96.93 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 103.7 deg
+     - 98.11 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 71.95 deg
+     - 65.68 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - 0.8836 mV
-     - temp=70 vdd=0.45 (9 values from 0.0048725 to 0.88358)
+     - -2.364 mV
+     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51412)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 5.122 %
-     - temp=70 vdd=0.55 (9 values from -3.606 to 5.122)
+     - -6.162 %
+     - temp=0 vdd=0.45 (9 values from -6.162 to 2.259)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -16.21 %
+     - -21.94 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - **missed** (stretch)
    * - trim
      - untrimmed_cutoff
-     - -17.42 %
+     - -19.3 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 258.3 nA
+     - 291.7 nA
      - at the crossing
      - at most 300
      - met (typical row only)
    * - top
      - function_typical
-     - 30.65 dB
+     - 28.1 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 30.65 dB
+     - 28.1 dB
      - at the crossing
      - at least 18
      - met
+   * - top
+     - vcm_settled
+     - 1.447 mV
+     - at the crossing
+     - at most 2
+     - met
    * - noise
      - noise
-     - 224.6 uVrms
+     - 208.1 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: cutoff_0v4 at -16.21 % (stretch), noise at 224.6 uVrms. The trim bench picked code 4.
+Missed here: cutoff_0v4 at -21.94 % (stretch), noise at 208.1 uVrms. The trim bench picked code 5.
 
 Fast and hot at low supply (fast_hot_low)
 -----------------------------------------
@@ -161,90 +168,96 @@ Fast and hot at low supply (fast_hot_low)
      - Result
    * - ac
      - passband
-     - -0.4836 dB
+     - -0.3808 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -34.38 dB
+     - -39.22 dB
      - at the crossing
      - at most -40
      - **missed**
    * - swing
      - class_a_headroom
-     - 18.45 %
+     - 21.86 %
      - at the crossing
      - at least 20
-     - **missed**
+     - met
    * - loop
      - pm_ccii1
-     - 99.72 deg
+     - 106.3 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 100.7 deg
+     - 107.7 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 59.4 deg
+     - 67.89 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - 0.09706 mV
-     - temp=70 vdd=0.45 (9 values from 0.00025244 to 0.097062)
+     - 12.03 mV
+     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.027)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 4.996 %
-     - temp=70 vdd=0.55 (9 values from -1.382 to 4.996)
+     - 2.755 %
+     - temp=70 vdd=0.55 (9 values from -0.8533 to 2.755)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.5232 %
+     - 0.9902 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - 23.86 %
+     - 30.29 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 286.7 nA
+     - 281.4 nA
      - at the crossing
      - at most 300
      - met (typical row only)
    * - top
      - function_typical
-     - 20.54 dB
+     - 23.3 dB
      - at the crossing
      - at least 22.9
-     - **missed** (typical row only)
+     - met (typical row only)
    * - top
      - function
-     - 20.54 dB
+     - 23.3 dB
      - at the crossing
      - at least 18
      - met
+   * - top
+     - vcm_settled
+     - 0 mV
+     - at the crossing
+     - at most 2
+     - met
    * - noise
      - noise
-     - 182 uVrms
+     - 202.1 uVrms
      - at the crossing
      - at most 200
-     - met
+     - **missed**
 
-Missed here: thd at -34.38 dB, class_a_headroom at 18.45 %. The trim bench picked code 23.
+Missed here: thd at -39.22 dB, noise at 202.1 uVrms. The trim bench picked code 29.
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------
@@ -261,90 +274,96 @@ Slow and hot at low supply (slow_hot_low)
      - Result
    * - ac
      - passband
-     - -0.5873 dB
+     - -0.4517 dB
      - at the crossing
      - at least -0.5, at most 0.2
-     - **missed**
+     - met
    * - thd
      - thd
-     - -33.16 dB
+     - -39.24 dB
      - at the crossing
      - at most -40
      - **missed**
    * - swing
      - class_a_headroom
-     - 39.97 %
+     - 40.39 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 103.6 deg
+     - 99.31 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 105.1 deg
+     - 100.7 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 69.47 deg
+     - 65.08 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - 0.8836 mV
-     - temp=70 vdd=0.45 (9 values from 0.0048725 to 0.88358)
+     - -2.364 mV
+     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51412)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 5.122 %
-     - temp=70 vdd=0.55 (9 values from -3.606 to 5.122)
+     - -6.162 %
+     - temp=0 vdd=0.45 (9 values from -6.162 to 2.259)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -16.21 %
+     - -21.94 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - **missed** (stretch)
    * - trim
      - untrimmed_cutoff
-     - -17.42 %
+     - -19.3 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 260.7 nA
+     - 291.2 nA
      - at the crossing
      - at most 300
      - met (typical row only)
    * - top
      - function_typical
-     - 30.73 dB
+     - 28.43 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 30.73 dB
+     - 28.43 dB
      - at the crossing
      - at least 18
      - met
+   * - top
+     - vcm_settled
+     - 0 mV
+     - at the crossing
+     - at most 2
+     - met
    * - noise
      - noise
-     - 236.9 uVrms
+     - 226.6 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: passband at -0.5873 dB, thd at -33.16 dB, cutoff_0v4 at -16.21 % (stretch), noise at 236.9 uVrms. The trim bench picked code 4.
+Missed here: thd at -39.24 dB, cutoff_0v4 at -21.94 % (stretch), noise at 226.6 uVrms. The trim bench picked code 5.
 
 Slow transistors with best-case passives (slow_bcs)
 ---------------------------------------------------
@@ -361,90 +380,96 @@ Slow transistors with best-case passives (slow_bcs)
      - Result
    * - ac
      - passband
-     - -0.2368 dB
+     - -0.2125 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -46.18 dB
+     - -46.73 dB
      - at the crossing
      - at most -40
      - met
    * - swing
      - class_a_headroom
-     - 28.74 %
+     - 25.57 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 105 deg
+     - 98.47 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 106.7 deg
+     - 99.73 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 69.9 deg
+     - 63.14 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - 0.8836 mV
-     - temp=70 vdd=0.45 (9 values from 0.0048995 to 0.88358)
+     - -2.364 mV
+     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51412)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 5.317 %
-     - temp=70 vdd=0.55 (9 values from -2.938 to 5.317)
+     - -6.323 %
+     - temp=0 vdd=0.45 (9 values from -6.323 to 2.395)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -16.82 %
+     - -23.87 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - **missed** (stretch)
    * - trim
      - untrimmed_cutoff
-     - 29.31 %
+     - 25.36 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 258.3 nA
+     - 291.7 nA
      - at the crossing
      - at most 300
      - met (typical row only)
    * - top
      - function_typical
-     - 23.31 dB
+     - 21.23 dB
      - at the crossing
      - at least 22.9
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function
-     - 23.31 dB
+     - 21.23 dB
      - at the crossing
      - at least 18
      - met
+   * - top
+     - vcm_settled
+     - 0.8344 mV
+     - at the crossing
+     - at most 2
+     - met
    * - noise
      - noise
-     - 196.2 uVrms
+     - 180.9 uVrms
      - at the crossing
      - at most 200
      - met
 
-Missed here: cutoff_0v4 at -16.82 % (stretch). The trim bench picked code 25.
+Missed here: cutoff_0v4 at -23.87 % (stretch). The trim bench picked code 27.
 
 Fast transistors with worst-case passives (fast_wcs)
 ----------------------------------------------------
@@ -461,87 +486,93 @@ Fast transistors with worst-case passives (fast_wcs)
      - Result
    * - ac
      - passband
-     - -0.9269 dB
+     - -0.4772 dB
      - at the crossing
      - at least -0.5, at most 0.2
-     - **missed**
+     - met
    * - thd
      - thd
-     - -31.07 dB
+     - -39.95 dB
      - at the crossing
      - at most -40
      - **missed**
    * - swing
      - class_a_headroom
-     - 33.8 %
+     - 35.62 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 96.98 deg
+     - 102.9 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 98.11 deg
+     - 104.3 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 61.32 deg
+     - 69.29 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - 0.09706 mV
-     - temp=70 vdd=0.45 (9 values from 0.0002518 to 0.097062)
+     - 12.03 mV
+     - temp=70 vdd=0.55 (9 values from -4.4676 to 12.027)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 6.486 %
-     - temp=70 vdd=0.55 (9 values from -1.346 to 6.486)
+     - 2.576 %
+     - temp=70 vdd=0.55 (9 values from -1.445 to 2.576)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.8621 %
+     - 0.64 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -20.89 %
+     - -16.6 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 320 nA
+     - 317 nA
      - at the crossing
      - at most 300
      - **missed** (typical row only)
    * - top
      - function_typical
-     - 26.94 dB
+     - 29.91 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 26.94 dB
+     - 29.91 dB
      - at the crossing
      - at least 18
      - met
+   * - top
+     - vcm_settled
+     - 0 mV
+     - at the crossing
+     - at most 2
+     - met
    * - noise
      - noise
-     - 205.7 uVrms
+     - 225.9 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: passband at -0.9269 dB, thd at -31.07 dB, noise at 205.7 uVrms. The trim bench picked code 2.
+Missed here: thd at -39.95 dB, noise at 225.9 uVrms. The trim bench picked code 6.

@@ -244,3 +244,15 @@ The first cut read 224.6 uVrms at slow after three recorded attempts:
 The flat replica current of this revision raised the slow pair current and
 brought the slow corner to 208.1 uVrms (noise bench, extracted), still
 above the limit, with 198.0 uVrms at typical. The row stays pending.
+
+Open: distortion at the hot crossings
+-------------------------------------
+
+The crossings (doc/crossings.rst, ``make crossings``) miss the THD limit by
+up to 0.8 dB where 70 C meets a low supply or worst-case passives: -39.2 dB
+at ff, 70 C and 0.45 V, -39.2 dB at ss, 70 C and 0.45 V, and -40.0 dB at ff
+with wcs passives. At 0.45 V the raised VCM leaves CCII2's Z copy about
+100 mV, so its copy error adds to the well leakage, and wcs resistors raise
+R1 and with it the leakage's effect. Noise misses at the same three
+crossings (202 to 227 uVrms). These cases are listed and not mended in this
+revision.
