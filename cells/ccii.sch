@@ -168,7 +168,7 @@ N 940 460 940 540 {}
 N 940 540 940 620 {}
 C {lab_pin.sym} 940 620 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 880 60 0 0 {name=l13 lab=VBN}
-T {27 nA at every corner, so M3 keeps
+T {28 nA at every corner, so M3 keeps
 20 % of its current at the peak X current} 700 700 0 0 0.2 0.2 {}
 N 620 -90 620 -60 {}
 N 620 -60 620 30 {}
@@ -182,8 +182,8 @@ T {pair bias} -460 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -380 -120 -340 -120 {}
 C {lab_pin.sym} -340 -120 0 1 {name=l16 lab=Y}
-T {a quarter of M1's W/L at 4.5 nA, well on Y,
-so the pair holds 16 nA as the input moves} -700 -300 0 0 0.2 0.2 {}
+T {a quarter of M1's W/L at 4.9 nA, well on Y,
+so the pair holds 17 nA as the input moves} -700 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M10A l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=M10B l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M10C l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -203,7 +203,7 @@ N -360 140 -360 220 {}
 N -360 220 -360 300 {}
 C {lab_pin.sym} -360 300 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} -420 60 0 0 {name=l18 lab=VBN}
-T {four long devices keep 4.5 nA with
+T {four long devices keep 4.9 nA with
 VBP at 130 mV (ss, 0 C)} -700 380 0 0 0.2 0.2 {}
 N -380 -90 -380 -40 {}
 N -380 -40 -380 30 {}

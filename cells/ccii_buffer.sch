@@ -161,7 +161,7 @@ T {pair bias} -460 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -380 -120 -340 -120 {}
 C {lab_pin.sym} -340 -120 0 1 {name=l16 lab=Y}
-T {a sixth of M1's W/L at 4.5 nA, well on Y} -700 -300 0 0 0.2 0.2 {}
+T {a sixth of M1's W/L at 4.9 nA, well on Y} -700 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M10A l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=M10B l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M10C l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
