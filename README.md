@@ -119,8 +119,9 @@ block alone:
 
 | configuration | row | limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| signoff/ccii.toml | follower gain, Y to X at 10 Hz into R1 | 0.94 to 1.0 | 0.989 | 0.950 | 0.983 |
-| signoff/trim_array.toml | capacitance on B against A at the reset code | 1.99 to 2.01 | 2.004 | 2.004 | 2.004 |
+| signoff/ccii.toml | follower gain, Y to X at 10 Hz into R1 | 0.94 to 1.0 | 0.988 | 0.950 | 0.989 |
+| signoff/trim_array.toml | capacitance on B against A at the reset code | 1.99 to 2.01 | 2.007 | 2.007 | 2.008 |
+| signoff/trim_array.toml | capacitance on A at the reset code (stretch) | | 5.55 pF | 6.07 pF | 5.03 pF |
 
 The crossings of the specification's ranges (slow and cold, fast and slow at
 70 C and 0.45 V, and transistors against passives) are run outside CI by
