@@ -115,7 +115,7 @@ extraction renumbers the drawn cells' devices, and reads about 3 points low at
 fast.
 
 The drawn cells have configurations of their own, each with one row on the
-block alone:
+block alone (figures from `signoff run signoff/CELL.toml`):
 
 | configuration | row | limit | typical | slow | fast |
 |---|---|---|---|---|---|
