@@ -1,9 +1,6 @@
 trim_array bench: bank capacitance on A and B at the reset code
-.include $ROOT/benches/trim_reset.inc
+.include $ROOT/benches/trim_bits.inc
 
-.param bit4={floor(reset_code/16)-2*floor(reset_code/32)} bit3={floor(reset_code/8)-2*floor(reset_code/16)}
-.param bit2={floor(reset_code/4)-2*floor(reset_code/8)} bit1={floor(reset_code/2)-2*floor(reset_code/4)}
-.param bit0={reset_code-2*floor(reset_code/2)}
 vtrim4 trim4 0 dc {vddd*bit4}
 vtrim3 trim3 0 dc {vddd*bit3}
 vtrim2 trim2 0 dc {vddd*bit2}

@@ -1,9 +1,5 @@
-* trim code from kit inverters at vddd, the reset code unless a bench sets code
-.include trim_reset.inc
-.param code={reset_code}
-.param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit0={code-2*floor(code/2)}
+* trim code from kit inverters at vddd
+.include trim_bits.inc
 
 bt4 t4 0 v=v(vddd)*(1-bit4)
 bt3 t3 0 v=v(vddd)*(1-bit3)
