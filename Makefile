@@ -5,12 +5,14 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: all netlist layout rules snapshot top test unit signoff crossings clean
 
 all: netlist
 
-netlist: $(NETLISTS) spice/lpf_core.spice
+netlist: $(NETLISTS) spice/lpf_core.spice build/trim_reset.inc build/trim_reg.spice
 
 # xschem writes a top schematic as a commented subcircuit; the sed turns it into a real one
 build/%.spice: cells/%.sch | build/.xschem
@@ -30,6 +32,20 @@ cells/ccii.sch cells/ccii_buffer.sch: cells/%.sch: cells/ccii.py cells/schematic
 
 cells/bias.sch: cells/bias.py cells/schematic.py
 	python3 $< > $@
+
+# trim register: the reset code for the benches and the gate netlist for the top bench
+build/trim_reset.inc: rtl/trim_reg.sv benches/trim_reset.py benches/trim.py
+	mkdir -p build
+	python3 benches/trim_reset.py > $@.tmp
+	mv $@.tmp $@
+
+build/trim_reg.json: rtl/trim_reg.sv synth/trim_reg.tcl
+	mkdir -p build
+	STDCELL_LIB=$(STDCELL_LIB) NETLIST_JSON=$@ yosys -q -l build/trim_reg.synth.log -c synth/trim_reg.tcl
+
+build/trim_reg.spice: build/trim_reg.json synth/gate_spice.py
+	python3 synth/gate_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice trim_reg > $@.tmp
+	mv $@.tmp $@
 
 layout: $(LAYOUTS)
 
@@ -55,7 +71,7 @@ top: netlist
 
 test: unit rules signoff
 
-unit:
+unit: build/trim_reset.inc
 	python3 tests/run_unit.py
 
 signoff: netlist layout

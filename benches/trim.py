@@ -17,7 +17,7 @@ PICK_TEMP = 27
 PICK_VDD = 0.5
 FIXED_UNITS = trim_array.FIXED_UNITS
 LAST_CODE = 2**trim_array.BITS - 1
-RESET_FILE = ROOT / "benches" / "trim_reset.inc"
+RESET_FILE = ROOT / "rtl" / "trim_reg.sv"
 LEVELS = [ROOT / "spice" / "lpf_core.spice", ROOT / "spice" / "ledgelowpass.spice"]
 FIXTURES = [ROOT / "benches" / "trim_drive.inc", ROOT / "benches" / "fixture.inc"]
 
@@ -35,10 +35,13 @@ def read_reset_code(path=RESET_FILE):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read the reset code: {error}") from error
-    found = re.findall(r"^\.param\s+reset_code\s*=\s*(\S+)\s*$", text, re.M)
-    if len(found) != 1 or not found[0].isdigit():
-        raise MeasurementError(f"no single integer reset_code in {path}")
-    code = int(found[0])
+    found = re.findall(r"^\s*localparam\b[^=;]*\bRESET_CODE\s*=\s*([^;]*);", text, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"no single RESET_CODE in {path}")
+    literal = re.fullmatch(r"\s*(?:5'[dD])?(\d+)\s*", found[0])
+    if not literal:
+        raise MeasurementError(f"RESET_CODE in {path} is not a plain decimal: {found[0].strip()}")
+    code = int(literal.group(1))
     if code > LAST_CODE:
         raise MeasurementError(f"reset code {code} is beyond the last code {LAST_CODE}")
     return code

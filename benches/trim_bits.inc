@@ -1,5 +1,5 @@
 * bits of the trim code, the reset code unless a bench sets code
-.include trim_reset.inc
+.include ../build/trim_reset.inc
 .param code={reset_code}
 .param bit4={floor(code/16)-2*floor(code/32)} bit3={floor(code/8)-2*floor(code/16)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit1={floor(code/2)-2*floor(code/4)}

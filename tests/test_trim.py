@@ -57,7 +57,7 @@ def whole_run(section, vdd=0.5, temp=27, extra=""):
                    "SIGNOFF_DIR": folder}
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = trim.main(environ, levels=[], reset_file=CASES / "reset_code_12.inc")
+            status = trim.main(environ, levels=[], reset_file=CASES / "trim_reg_reset_12.sv")
         files = sorted(path.name for path in Path(folder).iterdir())
         return status, output.getvalue(), errors.getvalue(), files
 
@@ -115,31 +115,46 @@ class BrokenInput(unittest.TestCase):
 class ResetCode(unittest.TestCase):
     def read(self, text):
         with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "reset.inc"
+            path = Path(folder) / "trim_reg.sv"
             path.write_text(text)
             return trim.read_reset_code(path)
 
-    def test_project_file(self):
+    def test_project_rtl(self):
         self.assertIn(trim.read_reset_code(), range(1, trim.LAST_CODE))
 
-    def test_plain_line(self):
-        self.assertEqual(self.read("* reset\n.param reset_code=9\n"), 9)
+    def test_stand_in(self):
+        self.assertEqual(trim.read_reset_code(CASES / "trim_reg_reset_12.sv"), 12)
+
+    def test_sized_literal(self):
+        self.assertEqual(self.read("  localparam logic [4:0] RESET_CODE = 5'd9;\n"), 9)
+
+    def test_plain_integer(self):
+        self.assertEqual(self.read("localparam int RESET_CODE = 21;\n"), 21)
 
     def test_missing_file(self):
         with self.assertRaises(trim.MeasurementError):
-            trim.read_reset_code(CASES / "missing.inc")
+            trim.read_reset_code(CASES / "missing.sv")
+
+    def test_no_code(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.read("localparam logic [4:0] RESET = 5'd9;\n")
+
+    def test_binary_literal(self):
+        # a binary 01001 read as decimal would give a wrong code, so it is refused
+        with self.assertRaises(trim.MeasurementError):
+            self.read("localparam logic [4:0] RESET_CODE = 5'b01001;\n")
 
     def test_garbled(self):
         with self.assertRaises(trim.MeasurementError):
-            self.read(".param reset_code=1x2\n")
+            self.read("localparam logic [4:0] RESET_CODE = 5'd1x2;\n")
 
     def test_twice(self):
         with self.assertRaises(trim.MeasurementError):
-            self.read(".param reset_code=12\n.param reset_code=13\n")
+            self.read("localparam logic [4:0] RESET_CODE = 5'd12;\nlocalparam logic [4:0] RESET_CODE = 5'd13;\n")
 
     def test_beyond_range(self):
         with self.assertRaises(trim.MeasurementError):
-            self.read(".param reset_code=32\n")
+            self.read("localparam logic [4:0] RESET_CODE = 5'd32;\n")
 
 
 class PickByLaw(unittest.TestCase):

@@ -1,2 +1,0 @@
-* reset code of the stand-in bank, for the trim tests
-.param reset_code=12

@@ -1,0 +1,28 @@
+// stand-in trim register for the trim tests, whose cases are worked for reset code 12
+module trim_reg (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       SDI,
+    input  logic       LATCH,
+    output logic       SDO,
+    output logic [4:0] TRIM
+);
+
+  localparam logic [4:0] RESET_CODE = 5'd12;
+
+  logic [4:0] shift;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      shift <= '0;
+      TRIM  <= RESET_CODE;
+    end else if (LATCH) begin
+      TRIM <= shift;
+    end else begin
+      shift <= {shift[3:0], SDI};
+    end
+  end
+
+  assign SDO = shift[4];
+
+endmodule
