@@ -8,7 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist layout rules snapshot top test unit signoff crossings clean
+.PHONY: all netlist layout rules snapshot top test unit signoff crossings logic clean
 
 all: netlist
 
@@ -46,6 +46,15 @@ build/trim_reg.json: rtl/trim_reg.sv synth/trim_reg.tcl
 build/trim_reg.spice: build/trim_reg.json synth/gate_spice.py
 	python3 synth/gate_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice trim_reg > $@.tmp
 	mv $@.tmp $@
+
+# cutoff against code from the model's record, for the logic bench
+build/logic/cutoff_model.sv: doc/records/cutoff_codes_model.csv benches/cutoff_model.py
+	mkdir -p build/logic
+	python3 benches/cutoff_model.py $< > $@.tmp
+	mv $@.tmp $@
+
+logic:
+	python3 benches/logic.py
 
 layout: $(LAYOUTS)
 

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Logic bench of the trim register in Icarus: the self-checking bench around the cutoff model, and the reset test."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "trim_reg.sv"
+MODEL = "build/logic/cutoff_model.sv"
+BENCH = ROOT / "benches" / "logic" / "trim_reg_tb.sv"
+RESET_BENCH = ROOT / "benches" / "logic" / "trim_reg_reset_tb.sv"
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def parse_summary(output, tag, markers):
+    """Counts on a bench's one summary line, each checked against the lines that the bench printed for it."""
+    lines = re.findall(rf"^{tag} (.*)$", output, re.M)
+    if len(lines) != 1:
+        raise LogicError(f"{len(lines)} summary lines from {tag}, expected one")
+    names = ["checks", *markers]
+    match = re.fullmatch(" ".join(rf"{name}=(\d+)" for name in names), lines[0].strip())
+    if not match:
+        raise LogicError(f"{tag} summary is not '{' '.join(name + '=N' for name in names)}': {lines[0]}")
+    counts = dict(zip(names, map(int, match.groups())))
+    if counts["checks"] == 0:
+        raise LogicError(f"{tag} made no check")
+    for name, marker in markers.items():
+        printed = len(re.findall(rf"^{marker} ", output, re.M))
+        if printed != counts[name]:
+            raise LogicError(f"{tag} counts {counts[name]} {name} but printed {printed} {marker} lines")
+    return counts
+
+
+def run(command, folder):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise LogicError(f"cannot run {command[0]}: {error}") from error
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise LogicError(f"{' '.join(map(str, command))} exited with {result.returncode}:\n{output.strip()}")
+    return output
+
+
+def simulate(sources, folder, name):
+    """Compile and run one bench; the first source gives the time scale, since the RTL has none of its own."""
+    image = Path(folder) / f"{name}.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], folder)
+    output = run(["vvp", "-n", str(image)], folder)
+    (Path(folder) / f"{name}.log").write_text(output)
+    return output
+
+
+def reset_test(folder, rtl=RTL, bench=RESET_BENCH):
+    return parse_summary(simulate([bench, rtl], folder, "reset"), "RESET_TEST",
+                         {"unknowns": "UNKNOWN", "failures": "FAIL"})
+
+
+def bench_test(folder, model, rtl=RTL, bench=BENCH):
+    return parse_summary(simulate([model, rtl, bench], folder, "bench"), "LOGIC_BENCH", {"failures": "FAIL"})
+
+
+def build_model(target=MODEL):
+    run(["make", "--no-print-directory", target], ROOT)
+    return ROOT / target
+
+
+def main(environ=os.environ):
+    folder = Path(environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        reset = reset_test(folder)
+        bench = bench_test(folder, build_model())
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    print(f"checks = {bench['checks'] + reset['checks']}")
+    print(f"failures = {bench['failures'] + reset['failures']}")
+    print(f"reset_unknowns = {reset['unknowns']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
