@@ -8,7 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist layout rules snapshot top test unit signoff crossings logic clean
+.PHONY: all netlist layout rules snapshot top test unit signoff crossings logic flow clean
 
 all: netlist
 
@@ -55,6 +55,10 @@ build/logic/cutoff_model.sv: doc/records/cutoff_codes_model.csv benches/cutoff_m
 
 logic:
 	python3 benches/logic.py
+
+# trim register through the kit's stock OpenROAD flow, in build/flow
+flow:
+	python3 flow/flow.py
 
 layout: $(LAYOUTS)
 
