@@ -22,5 +22,6 @@ meas ac fc_hz when relative=-3.0103 cross=1
 meas ac g16k_db find vdb(out) at=16k
 let fc_khz = fc_hz/1000
 print gain_db peaking_db fc_khz g16k_db
+wrdata ac_response.dat vdb(out)
 .endc
 .end

@@ -79,5 +79,8 @@ let share_bias_uvrms = 1e6*sqrt(bias)
 let resistors_flicker_uvrms = 1e6*sqrt(flicker)
 print in_uvrms out_uvrms
 print share_filter_uvrms share_buffer_uvrms share_resistors_uvrms share_bias_uvrms resistors_flicker_uvrms
+
+setplot noise1
+wrdata noise_density.dat inoise_spectrum onoise_spectrum
 .endc
 .end
