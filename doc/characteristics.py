@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+"""Write the datasheet's electrical characteristics from the spec tables of signoff run folders."""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/ledgelowpass.toml"
+OUTPUT = ROOT / "doc" / "characteristics.rst"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+MODEL_BENCHES = {"model"}
+NOT_RUN = "not run"
+
+# the run folder, not this word, tells which cells were extracted
+STATUS = re.compile(r"^(met|missed|measured) on the [\w ]+?( \(stretch\))?$")
+
+
+class InputError(RuntimeError):
+    pass
+
+
+def read_config(path, root=ROOT):
+    """Corners and rows of a configuration, locked rows first, each row marked with the file that holds it."""
+    corners, rows = {}, []
+    files = []
+    pending = Path(path)
+    while pending is not None:
+        try:
+            data = tomllib.loads((root / pending).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise InputError(f"cannot read {pending}: {error}") from error
+        files.insert(0, (pending, data))
+        pending = Path(data["include"]) if "include" in data else None
+
+    own = Path(path)
+    for name, data in files:
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
+        for row in data.get("spec", []):
+            rows.append({**row, "own": name == own})
+    if not corners or not rows:
+        raise InputError(f"{path} and its includes hold no corner or no row")
+    return corners, rows
+
+
+def parse_where(where, corners):
+    words = where.split()
+    if not words or words[0] not in corners:
+        raise InputError(f"unknown corner in '{where}'")
+    point = {}
+    for word in words[1:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise InputError(f"unread condition '{word}' in '{where}'")
+        try:
+            point[key] = float(value)
+        except ValueError as error:
+            raise InputError(f"condition '{word}' in '{where}' is not a number") from error
+    return words[0], point
+
+
+def read_values(folder, corners):
+    path = Path(folder) / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}") from error
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames != COLUMNS:
+        raise InputError(f"{path} has columns {reader.fieldnames}, expected {COLUMNS}")
+    values = []
+    for number, record in enumerate(reader, start=2):
+        if None in record or any(record[column] is None for column in COLUMNS):
+            raise InputError(f"{path} line {number} does not have {len(COLUMNS)} fields")
+        try:
+            value = float(record["value"])
+        except ValueError as error:
+            raise InputError(f"{path} line {number}: value '{record['value']}' is not a number") from error
+        if not math.isfinite(value):
+            raise InputError(f"{path} line {number}: value {record['value']} is not finite")
+        corner, point = parse_where(record["where"], corners)
+        values.append({"row": record["row"], "where": record["where"], "corner": corner, "point": point,
+                       "value": value, "unit": record["unit"], "netlist": record["netlist"]})
+    if not values:
+        raise InputError(f"{path} holds no value")
+    return values
+
+
+def read_statuses(folder):
+    """Status of each row in a run's table, keyed by the row's words, without the netlist that signoff names."""
+    path = Path(folder) / "spec" / "table.md"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}") from error
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines if line.strip()]
+    if len(cells) < 2 or not set(cells[1]) <= {"---", ":---", "---:", ""}:
+        raise InputError(f"{path} is not a table")
+    header = cells[0]
+    for column in ("Row", "Status"):
+        if column not in header:
+            raise InputError(f"{path} has no column {column}")
+    statuses = {}
+    for line in cells[2:]:
+        if len(line) != len(header):
+            raise InputError(f"{path}: a line has {len(line)} cells, the header {len(header)}")
+        entry = dict(zip(header, line))
+        status = STATUS.match(entry["Status"])
+        if not status:
+            raise InputError(f"{path}: unread status '{entry['Status']}' for '{entry['Row']}'")
+        statuses[entry["Row"]] = status.group(1) + (status.group(2) or "")
+    return statuses
+
+
+def describe_run(folder, corners, root=ROOT):
+    """Name, command and netlists of a run folder, as far as the folder shows them."""
+    folder = Path(folder)
+    spec = folder / "spec"
+    benches = sorted(path.name for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
+    ran = set()
+    for bench in benches:
+        for path in (spec / bench).iterdir():
+            ran |= {name for name in corners if path.name == name or path.name.startswith(name + "_")}
+    netlists = folder / "netlists"
+    if not netlists.is_dir():
+        raise InputError(f"{netlists} is missing, so the run's netlists are unknown")
+    extracted, schematic = [], []
+    for path in sorted(netlists.glob("*.spice")):
+        if path.name.endswith(".schematic.spice"):
+            schematic.append(path.name.removesuffix(".schematic.spice"))
+        else:
+            extracted.append(path.name.removesuffix(".spice"))
+    if not extracted and not schematic:
+        raise InputError(f"{netlists} holds no netlist")
+
+    try:
+        shown = folder.resolve().relative_to(root.resolve())
+    except ValueError:
+        shown = folder
+    if (folder / "report.json").is_file():
+        command = f"signoff run {CONFIG}"
+    else:
+        command = f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(name for name in corners if name in ran)}"
+    return {"name": folder.name, "folder": str(shown), "command": command, "benches": benches,
+            "extracted": extracted, "schematic": schematic}
+
+
+def source(row, run, netlist):
+    if row["figure"].split(".")[0] in MODEL_BENCHES:
+        return "model"
+    if netlist == "layout":
+        return "extracted"
+    if netlist == "schematic":
+        return "extracted" if run["extracted"] else "schematic"
+    raise InputError(f"row {row['name']}: unknown netlist '{netlist}'")
+
+
+def describe_point(entry):
+    words = [entry["corner"]]
+    point = dict(entry["point"])
+    if "temp" in point:
+        words.append(f"{point.pop('temp'):g} C")
+    if "vdd" in point:
+        words.append(f"{point.pop('vdd'):g} V")
+    words += [f"{key} {value:g}" for key, value in sorted(point.items())]
+    return ", ".join(words)
+
+
+def typical(entries, corners):
+    """Figure at the typical corner's own supply and temperature, or the mean of its samples."""
+    names = [name for name, corner in corners.items() if corner.get("process") == "tt"]
+    if len(names) != 1:
+        raise InputError(f"expected one tt corner, found {names}")
+    corner = corners[names[0]]
+    at_corner = [entry for entry in entries if entry["corner"] == names[0]]
+    if not at_corner:
+        return None
+    nominal = [entry for entry in at_corner
+               if not set(entry["point"]) - {"temp", "vdd"}
+               and math.isclose(entry["point"].get("temp", corner["temp"]), corner["temp"])
+               and math.isclose(entry["point"].get("vdd", corner["vdd"]), corner["vdd"])]
+    if len(nominal) == 1:
+        return {"value": nominal[0]["value"], "note": ""}
+    if len(at_corner) == 1:
+        return {"value": at_corner[0]["value"], "note": describe_point(at_corner[0]).partition(", ")[2]}
+    if all(set(entry["point"]) == {"sample"} for entry in at_corner):
+        mean = sum(entry["value"] for entry in at_corner) / len(at_corner)
+        return {"value": mean, "note": f"mean of {len(at_corner)} samples"}
+    raise InputError(f"row {entries[0]['row']}: no single figure at the typical corner's own point")
+
+
+def spread(entries):
+    least = min(entries, key=lambda entry: entry["value"])
+    greatest = max(entries, key=lambda entry: entry["value"])
+    return least, greatest
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        text = "none, reported"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def conditions_text(row, corners):
+    names = row.get("corners")
+    if not names and row.get("samples"):
+        names = [name for name, corner in corners.items() if corner.get("process") == "tt"]
+    words = [f"{', '.join(names)} corner" if names else "every corner"]
+    sweep = row.get("at", {})
+    if "vdd" in sweep:
+        supplies = sweep["vdd"] if isinstance(sweep["vdd"], list) else [sweep["vdd"]]
+        words.append(", ".join(f"{value:g}" for value in supplies) + " V")
+    if "temp" in sweep:
+        temperatures = sweep["temp"] if isinstance(sweep["temp"], list) else [sweep["temp"]]
+        words.append(", ".join(f"{value:g}" for value in temperatures) + " C")
+    text = words[0] + (" at " + " and ".join(words[1:]) if len(words) > 1 else "")
+    if row.get("samples"):
+        text += f", {row['samples']} mismatch samples"
+    return text
+
+
+def number(value):
+    return f"{value:#.4g}".rstrip(".")
+
+
+def characterise(rows, corners, runs):
+    """One line of the table for each row, with the figures of the one run that holds the row."""
+    lines = []
+    for row in rows:
+        found = [(run, [entry for entry in run["values"] if entry["row"] == row["name"]]) for run in runs]
+        found = [(run, entries) for run, entries in found if entries]
+        bench = row["figure"].split(".")[0]
+        if len(found) > 1:
+            names = ", ".join(run["name"] for run, _ in found)
+            raise InputError(f"row {row['name']} has figures in more than one run ({names})")
+        if not found:
+            ran = [run["name"] for run in runs if bench in run["benches"]]
+            if ran:
+                raise InputError(f"row {row['name']}: bench {bench} ran in {', '.join(ran)} but left no figure")
+            lines.append({"row": row, "missing": True})
+            continue
+
+        run, entries = found[0]
+        units = {entry["unit"] for entry in entries}
+        if units != {row.get("unit", "")}:
+            raise InputError(f"row {row['name']}: units {sorted(units)} against {row.get('unit', '')!r}")
+        sources = {source(row, run, entry["netlist"]) for entry in entries}
+        if len(sources) != 1:
+            raise InputError(f"row {row['name']} mixes sources {sorted(sources)}")
+        status = run["statuses"].get(row.get("about", ""))
+        if status is None:
+            raise InputError(f"row {row['name']} is not in the table of run {run['name']}")
+        least, greatest = spread(entries)
+        lines.append({"row": row, "missing": False, "run": run["name"], "source": sources.pop(),
+                      "least": least, "greatest": greatest, "typical": typical(entries, corners),
+                      "count": len(entries), "status": status})
+    return lines
+
+
+def figure_cell(entry, spread_of):
+    if spread_of == 1:
+        return number(entry["value"])
+    return f"{number(entry['value'])} ({describe_point(entry)})"
+
+
+def table(lines, corners):
+    out = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 28 14 18 12 18 18 7 10 8 9",
+        "",
+        "   * - Parameter",
+        "     - Limit",
+        "     - Conditions",
+        "     - Typical",
+        "     - Minimum",
+        "     - Maximum",
+        "     - Unit",
+        "     - Status",
+        "     - Run",
+        "     - Source",
+    ]
+    for line in lines:
+        row = line["row"]
+        out.append(f"   * - {row.get('about', row['name'])} (``{row['name']}``)")
+        out.append(f"     - {limit_text(row)}")
+        out.append(f"     - {conditions_text(row, corners)}")
+        if line["missing"]:
+            out += [f"     - {NOT_RUN}"] * 3
+            out.append(f"     - {row.get('unit', '')}")
+            out += [f"     - {NOT_RUN}"] * 3
+            continue
+        middle = line["typical"]
+        if middle is None:
+            out.append(f"     - {NOT_RUN} at typical")
+        else:
+            out.append(f"     - {number(middle['value'])}" + (f" ({middle['note']})" if middle["note"] else ""))
+        out.append(f"     - {figure_cell(line['least'], line['count'])}")
+        out.append(f"     - {figure_cell(line['greatest'], line['count'])}")
+        out.append(f"     - {row.get('unit', '')}")
+        out.append(f"     - {line['status']}")
+        out.append(f"     - {line['run']}")
+        out.append(f"     - {line['source']}")
+    return out
+
+
+def revision(root=ROOT):
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise InputError(f"git describe failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def document(rows, corners, runs, written_at):
+    lines = characterise(rows, corners, runs)
+    out = [
+        ".. This file is generated by doc/characteristics.py (make characteristics) from the run folders",
+        "   named below. Edit the script, not this file.",
+        "",
+        f"The figures below were read from the following signoff runs by ``make characteristics``, at",
+        f"revision {written_at}.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 12 30 58",
+        "",
+        "   * - Run",
+        "     - Folder",
+        "     - Command",
+    ]
+    for run in runs:
+        out += [f"   * - {run['name']}", f"     - ``{run['folder']}``", f"     - ``{run['command']}``"]
+    out.append("")
+    for run in runs:
+        if run["extracted"]:
+            out += [f"In run {run['name']} the cells {', '.join(run['extracted'])} are simulated from their "
+                    f"extracted layouts and {', '.join(run['schematic']) or 'no cell'} from schematics. A "
+                    f"figure marked extracted comes from that mix.", ""]
+    corner_words = ", ".join(
+        f"{name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+        + (f", passives {corner['res']}" if "res" in corner else "") + ")"
+        for name, corner in corners.items())
+    out += [f"The corners are {corner_words}. Typical is the figure at the typical corner's own supply and "
+            "temperature. Minimum and maximum run over every corner, supply, temperature and sample that the "
+            "run holds for the row, and name where they fall. A row whose bench was not in the run is shown as "
+            "not run. The status is the one that signoff printed for the run.", ""]
+
+    specification = [line for line in lines if not line["row"]["own"]]
+    project = [line for line in lines if line["row"]["own"]]
+    out += ["Rows of the specification", "~~~~~~~~~~~~~~~~~~~~~~~~~", ""]
+    out += table(specification, corners)
+    out += ["", "Rows of the project", "~~~~~~~~~~~~~~~~~~~", ""]
+    out += table(project, corners)
+    return "\n".join(out) + "\n"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="signoff run folders, such as build/signoff/ledgelowpass")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--output", default=str(OUTPUT))
+    options = parser.parse_args(arguments)
+    try:
+        corners, rows = read_config(options.config)
+        runs = []
+        for folder in options.runs:
+            run = describe_run(folder, corners)
+            run["values"] = read_values(folder, corners)
+            run["statuses"] = read_statuses(folder)
+            runs.append(run)
+        names = [run["name"] for run in runs]
+        if len(set(names)) != len(names):
+            raise InputError(f"two run folders share a name: {names}")
+        text = document(rows, corners, runs, revision())
+    except InputError as error:
+        print(f"characteristics: {error}", file=sys.stderr)
+        return 1
+    Path(options.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

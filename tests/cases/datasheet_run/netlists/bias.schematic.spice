@@ -1,0 +1,2 @@
+.subckt bias VDD VSS IBIAS VCM
+.ends
