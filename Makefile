@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout rules snapshot top test unit signoff crossings clean
+.PHONY: all netlist layout rules snapshot top test unit signoff crossings characteristics datasheet clean
 
 all: netlist
 
@@ -68,6 +68,23 @@ signoff: netlist layout
 # each short bench at the crossings of the specification's ranges, outside CI
 crossings: netlist
 	python3 crossings/crossings.py
+
+# datasheet tables and curves from a signoff run folder, outside CI
+RUN ?= build/signoff/ledgelowpass
+PLOT_PYTHON := build/plotenv/bin/python3
+
+characteristics:
+	python3 doc/characteristics.py $(RUN)
+
+datasheet: characteristics build/plotenv/matplotlib.stamp
+	$(PLOT_PYTHON) tests/plots_drawing.py
+	$(PLOT_PYTHON) doc/plots.py $(RUN)
+
+# matplotlib goes into a virtual environment of its own, since CI and the other targets never import it
+build/plotenv/matplotlib.stamp:
+	python3 -m venv build/plotenv
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+	touch $@
 
 build/.xschem:
 	mkdir -p build/.xschem build/xschem

@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's curves from signoff run folders and the model records, and write doc/figures.rst."""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import characteristics
+
+DOC = ROOT / "doc"
+RECORDS = DOC / "records"
+THD_RECORD = "thd_model.csv"
+THD_COLUMNS = ["corner", "amplitude_mvpp", "frequency_hz", "thd_db"]
+CUTOFF_RECORD = "cutoff_codes_model.csv"
+CUTOFF_COLUMNS = ["corner", "code", "fc_hz"]
+RESPONSE_FILE = "ac_response.dat"
+NOISE_FILE = "noise_density.dat"
+LAST_CODE = 31
+TARGET_HZ = 4000.0
+CUTOFF_TOLERANCE = 0.07
+THD_LIMIT_DB = -40.0
+FULL_SCALE_MVPP = 150.0
+SIZE_INCHES = (5.0, 3.2)
+DPI = 100
+
+
+InputError = characteristics.InputError
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+# run output
+
+def read_columns(path, count):
+    """Rows of a wrdata file, each with exactly count numbers."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != count:
+            raise InputError(f"{path} line {number} has {len(words)} columns, expected {count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise InputError(f"{path} line {number} is not numbers: {line.strip()}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise InputError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise InputError(f"{path} holds fewer than two points")
+    frequencies = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise InputError(f"{path}: frequencies do not rise")
+    return rows
+
+
+def bench_folder(runs, bench):
+    """The one run folder that holds a bench."""
+    found = [Path(run) for run in runs if (Path(run) / "spec" / bench).is_dir()]
+    if len(found) != 1:
+        names = ", ".join(str(run) for run in runs)
+        raise InputError(f"the {bench} bench is in {len(found)} of the run folders ({names}), expected one")
+    return found[0]
+
+
+def read_response(run, corner):
+    """Frequency and output gain in dB at one corner of an ac run."""
+    rows = read_columns(Path(run) / "spec" / "ac" / corner / RESPONSE_FILE, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def read_noise(run, corner):
+    """Frequency and input-referred noise density in uV per root hertz at one corner of a noise run."""
+    path = Path(run) / "spec" / "noise" / corner / NOISE_FILE
+    rows = read_columns(path, 4)
+    if any(not math.isclose(row[0], row[2], rel_tol=1e-9) for row in rows):
+        raise InputError(f"{path}: the two frequency columns differ")
+    if any(row[1] < 0 for row in rows):
+        raise InputError(f"{path}: a negative noise density")
+    return [row[0] for row in rows], [1e6 * row[1] for row in rows]
+
+
+# model records
+
+def read_record(path, columns, corners):
+    """Lines of a model record: a comment line, a header of exactly these columns, then numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"the model record {shown(path)} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise InputError(f"{path} does not begin with a comment line")
+    reader = csv.DictReader(lines[1:])
+    if reader.fieldnames != columns:
+        raise InputError(f"{path} has columns {reader.fieldnames}, expected {columns}")
+    records = []
+    for number, line in enumerate(reader, start=3):
+        if None in line or any(line[column] is None for column in columns):
+            raise InputError(f"{path} line {number} does not have {len(columns)} fields")
+        if line["corner"] not in corners:
+            raise InputError(f"{path} line {number}: unknown corner '{line['corner']}'")
+        entry = {"corner": line["corner"]}
+        for column in columns[1:]:
+            try:
+                entry[column] = float(line[column])
+            except ValueError as error:
+                raise InputError(f"{path} line {number}: {column} '{line[column]}' is not a number") from error
+            if not math.isfinite(entry[column]):
+                raise InputError(f"{path} line {number}: {column} is not finite")
+        records.append(entry)
+    if not records:
+        raise InputError(f"{path} holds no line")
+    return lines[0].lstrip("#").strip(), records
+
+
+def thd_series(records):
+    """THD against amplitude, one curve for each corner and frequency."""
+    series = {}
+    for entry in records:
+        key = (entry["corner"], entry["frequency_hz"])
+        if entry["amplitude_mvpp"] <= 0:
+            raise InputError(f"amplitude {entry['amplitude_mvpp']} mVpp is not positive")
+        series.setdefault(key, []).append((entry["amplitude_mvpp"], entry["thd_db"]))
+    for key, points in series.items():
+        amplitudes = [amplitude for amplitude, _ in points]
+        if len(set(amplitudes)) != len(amplitudes):
+            raise InputError(f"{key[0]} at {key[1]:g} Hz repeats an amplitude")
+        points.sort()
+    return series
+
+
+def cutoff_series(records):
+    """Cutoff against code, one curve for each corner."""
+    series = {}
+    for entry in records:
+        code = entry["code"]
+        if code != int(code) or not 0 <= code <= LAST_CODE:
+            raise InputError(f"code {code:g} at {entry['corner']} is not a code from 0 to {LAST_CODE}")
+        if entry["fc_hz"] <= 0:
+            raise InputError(f"cutoff {entry['fc_hz']:g} Hz at {entry['corner']} is not positive")
+        series.setdefault(entry["corner"], []).append((int(code), entry["fc_hz"]))
+    for corner, points in series.items():
+        codes = [code for code, _ in points]
+        if len(set(codes)) != len(codes):
+            raise InputError(f"{corner} repeats a code")
+        points.sort()
+    return series
+
+
+# drawing
+
+def corner_label(name, corner):
+    return f"{name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C)"
+
+
+def process_label(name, corner):
+    """A model record sets its own supply and temperature, so its curves name only the process and passives."""
+    passives = f", passives {corner['res']}" if "res" in corner else ""
+    return f"{name} ({corner['process']}{passives})"
+
+
+def colour(name, corners):
+    return f"C{list(corners).index(name)}"
+
+
+def axes(xlabel, ylabel):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    pyplot.rcParams.update({"font.size": 8})
+    figure, plot = pyplot.subplots(figsize=SIZE_INCHES, dpi=DPI)
+    plot.set_xlabel(xlabel)
+    plot.set_ylabel(ylabel)
+    plot.grid(True, which="both", linewidth=0.3)
+    return figure, plot
+
+
+def save(figure, plot, path):
+    from matplotlib import pyplot
+    plot.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
+
+
+def draw_response(curves, corners, path):
+    figure, plot = axes("frequency (Hz)", "gain, IN to OUT (dB)")
+    for name, (frequencies, gains) in curves.items():
+        plot.semilogx(frequencies, gains, color=colour(name, corners), label=corner_label(name, corners[name]))
+    plot.axvline(TARGET_HZ, color="grey", linestyle=":", linewidth=0.8)
+    save(figure, plot, path)
+
+
+def draw_noise(curves, corners, path):
+    figure, plot = axes("frequency (Hz)", "input noise (uV/sqrt(Hz))")
+    for name, (frequencies, densities) in curves.items():
+        plot.loglog(frequencies, densities, color=colour(name, corners), label=corner_label(name, corners[name]))
+    save(figure, plot, path)
+
+
+def draw_thd(series, corners, path):
+    figure, plot = axes("input amplitude (mVpp)", "THD, harmonics 2 to 9 (dB)")
+    frequencies = sorted({frequency for _, frequency in series})
+    for (name, frequency), points in sorted(series.items(), key=lambda item: list(corners).index(item[0][0])):
+        style = ["-", "--", ":", "-."][frequencies.index(frequency) % 4]
+        plot.plot([amplitude for amplitude, _ in points], [thd for _, thd in points], marker=".",
+                  color=colour(name, corners), linestyle=style,
+                  label=f"{process_label(name, corners[name])}, {frequency:g} Hz")
+    plot.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
+    plot.axvline(FULL_SCALE_MVPP, color="grey", linestyle=":", linewidth=0.8)
+    save(figure, plot, path)
+
+
+def draw_cutoff(series, corners, path):
+    figure, plot = axes("trim code", "cutoff (kHz)")
+    for name, points in sorted(series.items(), key=lambda item: list(corners).index(item[0])):
+        plot.plot([code for code, _ in points], [fc / 1000 for _, fc in points], marker=".",
+                  color=colour(name, corners), label=process_label(name, corners[name]))
+    plot.axhspan(TARGET_HZ * (1 - CUTOFF_TOLERANCE) / 1000, TARGET_HZ * (1 + CUTOFF_TOLERANCE) / 1000,
+                 color="grey", alpha=0.2, linewidth=0)
+    save(figure, plot, path)
+
+
+DRAWERS = {"response": draw_response, "noise": draw_noise, "thd": draw_thd, "cutoff": draw_cutoff}
+
+
+# figures and captions
+
+def run_words(run):
+    return (f"run {run['name']} (``{run['command']}``), with {', '.join(run['extracted'])} extracted and "
+            f"{', '.join(run['schematic'])} from schematics")
+
+
+def figures(runs, records, output, corners, drawers=DRAWERS):
+    """Draw every figure that its inputs allow. Returns the rst lines and the problems met."""
+    lines, problems = [], []
+
+    def figure(name, title, caption, draw):
+        try:
+            caption = caption()
+            draw(output / f"{name}.png")
+        except InputError as error:
+            problems.append(str(error))
+            lines.extend([f"{title} is not drawn: {error}.", ""])
+            return
+        lines.extend([f".. figure:: {name}.png", "", f"   {title}. {caption}", ""])
+
+    order = [name for name in corners]
+    captured = {}
+
+    def response():
+        run = bench_folder(runs, "ac")
+        captured["response"] = {name: read_response(run, name) for name in order}
+        return f"Source: ac bench of {run_words(characteristics.describe_run(run, corners))}."
+
+    def noise():
+        run = bench_folder(runs, "noise")
+        captured["noise"] = {name: read_noise(run, name) for name in order}
+        return f"Source: noise bench (.noise) of {run_words(characteristics.describe_run(run, corners))}."
+
+    def thd():
+        comment, entries = read_record(records / THD_RECORD, THD_COLUMNS, corners)
+        captured["thd"] = thd_series(entries)
+        return f"Source: Verilog-A model, record {THD_RECORD} ({comment})."
+
+    def cutoff():
+        comment, entries = read_record(records / CUTOFF_RECORD, CUTOFF_COLUMNS, corners)
+        captured["cutoff"] = cutoff_series(entries)
+        return f"Source: Verilog-A model, record {CUTOFF_RECORD} ({comment})."
+
+    figure("frequency_response", "Output response at the three corners with the reset code", response,
+           lambda path: drawers["response"](captured["response"], corners, path))
+    figure("noise_density", "Input-referred noise density at the three corners with the reset code", noise,
+           lambda path: drawers["noise"](captured["noise"], corners, path))
+    figure("thd_amplitude", "THD against input amplitude", thd,
+           lambda path: drawers["thd"](captured["thd"], corners, path))
+    figure("cutoff_codes", "Cutoff against trim code", cutoff,
+           lambda path: drawers["cutoff"](captured["cutoff"], corners, path))
+    return lines, problems
+
+
+def main(arguments=None, drawers=DRAWERS):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", help="signoff run folders that hold the ac and noise benches")
+    parser.add_argument("--config", default=characteristics.CONFIG)
+    parser.add_argument("--records", default=str(RECORDS))
+    parser.add_argument("--output", default=str(DOC))
+    options = parser.parse_args(arguments)
+    output = Path(options.output)
+    try:
+        corners, _ = characteristics.read_config(options.config)
+    except characteristics.InputError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    lines, problems = figures(options.runs, Path(options.records), output, corners, drawers)
+    head = [".. This file is generated by doc/plots.py (make datasheet). Edit the script, not this file.", ""]
+    (output / "figures.rst").write_text("\n".join(head + lines))
+    for problem in problems:
+        print(f"plots: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

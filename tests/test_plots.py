@@ -1,0 +1,218 @@
+import contextlib
+import io
+import math
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+
+import characteristics
+import plots
+
+CASES = Path(__file__).resolve().parent / "cases"
+CONFIG = "tests/cases/datasheet_config.toml"
+RUN = CASES / "datasheet_run"
+RECORDS = CASES / "datasheet_records"
+
+
+def fake_drawers(calls):
+    def drawer(kind):
+        def draw(data, corners, path):
+            calls[kind] = data
+            Path(path).write_bytes(b"stand-in")
+        return draw
+    return {kind: drawer(kind) for kind in plots.DRAWERS}
+
+
+class Scratch(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
+
+    def write(self, name, text):
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+
+class RunOutput(Scratch):
+    def test_response(self):
+        frequencies, gains = plots.read_response(RUN, "typical")
+        self.assertEqual(len(frequencies), 14)
+        index = frequencies.index(4000.0)
+        self.assertAlmostEqual(gains[index], -3.0103, places=4)
+        self.assertAlmostEqual(gains[-1], -55.9176, places=4)
+        slow = dict(zip(*plots.read_response(RUN, "slow")))
+        self.assertAlmostEqual(slow[4000.0], -10 * math.log10(1 + (4000 / 3200) ** 4), places=6)
+
+    def test_noise_in_microvolts(self):
+        frequencies, densities = plots.read_noise(RUN, "slow")
+        self.assertEqual(frequencies, [10.0, 100.0, 1000.0, 4000.0])
+        self.assertAlmostEqual(densities[1], 5.0, places=9)
+        self.assertAlmostEqual(densities[0], 13.6491106, places=6)
+
+    def test_missing_file(self):
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_response(RUN, "cold")
+        self.assertIn("ac_response.dat", str(caught.exception))
+
+    def test_garbled_line(self):
+        path = self.write("bad.dat", " 1.0e+02 -1.0e-03\n 2.0e+02 -1.0e-0x\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_columns(path, 2)
+
+    def test_wrong_column_count(self):
+        path = self.write("short.dat", " 1.0e+02 -1.0e-03\n 2.0e+02\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_columns(path, 2)
+
+    def test_empty(self):
+        with self.assertRaises(plots.InputError):
+            plots.read_columns(self.write("empty.dat", "\n"), 2)
+
+    def test_frequencies_must_rise(self):
+        path = self.write("falling.dat", " 2.0e+02 -1.0\n 1.0e+02 -0.5\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_columns(path, 2)
+
+    def test_noise_scales_differ(self):
+        folder = self.folder / "spec" / "noise" / "typical"
+        folder.mkdir(parents=True)
+        (folder / "noise_density.dat").write_text(" 10 1e-6 10 1e-6\n 100 1e-6 101 1e-6\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_noise(self.folder, "typical")
+
+    def test_bench_folder(self):
+        self.assertEqual(plots.bench_folder([self.folder, RUN], "ac"), RUN)
+        with self.assertRaises(plots.InputError):
+            plots.bench_folder([self.folder], "ac")
+        with self.assertRaises(plots.InputError):
+            plots.bench_folder([RUN, RUN], "ac")
+
+
+class Records(Scratch):
+    corners = {"typical": {}, "slow": {}, "fast": {}}
+
+    def test_thd_series_sorted_by_amplitude(self):
+        comment, entries = plots.read_record(RECORDS / "thd_model.csv", plots.THD_COLUMNS, self.corners)
+        self.assertEqual(comment, "stand-in for the model's THD record")
+        series = plots.thd_series(entries)
+        self.assertEqual(series[("typical", 1000.0)], [(50.0, -70.0), (100.0, -60.0), (150.0, -54.0)])
+        self.assertEqual(series[("slow", 1000.0)], [(50.0, -60.0), (100.0, -52.0), (150.0, -47.0)])
+        self.assertEqual(series[("typical", 3000.0)], [(150.0, -50.0)])
+        self.assertEqual(len(series), 4)
+
+    def test_cutoff_series_sorted_by_code(self):
+        _, entries = plots.read_record(RECORDS / "cutoff_codes_model.csv", plots.CUTOFF_COLUMNS, self.corners)
+        series = plots.cutoff_series(entries)
+        self.assertEqual(series["typical"], [(0, 5866.7), (14, 4000.0), (31, 2885.2)])
+        self.assertEqual(series["slow"], [(5, 4050.0), (31, 2300.0)])
+
+    def test_missing_record_named(self):
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_record(self.folder / "thd_model.csv", plots.THD_COLUMNS, self.corners)
+        self.assertIn("thd_model.csv is missing", str(caught.exception))
+
+    def test_no_comment_line(self):
+        path = self.write("thd.csv", "corner,amplitude_mvpp,frequency_hz,thd_db\ntypical,150,1000,-50\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_record(path, plots.THD_COLUMNS, self.corners)
+
+    def test_swapped_columns(self):
+        path = self.write("thd.csv", "# x\ncorner,frequency_hz,amplitude_mvpp,thd_db\ntypical,1000,150,-50\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_record(path, plots.THD_COLUMNS, self.corners)
+
+    def test_garbled_number(self):
+        path = self.write("thd.csv", "# x\ncorner,amplitude_mvpp,frequency_hz,thd_db\ntypical,150,1000,-5o\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_record(path, plots.THD_COLUMNS, self.corners)
+
+    def test_short_line(self):
+        path = self.write("thd.csv", "# x\ncorner,amplitude_mvpp,frequency_hz,thd_db\ntypical,150,1000\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_record(path, plots.THD_COLUMNS, self.corners)
+
+    def test_unknown_corner(self):
+        path = self.write("cut.csv", "# x\ncorner,code,fc_hz\ncold,3,4000\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_record(path, plots.CUTOFF_COLUMNS, self.corners)
+
+    def test_no_lines(self):
+        path = self.write("cut.csv", "# x\ncorner,code,fc_hz\n")
+        with self.assertRaises(plots.InputError):
+            plots.read_record(path, plots.CUTOFF_COLUMNS, self.corners)
+
+    def test_bad_codes(self):
+        for code in ("3.5", "32", "-1"):
+            entries = [{"corner": "typical", "code": float(code), "fc_hz": 4000.0}]
+            with self.assertRaises(plots.InputError, msg=code):
+                plots.cutoff_series(entries)
+        twice = [{"corner": "slow", "code": 3.0, "fc_hz": 4000.0}, {"corner": "slow", "code": 3.0, "fc_hz": 4100.0}]
+        with self.assertRaises(plots.InputError):
+            plots.cutoff_series(twice)
+
+    def test_repeated_amplitude(self):
+        twice = [{"corner": "fast", "amplitude_mvpp": 150.0, "frequency_hz": 1000.0, "thd_db": -41.0}] * 2
+        with self.assertRaises(plots.InputError):
+            plots.thd_series(twice)
+
+
+class Figures(Scratch):
+    def setUp(self):
+        super().setUp()
+        self.corners, _ = characteristics.read_config(CONFIG)
+
+    def test_every_figure(self):
+        calls = {}
+        lines, problems = plots.figures([RUN], RECORDS, self.folder, self.corners, fake_drawers(calls))
+        self.assertEqual(problems, [])
+        self.assertEqual(sorted(calls), ["cutoff", "noise", "response", "thd"])
+        self.assertEqual(list(calls["response"]), ["typical", "slow", "fast"])
+        for name in ("frequency_response", "noise_density", "thd_amplitude", "cutoff_codes"):
+            self.assertTrue((self.folder / f"{name}.png").is_file(), name)
+            self.assertIn(f".. figure:: {name}.png", lines)
+        text = "\n".join(lines)
+        self.assertIn("ac bench of run datasheet_run", text)
+        self.assertIn("with ccii extracted and bias from schematics", text)
+        self.assertIn("Verilog-A model, record thd_model.csv (stand-in for the model's THD record)", text)
+
+    def test_missing_record_fails_plainly(self):
+        records = self.folder / "records"
+        records.mkdir()
+        shutil.copy(RECORDS / "cutoff_codes_model.csv", records)
+        output = self.folder / "doc"
+        output.mkdir()
+        calls = {}
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            status = plots.main([str(RUN), "--config", CONFIG, "--records", str(records),
+                                 "--output", str(output)], fake_drawers(calls))
+        self.assertEqual(status, 1)
+        self.assertIn("thd_model.csv is missing", errors.getvalue())
+        self.assertNotIn("thd", calls)
+        self.assertFalse((output / "thd_amplitude.png").exists())
+        self.assertTrue((output / "cutoff_codes.png").is_file())
+        text = (output / "figures.rst").read_text()
+        self.assertIn("THD against input amplitude is not drawn", text)
+        self.assertIn("generated by doc/plots.py", text.splitlines()[0])
+
+    def test_all_present_passes(self):
+        output = self.folder / "doc"
+        output.mkdir()
+        status = plots.main([str(RUN), "--config", CONFIG, "--records", str(RECORDS),
+                             "--output", str(output)], fake_drawers({}))
+        self.assertEqual(status, 0)
+
+    def test_missing_run_fails(self):
+        calls = {}
+        lines, problems = plots.figures([self.folder], RECORDS, self.folder, self.corners, fake_drawers(calls))
+        self.assertEqual(len(problems), 2)
+        self.assertNotIn("response", calls)
+        self.assertIn("thd", calls)
+
+
+if __name__ == "__main__":
+    unittest.main()
