@@ -54,7 +54,13 @@ def parse_where(where, corners):
     if not words or words[0] not in corners:
         raise InputError(f"unknown corner in '{where}'")
     point = {}
-    for word in words[1:]:
+    rest = words[1:]
+    if len(rest) >= 2 and rest[0] == "sample":
+        if not rest[1].isdigit():
+            raise InputError(f"unread sample number in '{where}'")
+        point["sample"] = float(rest[1])
+        rest = rest[2:]
+    for word in rest:
         key, equals, value = word.partition("=")
         if not equals or not key or not value:
             raise InputError(f"unread condition '{word}' in '{where}'")
@@ -146,9 +152,9 @@ def describe_run(folder, corners, root=ROOT):
     if (folder / "report.json").is_file():
         command = f"signoff run {CONFIG}"
     else:
-        command = f"signoff sim {CONFIG} {' '.join(benches)} --corner {','.join(name for name in corners if name in ran)}"
+        command = f"signoff sim {CONFIG} {' '.join(benches)}"
     return {"name": folder.name, "folder": str(shown), "command": command, "benches": benches,
-            "extracted": extracted, "schematic": schematic}
+            "corners": [name for name in corners if name in ran], "extracted": extracted, "schematic": schematic}
 
 
 def source(row, run, netlist):
@@ -276,6 +282,10 @@ def figure_cell(entry, spread_of):
     return f"{number(entry['value'])} ({describe_point(entry)})"
 
 
+def cell(text):
+    return f"     - {text}" if text else "     -"
+
+
 def table(lines, corners):
     out = [
         ".. list-table::",
@@ -295,12 +305,13 @@ def table(lines, corners):
     ]
     for line in lines:
         row = line["row"]
-        out.append(f"   * - {row.get('about', row['name'])} (``{row['name']}``)")
+        words = row.get("about", row["name"])
+        out.append(f"   * - {words[:1].upper()}{words[1:]} (``{row['name']}``)")
         out.append(f"     - {limit_text(row)}")
         out.append(f"     - {conditions_text(row, corners)}")
         if line["missing"]:
             out += [f"     - {NOT_RUN}"] * 3
-            out.append(f"     - {row.get('unit', '')}")
+            out.append(cell(row.get("unit", "")))
             out += [f"     - {NOT_RUN}"] * 3
             continue
         middle = line["typical"]
@@ -310,7 +321,7 @@ def table(lines, corners):
             out.append(f"     - {number(middle['value'])}" + (f" ({middle['note']})" if middle["note"] else ""))
         out.append(f"     - {figure_cell(line['least'], line['count'])}")
         out.append(f"     - {figure_cell(line['greatest'], line['count'])}")
-        out.append(f"     - {row.get('unit', '')}")
+        out.append(cell(row.get("unit", "")))
         out.append(f"     - {line['status']}")
         out.append(f"     - {line['run']}")
         out.append(f"     - {line['source']}")
@@ -335,15 +346,19 @@ def document(rows, corners, runs, written_at):
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 12 30 58",
+        "   :widths: 12 24 44 20",
         "",
         "   * - Run",
         "     - Folder",
         "     - Command",
+        "     - Corners",
     ]
     for run in runs:
-        out += [f"   * - {run['name']}", f"     - ``{run['folder']}``", f"     - ``{run['command']}``"]
-    out.append("")
+        out += [f"   * - {run['name']}", f"     - ``{run['folder']}``", f"     - ``{run['command']}``",
+                f"     - {', '.join(run['corners'])}"]
+    out += ["", "The command is rebuilt from the folder. A folder with a report is a whole signoff run, and "
+            "any other folder is a signoff sim of the benches that it holds. The corners are those that the "
+            "folder holds runs of.", ""]
     for run in runs:
         if run["extracted"]:
             out += [f"In run {run['name']} the cells {', '.join(run['extracted'])} are simulated from their "
