@@ -1,0 +1,254 @@
+ledgelowpass datasheet
+======================
+
+Description
+-----------
+
+ledgelowpass is a second-order Butterworth low-pass filter with a 4 kHz cutoff,
+built as an analog hard macro on IHP SG13G2 for the baseband of an always-on
+wake-up receiver. It runs from 0.45 to 0.55 V, draws under 300 nA at typical
+conditions and has a 5-bit production trim of its cutoff.
+
+The filter is made of two bulk-driven second-generation current conveyors
+(CCII+), two rppd resistors and two grounded cap_cmim banks. CCII1 holds the
+far end of R1 (its X terminal) at the voltage of the output node B, so R1
+carries (IN - B)/R1, and its Z output draws that current from node A. CCII2
+holds the far end of R2 at VCM, so R2 carries (A - VCM)/R2, and its Z output
+draws that current from node B. With node voltages taken from VCM, the
+transfer function from IN to B is
+
+::
+
+    H(s) = 1 / (1 + s R1 C2 + s^2 R1 R2 C1 C2)
+
+    w0 = 1 / sqrt(R1 R2 C1 C2)        Q = sqrt(R2 C1 / (R1 C2))
+
+R1 and R2 are 15 and 14 interleaved rppd units of 341 kohm (5.1 and 4.8 Mohm).
+The unequal split cancels the follower lag of CCII1, which would otherwise
+raise Q. C1 is one sub-bank of the trim array and C2 is two sub-banks, and all
+three take the same code, so the code moves the cutoff and leaves Q alone. A
+third conveyor (the buffer) in unity gain copies node B onto OUT and drives
+2 pF.
+
+::
+
+              VDD   VCM   IBIAS                     TRIM[4:0]
+               |     |      |                           |
+          +----+-----+------+----+              +-------+-------+
+          |         bias         |  VBN to      |   trim_array  |
+          |  VCM, VBN            |  every       | C1 on A,      |
+          +----------------------+  conveyor    | C2 = 2 C1 on B|
+                                                +---+-------+---+
+  IN --[ R1 ]-- X1 [CCII1] Z1 --------------------- A       |
+                     Y1 <-------------------------------- B-+
+           A --[ R2 ]-- X2 [CCII2] Z2 ------------------- B
+                          Y2 = VCM
+                                         B --> Y3 [buffer] X3 = OUT (2 pF)
+                                                 Z3 joined to XD3
+
+Each conveyor is a non-tailed PMOS pair driven at its n-wells (M1 at Y, M2 at
+X) with an NMOS mirror as its load. A class-A PMOS (M3) in the X well drives X,
+and a copy of it (M4) in the same well delivers the Z current. The pair's gate
+bias comes from a quarter-size replica of M1 whose well also sits on Y, so the
+pair current holds as the input common mode moves. The bias cell derives VBN
+for every current sink from the 10 nA reference on IBIAS, and VCM from two
+PMOS diodes of unequal size, which puts VCM about 40 mV above VDD/2 at 27 C.
+
+Every bulk-driven well sits near VCM while the sources sit at VDD, so the
+source junctions are forward-biased by about half the supply and leak into the
+wells. This leakage grows steeply with temperature and sets the distortion at
+the fast corner. The raised VCM and the narrow devices in the wells that follow
+node B keep it small.
+
+Every transistor of the macro is an sg13_lv device except the trim switches.
+These are thick-oxide sg13_hv_nmos devices, because a thin-oxide switch leaks
+about 0.37 Gohm when off at ff and 70 C, which would leave part of an unused
+unit connected. The resistors are rppd, chosen for its temperature coefficient
+of about +170 ppm/K, and the capacitors are cap_cmim units of 8.87 um square.
+The filter conveyors and the trim array are drawn and are simulated from their
+extracted layouts. The buffer and the bias cell are simulated from their
+schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - Analog supply, 0.45 to 0.55 V
+   * - VSS
+     - supply
+     - Ground
+   * - IN
+     - input
+     - Signal input, DC-coupled and centred on VCM, 150 mVpp full scale
+   * - OUT
+     - output
+     - Filtered output, follows IN in the passband, drives up to 2 pF
+   * - VCM
+     - output
+     - Filter common mode for the stage that drives IN, to be left unloaded
+   * - IBIAS
+     - input
+     - 10 nA reference current into the pin
+   * - TRIM4 to TRIM0
+     - input
+     - Trim code from trim_reg at VSS or VDDD levels, TRIM4 the most significant bit
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply voltage VDD
+     - 0.45
+     - 0.5
+     - 0.55
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Reference current into IBIAS
+     -
+     - 10
+     -
+     - nA
+   * - Trim high level VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Input amplitude about VCM
+     -
+     -
+     - 150
+     - mVpp
+   * - Source resistance at IN
+     -
+     - 10
+     -
+     - kohm
+   * - Load capacitance at OUT
+     -
+     -
+     - 2
+     - pF
+
+The process corners are typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C,
+worst-case resistors and capacitors) and fast (ff, 0.55 V, 70 C, best-case
+resistors and capacitors). Every row below is held at all three unless its
+conditions say otherwise.
+
+Electrical characteristics
+--------------------------
+
+The trim code is the reset code (14) in every row except the cutoff rows,
+which use the code picked for each corner as described under Trim. Input noise
+at the slow corner misses the specification's 200 uVrms and stays on the
+project's pending list with its best figure. The rows of the Verilog-A model,
+of the trim register's bench and of its flow are not in the run below and are
+shown as not run.
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+.. include:: figures.rst
+
+.. figure:: ccii.png
+   :width: 100%
+
+   Filter conveyor (ccii) as drawn by the layout script, pictured from its GDS
+   by ``make snapshot``. Source: layout.
+
+.. figure:: trim_array.png
+   :width: 60%
+
+   Trim array (trim_array) with its three sub-banks on a common centroid, the
+   ring of dummy units and the switches along one edge, pictured from its GDS
+   by ``make snapshot``. Source: layout.
+
+Trim
+----
+
+Each sub-bank holds 30 fixed units and binary parts of 1, 2, 4, 8 and 16
+units, which the code switches to VSS at their bottom plates. The capacitance
+of each sub-bank is therefore (30 + code) units and the cutoff scales as
+1/(30 + code). One code step moves the cutoff by 3.3 % at code 0 and by 1.7 %
+near code 31, and the whole range spans a factor of 2.03.
+
+One code is picked for each process corner, as follows.
+
+1. The cutoff is measured on the Verilog-A model at 27 C and 0.5 V, with the
+   model's parameters taken from cell runs at the corner's process.
+2. The search starts from the reset code, takes its first guess from the
+   bank's law and steps until the cutoff crosses 4 kHz. The closer of the two
+   codes around the crossing is kept.
+3. A pick of code 0 or 31 is flagged, because the part then sits at the end
+   of the range.
+4. The code is held over the whole supply and temperature range and checked on
+   transistors. The trim bench applies it at every supply (0.45, 0.5 and
+   0.55 V) and temperature (0, 27 and 70 C) of the corner for the cutoff row,
+   and to 16 mismatch samples at the typical corner for the mismatch row.
+
+Until the model bench is built, the trim bench runs the pick on transistors
+and says so. The run behind the table picked code 14 at typical, 5 at slow and
+29 at fast (trim bench, extracted conveyors and bank).
+
+Trim register
+-------------
+
+trim_reg is a separate digital block, placed by the digital flow beside the
+macro and supplied from VDDD. It holds the trim code and drives TRIM4 to TRIM0
+at VDDD levels (1.08 to 1.32 V). It also defines the reset code, which the
+benches read from it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - SDI
+     - input
+     - Serial data, shifted in at each rising CLK, most significant bit first
+   * - CLK
+     - input
+     - Shift and load clock
+   * - LATCH
+     - input
+     - A rising CLK with LATCH high copies the five bits held in the shift register to TRIM and does not shift
+   * - RST_N
+     - input
+     - Active-low asynchronous reset. Clears the shift register and loads the reset code into TRIM
+   * - SDO
+     - output
+     - Last bit of the shift register, for read-back
+   * - TRIM[4:0]
+     - output
+     - Trim code to the macro's TRIM4 to TRIM0
+
+A load takes six rising CLK edges. The first five, with LATCH low, shift the
+code in from SDI with its most significant bit first. The sixth, with LATCH
+high, copies the five bits to TRIM without shifting. For code 14 (binary
+01110) SDI carries 0, 1, 1, 1 and 0 on the first five edges.
+
+RST_N must be held low until both VDD and VDDD are up. TRIM then holds the
+reset code, which centres the typical corner, until the first load.

@@ -130,6 +130,22 @@ every miss. The design failures met so far, with their causes and fixes, are
 in [doc/failures.rst](doc/failures.rst), and the review of the plan is in
 [doc/design_review.rst](doc/design_review.rst).
 
+## Datasheet
+
+[doc/datasheet.rst](doc/datasheet.rst) is the datasheet. Its electrical
+characteristics (doc/characteristics.rst) are written by doc/characteristics.py
+from the spec tables that a signoff run leaves in its folder, and its curves
+(doc/figures.rst and the PNG files beside it in doc/) by doc/plots.py from the
+same run and from the model's records in doc/records. After a run, `make
+characteristics` renews the table and `make datasheet` renews the table and
+the curves. Both read build/signoff/ledgelowpass unless RUN names other run
+folders, for example `make datasheet RUN=build/signoff/datasheet`.
+
+The plot script imports matplotlib. `make datasheet` installs the Python
+package matplotlib into a virtual environment of its own (build/plotenv), so
+nothing else needs it. The target fails, naming the file, while a model record
+(doc/records/thd_model.csv or doc/records/cutoff_codes_model.csv) is missing.
+
 ## Running
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45,
