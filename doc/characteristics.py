@@ -207,6 +207,15 @@ def spread(entries):
     return least, greatest
 
 
+def held_at(row, corners):
+    """Corners at which a row is held: its own list, the typical corner for mismatch, or every corner."""
+    if row.get("corners"):
+        return list(row["corners"])
+    if row.get("samples"):
+        return [name for name, corner in corners.items() if corner.get("process") == "tt"]
+    return list(corners)
+
+
 def limit_text(row):
     low, high = row.get("min"), row.get("max")
     if low is not None and high is not None:
@@ -221,10 +230,8 @@ def limit_text(row):
 
 
 def conditions_text(row, corners):
-    names = row.get("corners")
-    if not names and row.get("samples"):
-        names = [name for name, corner in corners.items() if corner.get("process") == "tt"]
-    words = [f"{', '.join(names)} corner" if names else "every corner"]
+    names = held_at(row, corners)
+    words = ["every corner" if names == list(corners) else f"{', '.join(names)} corner"]
     sweep = row.get("at", {})
     if "vdd" in sweep:
         supplies = sweep["vdd"] if isinstance(sweep["vdd"], list) else [sweep["vdd"]]
@@ -244,6 +251,12 @@ def number(value):
 
 def characterise(rows, corners, runs):
     """One line of the table for each row, with the figures of the one run that holds the row."""
+    known = {row["name"] for row in rows}
+    for run in runs:
+        unknown = sorted({entry["row"] for entry in run["values"]} - known)
+        if unknown:
+            raise InputError(f"run {run['name']} has rows that the configuration does not hold: {', '.join(unknown)}")
+
     lines = []
     for row in rows:
         found = [(run, [entry for entry in run["values"] if entry["row"] == row["name"]]) for run in runs]
@@ -270,6 +283,9 @@ def characterise(rows, corners, runs):
         if status is None:
             raise InputError(f"row {row['name']} is not in the table of run {run['name']}")
         least, greatest = spread(entries)
+        absent = [name for name in held_at(row, corners) if name not in {entry["corner"] for entry in entries}]
+        if absent:
+            status += f", not run at {', '.join(absent)}"
         lines.append({"row": row, "missing": False, "run": run["name"], "source": sources.pop(),
                       "least": least, "greatest": greatest, "typical": typical(entries, corners),
                       "count": len(entries), "status": status})

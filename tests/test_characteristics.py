@@ -77,12 +77,14 @@ class StandInRun(unittest.TestCase):
         self.assertEqual(cells["Minimum"], "-1.000 (typical, sample 2)")
         self.assertEqual(cells["Maximum"], "3.000 (typical, sample 3)")
         self.assertEqual(cells["Conditions"], "typical corner, 3 mismatch samples")
+        self.assertEqual(cells["Status"], "met")
 
     def test_single_corner_row(self):
         cells = self.cells("supply_current")
         self.assertEqual([cells[column] for column in ("Typical", "Minimum", "Maximum")], ["280.0"] * 3)
         self.assertEqual(cells["Limit"], "at most 300")
         self.assertEqual(cells["Conditions"], "typical corner")
+        self.assertEqual(cells["Status"], "met")
 
     def test_row_not_run(self):
         cells = self.cells("model_agreement")
@@ -92,7 +94,7 @@ class StandInRun(unittest.TestCase):
 
     def test_stretch_row(self):
         cells = self.cells("headroom")
-        self.assertEqual(cells["Status"], "met (stretch)")
+        self.assertEqual(cells["Status"], "met (stretch), not run at typical, slow")
         self.assertEqual(cells["Limit"], "at least 20 (stretch)")
         self.assertEqual(cells["Typical"], "not run at typical")
 
@@ -208,6 +210,11 @@ class BadInputs(unittest.TestCase):
     def test_wrong_unit(self):
         self.edit("values.csv", "supply_current,typical,280.0,nA", "supply_current,typical,280.0,uA")
         self.assertFails("units")
+
+    def test_row_not_in_the_configuration(self):
+        path = self.folder / "spec" / "values.csv"
+        path.write_text(path.read_text() + "gain_1k,typical,-0.3,dB,schematic\n")
+        self.assertFails("gain_1k")
 
     def test_row_in_two_runs(self):
         other = self.folder.parent / "other"
