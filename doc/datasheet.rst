@@ -160,7 +160,9 @@ Electrical characteristics
 The trim code is the reset code (14) in every row except the cutoff rows,
 which use the code picked for each corner as described under Trim. Input noise
 at the slow corner misses the specification's 200 uVrms and stays on the
-project's pending list with its best figure. The rows of the Verilog-A model,
+project's pending list with its best figure. The stretch row at 0.4 V misses
+at the slow corner, where the code picked at 0.5 V leaves the cutoff far low.
+The rows of the Verilog-A model,
 of the trim register's bench and of its flow are not in the run below and are
 shown as not run.
 
