@@ -52,7 +52,8 @@ and a copy of it (M4) in the same well delivers the Z current. The pair's gate
 bias comes from a quarter-size replica of M1 whose well also sits on Y, so the
 pair current holds as the input common mode moves. The bias cell derives VBN
 for every current sink from the 10 nA reference on IBIAS, and VCM from two
-PMOS diodes of unequal size, which puts VCM about 40 mV above VDD/2 at 27 C.
+PMOS diodes of unequal size. VCM sits 40.7 mV above VDD/2 at the typical
+corner (bias bench of the datasheet run, extracted conveyors and bank).
 
 Every bulk-driven well sits near VCM while the sources sit at VDD, so the
 source junctions are forward-biased by about half the supply and leak into the
@@ -62,8 +63,7 @@ node B keep it small.
 
 Every transistor of the macro is an sg13_lv device except the trim switches.
 These are thick-oxide sg13_hv_nmos devices, because a thin-oxide switch leaks
-about 0.37 Gohm when off at ff and 70 C, which would leave part of an unused
-unit connected. The resistors are rppd, chosen for its temperature coefficient
+enough when off at ff and 70 C to leave part of an unused unit connected. The resistors are rppd, chosen for its temperature coefficient
 of about +170 ppm/K, and the capacitors are cap_cmim units of 8.87 um square.
 The filter conveyors and the trim array are drawn and are simulated from their
 extracted layouts. The buffer and the bias cell are simulated from their
