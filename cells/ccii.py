@@ -19,13 +19,13 @@ SIZES = {
     },
     "ccii_buffer": {
         "pair": ("12u", "8u"),
-        "mirror": ("0.75u", "10u", 2),
+        "mirror": ("1.5u", "20u", 2),
         "class_a": ("6u", "10u"),
         "sink": ("1.7u", "10u", 8),
-        "replica": ("1u", "4u"),
+        "replica": ("1u", "4.8u"),
         "replica_sink": ("0.8u", "41u", 4),
         "hold": ("26u", "26u"),
-        "miller": ("28u", "28u"),
+        "miller": ("31u", "31u"),
     },
 }
 
@@ -41,14 +41,14 @@ NOTES = {
         "miller": "0.3 pF, bottom plate on X",
     },
     "ccii_buffer": {
-        "pair": "24 nA a side for noise, narrower than the filter pair\nbecause its Y well leaks into B",
-        "mirror": "short stack keeps the mirror pole\nclear of the 2 pF crossover",
+        "pair": "29 nA a side for noise, narrower than the filter pair\nbecause its Y well leaks into B",
+        "mirror": "60 um2 a side against flicker noise, a short stack\nand the filter mirror's W/L keep headroom at ss and 0 C",
         "class_a": "Z joins XD above, so M3 and M4\ntogether drive the 2 pF load",
         "sink": "14 nA each",
-        "replica": "a sixth of M1's W/L at 4.9 nA, well on Y",
+        "replica": "a seventh of M1's W/L at 4.9 nA, well on Y",
         "replica_sink": "as in the filter conveyor",
         "hold": "1 pF holds VBP",
-        "miller": "1.2 pF for 60 deg into 2 pF",
+        "miller": "1.4 pF for 60 deg into 2 pF",
     },
 }
 

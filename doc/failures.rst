@@ -225,10 +225,11 @@ slow corner would have needed code 0 or 1. The fixed part went from 34 to
 Supply current above its budget
 -------------------------------
 
-The flat sinks and replicas cost 10 nA, so the supply current is 285.2 nA
+The flat sinks and replicas cost 10 nA, so the supply current was 285.2 nA
 at typical (top bench), above the plan's 280 nA and under the
 specification's 300 nA. Trimming the replica current back to 278.5 nA left
 the noise at typical 0.1 uVrms under its limit, so the current was kept.
+The quieter buffer (see the open noise entry) took it to 294.4 nA.
 
 Open: noise at the slow corner
 ------------------------------
@@ -241,9 +242,45 @@ The first cut read 224.6 uVrms at slow after three recorded attempts:
 3. Mirror areas four times larger: slow 202.9 uVrms, but the buffer margin
    fell to 49 deg at fast. Not kept.
 
-The flat replica current of this revision raised the slow pair current and
-brought the slow corner to 208.1 uVrms (noise bench, extracted), still
-above the limit, with 198.0 uVrms at typical. The row stays pending.
+The flat replica current of the second revision brought the slow corner to
+208.1 uVrms. With the rest of the macro built, the noise bench was split by
+device group at slow (scratch deck, schematic cells). The two pairs that
+carry the signal without gain ahead of them lead: CCII1's pair 84.7 uVrms
+and the buffer's pair 86.6 uVrms, then the buffer mirror 65.6, CCII2's class-A
+device and Z copy 57 each, and CCII1's 51 each. Below 300 Hz the whole
+circuit gives 80.5 of the 201 uVrms, so most of it is white noise near the
+band edge. Four more attempts were made, each on a scratch copy of the
+cells, with the noise at slow from the schematic:
+
+4. Buffer mirror of the same W/L at four times the area (two 1.5 um by
+   20 um in series), 20 % more buffer pair current (replica 1 um by
+   4.8 um) and a 1.4 pF Miller capacitor for the margin: 205.4 to
+   199.0 uVrms. Kept. On the extracted conveyors and bank (noise bench)
+   the slow corner reads 201.5 uVrms, typical 191.4 and fast 190.0, at
+   294.4 nA (top bench, typical) and pm_buffer 61.9 deg or more.
+5. A better split in the buffer, 40 % more pair current and 30 % less
+   class-A current, with the Miller capacitor at 48 um square to hold
+   60 deg: 194.8 uVrms, but THD at slow fell to -39.4 dB. With 15 % less
+   class-A current and the old capacitor the margin fell to 52.9 deg. Not
+   kept.
+6. More current in the filter pairs (replica L 4.8 um, +20 %): -3 uVrms for
+   12.5 nA, and +10 % gave -1.7 uVrms for 6.2 nA. Either takes the supply
+   current past 300 nA on top of attempt 4. Not kept.
+7. Quieter passive parts of the bias: the VCM divider at four times the area
+   gave -1.3 uVrms but moved VCM by -10 mV and THD at fast to -39.6 dB, and
+   the VCM capacitor at twice the area gave -0.9 uVrms but left VCM moving
+   4.6 mV in the last millisecond before the tones at slow. The filter
+   mirrors at four times the area gave -1.4 uVrms and would need the drawn
+   conveyor redrawn, for an extracted figure near 200.1 uVrms. Not kept.
+
+The noise row therefore stays pending at 201.5 uVrms at slow. The bench
+holds the reset code, at which the slow corner's cutoff is 23 % low
+(3.07 kHz, ac bench), so the input-referred density rises inside the
+integration band. With the code that the trim picks at slow (5) the same
+bench gives 194.0 uVrms (extracted, the bench rerun by hand with that code),
+which is the figure of a trimmed part. The remaining margin at the reset
+code would cost about 8 nA of pair current, which the 300 nA limit does not
+leave.
 
 Open: distortion at the hot crossings
 -------------------------------------
