@@ -1,29 +1,23 @@
 #!/usr/bin/env python3
-"""Trim code pick at 27 C and 0.5 V, then the cutoff with that code at the run's supply and temperature."""
+"""Trim code picked on the model at 27 C and 0.5 V, then the cutoff on transistors with that code at the run's supply and temperature."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import filter_model
 import trim_array
+from filter_model import (FIXTURES, LEVELS, PICK_TEMP, PICK_VDD, TARGET_HZ, MeasurementError, deck,
+                          error_pct, parse_cutoff, pick_header, simulate)
 
-TARGET_HZ = 4000.0
-PICK_TEMP = 27
-PICK_VDD = 0.5
 FIXED_UNITS = trim_array.FIXED_UNITS
 LAST_CODE = 2**trim_array.BITS - 1
 RESET_FILE = ROOT / "benches" / "trim_reset.inc"
-LEVELS = [ROOT / "spice" / "lpf_core.spice", ROOT / "spice" / "ledgelowpass.spice"]
-FIXTURES = [ROOT / "benches" / "trim_drive.inc", ROOT / "benches" / "fixture.inc"]
-
-
-class MeasurementError(RuntimeError):
-    pass
 
 
 class RangeError(RuntimeError):
@@ -42,87 +36,6 @@ def read_reset_code(path=RESET_FILE):
     if code > LAST_CODE:
         raise MeasurementError(f"reset code {code} is beyond the last code {LAST_CODE}")
     return code
-
-
-def pick_header(text):
-    """The run's header moved to the pick point, with every mismatch section swapped for its mismatch-free twin."""
-    lines = []
-    temps = supplies = libraries = 0
-    for line in text.splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".lib":
-            if len(words) != 3:
-                raise MeasurementError(f"unexpected library line in the header: {line}")
-            libraries += 1
-            section = words[2]
-            if section.endswith("_mismatch"):
-                section = section[: -len("_mismatch")]
-            line = f"{words[0]} {words[1]} {section}"
-        elif keyword == ".temp":
-            temps += 1
-            line = f".temp {PICK_TEMP:g}"
-        elif keyword == ".param":
-            line, count = re.subn(r"(?<![\w])vdd\s*=\s*\S+", f"vdd={PICK_VDD:g}", line)
-            supplies += count
-        lines.append(line)
-    if libraries == 0 or temps != 1 or supplies != 1:
-        raise MeasurementError(
-            f"the header has {libraries} library lines, {temps} .temp lines and "
-            f"{supplies} vdd parameters; expected libraries, one .temp and one vdd")
-    return "\n".join(lines) + "\n"
-
-
-def deck(header, netlists, code, levels=LEVELS, fixtures=FIXTURES):
-    includes = [header, *netlists, *levels, *fixtures]
-    lines = ["ledgelowpass cutoff at one trim code"]
-    lines += [f".include {path}" for path in includes]
-    lines += [
-        f".param code={code}",
-        "vdd vdd 0 dc {vdd}",
-        "vddd vddd 0 dc {vddd}",
-        "iref vdd ibias dc 10n",
-        "vsig sig 0 dc 0 ac 1",
-        "",
-        ".ac dec 200 100 100k",
-        "",
-        ".control",
-        "set num_threads=1",
-        "save out",
-        "run",
-        "let relative = vdb(out) - vdb(out)[0]",
-        "meas ac fc_hz when relative=-3.0103 cross=1",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def parse_cutoff(log):
-    found = re.findall(r"^fc_hz\s+=\s+(\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise MeasurementError("no single fc_hz in the ngspice output")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise MeasurementError(f"fc_hz is not a number: {found[0]}") from error
-    if not value > 0:
-        raise MeasurementError(f"fc_hz is not positive: {value}")
-    return value
-
-
-def error_pct(cutoff_hz, target_hz=TARGET_HZ):
-    return 100.0 * (cutoff_hz / target_hz - 1.0)
-
-
-def simulate(text, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} on {path}")
-    return parse_cutoff(result.stdout)
 
 
 def law_cutoff(cutoff_hz, code, new_code):
@@ -169,7 +82,7 @@ def check_range(code):
                          "so the untrimmed cutoff may lie outside it")
 
 
-def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE):
+def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, build=filter_model.build_model):
     folder = Path(folder)
     reset_code = read_reset_code(reset_file)
     text = Path(header).read_text()
@@ -177,50 +90,51 @@ def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE):
     pick_path = folder / "pick_header.spice"
     pick_path.write_text(moved)
 
+    # production pick: the model characterised at the pick point, mismatch-free
+    model_folder = folder / "model"
+    model_netlists, _ = build(pick_path, netlists, model_folder)
+
     def measure(code):
-        return simulate(deck(pick_path, netlists, code, levels), folder, f"pick_code_{code}")
+        return simulate(deck(pick_path, model_netlists, code, levels), model_folder, f"pick_code_{code}")
 
     code, cutoffs = pick(measure, reset_code)
 
-    # the pick point without mismatch needs no run of its own
-    if moved == text:
-        cutoff = cutoffs[code]
-    else:
-        cutoff = simulate(deck(header, netlists, code, levels), folder, f"code_{code}")
-
-    untrimmed = cutoffs[reset_code]
-    return {
+    cutoff = simulate(deck(header, netlists, code, levels), folder, f"code_{code}")
+    result = {
         "code": code,
         "reset_code": reset_code,
         "pick_runs": len(cutoffs),
-        "fc_untrimmed_khz": untrimmed / 1000,
-        "fc_untrimmed_error_pct": error_pct(untrimmed),
+        "fc_model_untrimmed_error_pct": error_pct(cutoffs[reset_code]),
         "fc_pick_error_pct": error_pct(cutoffs[code]),
-        "pick_law_error_pct": 100.0 * (cutoffs[code] / law_cutoff(untrimmed, reset_code, code) - 1.0),
+        "pick_law_error_pct": 100.0 * (cutoffs[code] / law_cutoff(cutoffs[reset_code], reset_code, code) - 1.0),
         "fc_khz": cutoff / 1000,
         "fc_error_pct": error_pct(cutoff),
     }
 
+    # the spread before trim, on transistors, where the run is the pick point
+    if moved == text:
+        untrimmed = cutoff if code == reset_code else simulate(
+            deck(header, netlists, reset_code, levels), folder, f"code_{reset_code}")
+        result["fc_untrimmed_khz"] = untrimmed / 1000
+        result["fc_untrimmed_error_pct"] = error_pct(untrimmed)
+    return result
 
-def main(environ=os.environ, levels=LEVELS, reset_file=RESET_FILE):
+
+FORMATS = {"code": "d", "reset_code": "d", "pick_runs": "d", "fc_khz": ".5g", "fc_untrimmed_khz": ".5g"}
+
+
+def main(environ=os.environ, levels=LEVELS, reset_file=RESET_FILE, build=filter_model.build_model):
     try:
         result = run(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"].split(),
-                     environ["SIGNOFF_DIR"], levels, reset_file)
+                     environ["SIGNOFF_DIR"], levels, reset_file, build)
     except (MeasurementError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    print(f"note: the code is picked on transistors at {PICK_TEMP} C and {PICK_VDD:g} V without "
-          "mismatch, because the Verilog-A model does not exist yet")
-    print(f"code = {result['code']}")
-    print(f"reset_code = {result['reset_code']}")
-    print(f"pick_runs = {result['pick_runs']}")
-    print(f"fc_untrimmed_khz = {result['fc_untrimmed_khz']:.5g}")
-    print(f"fc_untrimmed_error_pct = {result['fc_untrimmed_error_pct']:.4g}")
-    print(f"fc_pick_error_pct = {result['fc_pick_error_pct']:.4g}")
-    print(f"pick_law_error_pct = {result['pick_law_error_pct']:.4g}")
-    print(f"fc_khz = {result['fc_khz']:.5g}")
-    print(f"fc_error_pct = {result['fc_error_pct']:.4g}")
+    print(f"note: the code is picked on the Verilog-A model at {PICK_TEMP} C and {PICK_VDD:g} V without "
+          "mismatch, and the cutoff is measured on transistors")
+    for name, value in result.items():
+        print(f"{name} = {value:{FORMATS.get(name, '.4g')}}")
 
     try:
         check_range(result["code"])

@@ -41,8 +41,24 @@ def bank_law(untrimmed_hz, reset_code=12, extra_units=0):
     return measure, calls
 
 
-def whole_run(section, vdd=0.5, temp=27, extra=""):
+def stand_in_model(ratio=1.0, headers=None):
+    """A model builder for the stand-in: the same filter with every capacitor divided by ratio."""
+
+    def build(header, netlists, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if headers is not None:
+            headers.append(Path(header).read_text())
+        path = folder / "model.spice"
+        path.write_text(Path(netlists[0]).read_text().replace("*f46*", f"*f46*{ratio}*"))
+        return [path], {}
+
+    return build
+
+
+def whole_run(section, vdd=0.5, temp=27, extra="", build=None):
     """Run the trim script on the trimmed stand-in and return its exit status, output and folder listing."""
+    build = build or stand_in_model()
     with tempfile.TemporaryDirectory() as folder:
         header = Path(folder) / "header.spice"
         header.write_text(
@@ -57,7 +73,7 @@ def whole_run(section, vdd=0.5, temp=27, extra=""):
                    "SIGNOFF_DIR": folder}
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = trim.main(environ, levels=[], reset_file=CASES / "reset_code_12.inc")
+            status = trim.main(environ, levels=[], reset_file=CASES / "reset_code_12.inc", build=build)
         files = sorted(path.name for path in Path(folder).iterdir())
         return status, output.getvalue(), errors.getvalue(), files
 
@@ -274,9 +290,11 @@ class WholeRun(unittest.TestCase):
         self.assertEqual(values["code"], 17)
         self.assertAlmostEqual(values["fc_untrimmed_error_pct"], 10.0, delta=0.1)
         self.assertAlmostEqual(values["fc_error_pct"], 100 * (4400 * 46 / 51 / 4000 - 1), delta=0.1)
-        self.assertEqual(values["fc_error_pct"], values["fc_pick_error_pct"])
+        self.assertAlmostEqual(values["fc_error_pct"], values["fc_pick_error_pct"], delta=0.01)
+        self.assertIn("model", output)
         self.assertIn("transistors", output)
-        self.assertFalse([name for name in files if name.startswith("code_")])
+        self.assertIn("code_17.sp", files)
+        self.assertIn("code_12.sp", files)
 
     def test_pick_at_half_volt_applied_at_low_supply(self):
         status, output, errors, files = whole_run("tt", vdd=0.45, temp=70)
@@ -284,8 +302,45 @@ class WholeRun(unittest.TestCase):
         values = figures(output)
         self.assertEqual(values["code"], 17)
         self.assertAlmostEqual(values["fc_khz"], 3.96 * 46 / 51, delta=0.005)
-        self.assertAlmostEqual(values["fc_untrimmed_error_pct"], 10.0, delta=0.1)
+        self.assertAlmostEqual(values["fc_model_untrimmed_error_pct"], 10.0, delta=0.1)
+        self.assertNotIn("fc_untrimmed_error_pct", values)
         self.assertIn("code_17.sp", files)
+
+    def test_model_high_picks_more_units(self):
+        # the model reads 4620 Hz at code 12 and picks 19 (+0.25 %, code 20 -1.6 %); the transistors
+        # at 0.45 V read 3960*46/53 Hz with it
+        headers = []
+        status, output, errors, files = whole_run("tt", vdd=0.45, temp=70,
+                                                  build=stand_in_model(1.05, headers))
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(values["code"], 19)
+        self.assertAlmostEqual(values["fc_pick_error_pct"], 100 * (4620 * 46 / 53 / 4000 - 1), delta=0.1)
+        self.assertAlmostEqual(values["fc_khz"], 3.96 * 46 / 53, delta=0.005)
+        self.assertEqual(len(headers), 1)
+        self.assertIn("\n.temp 27\n", headers[0])
+        self.assertIn("\n.param vdd=0.5\n", headers[0])
+
+    def test_model_low_picks_fewer_units(self):
+        # the model reads 4180 Hz at code 12 and picks 14 (+0.15 %); the transistors read +5.4 %
+        status, output, errors, files = whole_run("tt", build=stand_in_model(0.95))
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(values["code"], 14)
+        self.assertAlmostEqual(values["fc_error_pct"], 100 * (4400 * 46 / 48 / 4000 - 1), delta=0.1)
+        self.assertAlmostEqual(values["fc_pick_error_pct"], 100 * (4180 * 46 / 48 / 4000 - 1), delta=0.1)
+
+    def test_model_of_mismatch_sample_is_mismatch_free(self):
+        headers = []
+        status, output, errors, files = whole_run("tt_mismatch", build=stand_in_model(1.0, headers))
+        self.assertEqual(status, 0, errors)
+        self.assertIn("stand_in_corners.lib tt\n", headers[0])
+
+    def test_netlist_without_conveyors_fails(self):
+        status, output, errors, files = whole_run("tt", build=trim.filter_model.build_model)
+        self.assertNotEqual(status, 0)
+        self.assertEqual(output, "")
+        self.assertIn("trim:", errors)
 
     def test_mismatch_sample_picks_without_mismatch(self):
         status, output, errors, files = whole_run("tt_mismatch")

@@ -1,0 +1,482 @@
+"""Cutoff runs of the filter, and the Verilog-A conveyor fitted to cell runs, for the trim and model benches."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCE = ROOT / "model" / "ccii.va"
+LEVELS = [ROOT / "spice" / "lpf_core.spice", ROOT / "spice" / "ledgelowpass.spice"]
+FIXTURES = [ROOT / "benches" / "trim_drive.inc", ROOT / "benches" / "fixture.inc"]
+
+TARGET_HZ = 4000.0
+PICK_TEMP = 27
+PICK_VDD = 0.5
+CONVEYORS = ("ccii", "ccii_buffer")
+LOAD_F = 2e-12
+DC_STEP = 0.025
+DC_STEPS = 3
+AC_BAND_HZ = (1e3, 10e3)
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+# ngspice runs
+
+def run_deck(text, folder, name):
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} on {path}")
+    return result.stdout
+
+
+def simulate(text, folder, name):
+    return parse_cutoff(run_deck(text, folder, name))
+
+
+def pick_header(text):
+    """The run's header moved to the pick point, with every mismatch section swapped for its mismatch-free twin."""
+    lines = []
+    temps = supplies = libraries = 0
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            if len(words) != 3:
+                raise MeasurementError(f"unexpected library line in the header: {line}")
+            libraries += 1
+            section = words[2]
+            if section.endswith("_mismatch"):
+                section = section[: -len("_mismatch")]
+            line = f"{words[0]} {words[1]} {section}"
+        elif keyword == ".temp":
+            temps += 1
+            line = f".temp {PICK_TEMP:g}"
+        elif keyword == ".param":
+            line, count = re.subn(r"(?<![\w])vdd\s*=\s*\S+", f"vdd={PICK_VDD:g}", line)
+            supplies += count
+        lines.append(line)
+    if libraries == 0 or temps != 1 or supplies != 1:
+        raise MeasurementError(
+            f"the header has {libraries} library lines, {temps} .temp lines and "
+            f"{supplies} vdd parameters; expected libraries, one .temp and one vdd")
+    return "\n".join(lines) + "\n"
+
+
+# filter cutoff
+
+def deck(header, netlists, code, levels=LEVELS, fixtures=FIXTURES):
+    includes = [header, *netlists, *levels, *fixtures]
+    lines = ["ledgelowpass cutoff at one trim code"]
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".param code={code}",
+        "vdd vdd 0 dc {vdd}",
+        "vddd vddd 0 dc {vddd}",
+        "iref vdd ibias dc 10n",
+        "vsig sig 0 dc 0 ac 1",
+        "",
+        ".ac dec 200 100 100k",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save out",
+        "run",
+        "let relative = vdb(out) - vdb(out)[0]",
+        "meas ac fc_hz when relative=-3.0103 cross=1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_cutoff(log):
+    found = re.findall(r"^fc_hz\s+=\s+(\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise MeasurementError("no single fc_hz in the ngspice output")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasurementError(f"fc_hz is not a number: {found[0]}") from error
+    if not value > 0:
+        raise MeasurementError(f"fc_hz is not positive: {value}")
+    return value
+
+
+def error_pct(cutoff_hz, target_hz=TARGET_HZ):
+    return 100.0 * (cutoff_hz / target_hz - 1.0)
+
+
+# cell characterisation
+
+def bench_lines(header, netlist):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        "vdd vdd 0 dc {vdd}",
+        "iref vdd ibias dc 10n",
+        "rref ibias 0 1g",
+        "cref ibias 0 1p",
+        "xbias vdd 0 ibias vcm bias",
+        ".nodeset v(vcm)={vdd/2}",
+    ]
+
+
+def follower_deck(header, netlist, cell):
+    """One conveyor alone, fed from the bias cell, with Y on VCM.
+
+    The filter conveyor has X joined to XD and open, and Z held at VCM by a
+    source that reads its current, as the filter holds Z near VCM. The buffer
+    has Z joined to XD and X, with its 2 pF load.
+    """
+    if cell == "ccii":
+        cell_lines = ["xcell y x x z ibias vdd 0 ccii", "ez zb 0 vcm 0 1", "vz z zb dc 0 ac 0"]
+        reads = "v(x) i(vz)"
+    elif cell == "ccii_buffer":
+        cell_lines = ["xcell y x x x ibias vdd 0 ccii_buffer", f"cload x 0 {LOAD_F:g}"]
+        reads = "v(x)"
+    else:
+        raise MeasurementError(f"no characterisation for cell {cell}")
+    lines = [
+        f"{cell} alone, follower characterisation",
+        *bench_lines(header, netlist),
+        "ey yb 0 vcm 0 1",
+        "vy y yb dc 0 ac 0",
+        "ix 0 x dc 0 ac 0",
+        *cell_lines,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "op",
+        f"wrdata {cell}_rest.txt v(vdd) v(y) {reads}",
+        "alter @vy[acmag]=1",
+        "ac dec 20 100 100k",
+        f"wrdata {cell}_ac_y.txt {reads} i(vy)",
+        "alter @vy[acmag]=0",
+        "alter @ix[acmag]=1",
+        "ac dec 20 100 100k",
+        f"wrdata {cell}_ac_x.txt {reads}",
+    ]
+    if cell == "ccii":
+        lines += [
+            "alter @ix[acmag]=0",
+            "alter @vz[acmag]=1",
+            "ac dec 20 100 100k",
+            f"wrdata {cell}_ac_z.txt i(vz)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def well_deck(header, netlist, cell):
+    """Every signal pin of one conveyor on one swept source, so that Y and X carry only their well current."""
+    if cell not in CONVEYORS:
+        raise MeasurementError(f"no characterisation for cell {cell}")
+    span = DC_STEP * DC_STEPS
+    lines = [
+        f"{cell} alone, well currents",
+        *bench_lines(header, netlist),
+        "ew wb 0 vcm 0 1",
+        "vw w wb dc 0",
+        "vy y w dc 0",
+        "vx x w dc 0",
+        "vxd xd w dc 0",
+        "vz z w dc 0",
+        f"xcell y x xd z ibias vdd 0 {cell}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"dc vw {-span:g} {span:g} {DC_STEP:g}",
+        f"wrdata {cell}_wells.txt v(w) i(vy) i(vx)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path, columns, complex_values, rows=2):
+    """Columns of a wrdata file with one shared scale, as arrays: the scale, then each vector."""
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    width = 1 + columns * (2 if complex_values else 1)
+    if data.shape[1] != width or data.shape[0] < rows or not numpy.all(numpy.isfinite(data)):
+        raise MeasurementError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
+                               f"expected {width} columns of finite numbers")
+    scale = data[:, 0]
+    if complex_values:
+        return scale, [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(columns)]
+    return scale, [data[:, 1 + k] for k in range(columns)]
+
+
+# fits
+
+def fit_well(forward_v, current_a):
+    """Saturation current and slope (volts per e-fold) of c + I0 exp(v/slope), by a scan of the slope."""
+    forward_v = numpy.asarray(forward_v, float)
+    current_a = numpy.asarray(current_a, float)
+    if len(forward_v) < 3 or len(forward_v) != len(current_a):
+        raise MeasurementError("a well fit needs at least three points")
+    best = None
+    for slope in numpy.geomspace(0.01, 0.3, 600):
+        shift = numpy.max(forward_v)
+        basis = numpy.column_stack([numpy.ones_like(forward_v), numpy.exp((forward_v - shift) / slope)])
+        solution, *_ = numpy.linalg.lstsq(basis, current_a, rcond=None)
+        residual = numpy.sum((basis @ solution - current_a) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, slope, solution[1] * math.exp(-shift / slope))
+    residual, slope, saturation = best
+    if not saturation > 0:
+        raise MeasurementError("the well current does not grow with forward bias")
+    if slope in (0.01, 0.3) or math.isclose(slope, 0.01) or math.isclose(slope, 0.3):
+        raise MeasurementError(f"the well slope sits at the end of its search, {slope:.4g} V")
+    return saturation, slope
+
+
+def fit_pole(frequency_hz, ratio, magnitude_only=False):
+    """Frequency p of ratio = 1/(1 + j f/p), by a golden-section search on the squared error.
+
+    With magnitude_only the phase is not fitted, for a stage outside every loop.
+    """
+    frequency_hz = numpy.asarray(frequency_hz, float)
+    ratio = numpy.asarray(ratio)
+
+    def error(log_pole):
+        model = 1.0 / (1.0 + 1j * frequency_hz / math.exp(log_pole))
+        if magnitude_only:
+            return numpy.sum((numpy.abs(model) - numpy.abs(ratio)) ** 2)
+        return numpy.sum(numpy.abs(model - ratio) ** 2)
+
+    low, high = math.log(frequency_hz.min() / 100), math.log(frequency_hz.max() * 1000)
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(200):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if error(left) < error(right):
+            high = right
+        else:
+            low = left
+    pole = math.exp((low + high) / 2)
+    if pole < frequency_hz.min() / 50 or pole > frequency_hz.max() * 500:
+        raise MeasurementError(f"the fitted pole, {pole:.4g} Hz, is at the end of its search")
+    return pole
+
+
+def fit_zero_pole(frequency_hz, ratio):
+    """Zero z and pole p of ratio = (1 + j f/z)/(1 + j f/p), by least squares on 1/(ratio - 1).
+
+    With k = 1/z - 1/p, 1/(ratio - 1) = 1/(p k) - j/(f k).
+    """
+    frequency_hz = numpy.asarray(frequency_hz, float)
+    inverse = 1.0 / (numpy.asarray(ratio) - 1.0)
+    real = numpy.mean(inverse.real)
+    span = numpy.sum(-inverse.imag / frequency_hz) / numpy.sum(1.0 / frequency_hz ** 2)
+    if not (real > 0 and span > 0):
+        raise MeasurementError("the response does not rise to fit a zero and a pole")
+    return span / (1.0 + real), span / real
+
+
+def fit_zero(frequency_hz, ratio):
+    """Frequency z of ratio = 1 + j f/z."""
+    frequency_hz = numpy.asarray(frequency_hz, float)
+    lead = numpy.asarray(ratio).imag
+    inverse = numpy.sum(lead * frequency_hz) / numpy.sum(frequency_hz ** 2)
+    if not inverse > 0:
+        raise MeasurementError("the response has no lead to fit a zero to")
+    return 1.0 / inverse
+
+
+def fit_capacitance(frequency_hz, admittance):
+    frequency_hz = numpy.asarray(frequency_hz, float)
+    omega = 2 * math.pi * frequency_hz
+    return float(numpy.sum(numpy.asarray(admittance).imag * omega) / numpy.sum(omega ** 2))
+
+
+def band(frequency_hz, low=AC_BAND_HZ[0], high=AC_BAND_HZ[1]):
+    chosen = (frequency_hz >= low) & (frequency_hz <= high)
+    if numpy.count_nonzero(chosen) < 5:
+        raise MeasurementError(f"fewer than five frequencies between {low:g} and {high:g} Hz")
+    return chosen
+
+
+def fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z=None, load_f=0.0):
+    """Model parameters of one conveyor from its runs.
+
+    rest holds v(vdd), v(y), v(x) and, for the filter conveyor, i(vz) at the
+    operating point. wells is (v, i(vy), i(vx)) from the well run, ac_y the
+    responses to Y, ac_x to a current into X, and ac_z to a voltage on Z,
+    each a (frequency, vectors) pair. Currents are ngspice's, into the
+    source's positive pin, so the current into a cell pin is their negative.
+    """
+    supply, y_rest, x_rest = rest[:3]
+    sweep, y_current, x_current = wells
+    y_well, slope = fit_well(supply - sweep, y_current)
+    x_well = float(numpy.polyfit(numpy.exp((supply - sweep) / slope), x_current, 1)[0])
+    if not x_well > 0:
+        raise MeasurementError("the X well current does not grow with forward bias")
+
+    frequency, (gain, *_) = ac_y
+    _, (impedance, *_) = ac_x
+    chosen = band(frequency)
+    low = 0
+    s = 2j * math.pi * frequency
+    if load_f:
+        # take the load off, since the filter run has its own
+        impedance = 1.0 / (1.0 / impedance - s * load_f)
+        gain = gain * (1.0 + s * load_f * impedance)
+
+    params = {}
+    params["x_gain"] = float(gain[low].real)
+    if not 0.5 < params["x_gain"] < 1.5:
+        raise MeasurementError(f"{cell}: X does not follow Y (gain {params['x_gain']:.4g})")
+    params["x_pole"] = fit_pole(frequency[chosen], gain[chosen] / params["x_gain"], magnitude_only=ac_z is None)
+    params["x_resistance"] = float(impedance[low].real)
+    params["x_zero"], params["x_impedance_pole"] = fit_zero_pole(
+        frequency[chosen], impedance[chosen] / params["x_resistance"])
+    x_well_rest = x_well * math.exp((supply - x_rest) / slope)
+    params["x_offset"] = x_rest - params["x_gain"] * y_rest - params["x_resistance"] * x_well_rest
+    params["x_rest"] = x_rest
+    low_band = band(frequency, 100, 5000)
+    params["y_capacitance"] = fit_capacitance(frequency[low_band], -ac_y[1][-1][low_band])
+    params["y_well_current"] = y_well
+    params["x_well_current"] = x_well
+    params["well_slope"] = slope
+
+    if ac_z is None:
+        # Z joined to XD and X: the follower fit already holds the Z copy
+        params.update(z_gain=0.0, z_zero=1e9, z_current=0.0, x_conductance=0.0, x_capacitance=0.0,
+                      z_resistance=1e15, z_capacitance=0.0, z_rest=y_rest)
+        return params
+
+    z_rest_current = -rest[3]
+    z_from_y = -ac_y[1][1]
+    z_from_x = -ac_x[1][1]
+    copied = -z_from_y / gain
+    conductance = float(copied[low].real)
+    params["x_capacitance"] = fit_capacitance(frequency[chosen], copied[chosen])
+    core = z_from_x + (conductance + s * params["x_capacitance"]) * impedance
+    params["z_gain"] = float(core[low].real)
+    if not 0.5 < params["z_gain"] < 1.5:
+        raise MeasurementError(f"{cell}: Z does not copy the current into X (gain {params['z_gain']:.4g})")
+    params["z_zero"] = fit_zero(frequency[chosen], core[chosen] / params["z_gain"])
+    params["x_conductance"] = conductance - params["z_gain"] * x_well_rest / slope
+    params["z_current"] = z_rest_current - params["z_gain"] * x_well_rest
+    z_frequency, (z_admittance,) = ac_z
+    z_admittance = -z_admittance
+    params["z_resistance"] = float(1.0 / z_admittance[0].real)
+    params["z_capacitance"] = fit_capacitance(z_frequency[band(z_frequency)], z_admittance[band(z_frequency)])
+    params["z_rest"] = y_rest
+    return params
+
+
+def characterise(header, netlist, folder, cell):
+    folder = Path(folder)
+    run_deck(follower_deck(header, netlist, cell), folder, f"{cell}_follower")
+    run_deck(well_deck(header, netlist, cell), folder, f"{cell}_wells")
+    filter_cell = cell == "ccii"
+    columns = 4 if filter_cell else 3
+    _, rest = read_table(folder / f"{cell}_rest.txt", columns, False, rows=1)
+    rest = [float(vector[0]) for vector in rest]
+    sweep, wells = read_table(folder / f"{cell}_wells.txt", 3, False)
+    wells = (wells[0], wells[1], wells[2])
+    ac_y = read_table(folder / f"{cell}_ac_y.txt", 3 if filter_cell else 2, True)
+    ac_x = read_table(folder / f"{cell}_ac_x.txt", 2 if filter_cell else 1, True)
+    ac_z = read_table(folder / f"{cell}_ac_z.txt", 1, True) if filter_cell else None
+    return fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z, 0.0 if filter_cell else LOAD_F)
+
+
+# model netlist
+
+def without_subcircuits(text, names):
+    """A netlist with the named subcircuits taken out; each must be there exactly once."""
+    names = {name.lower() for name in names}
+    found = {name: 0 for name in names}
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            if skipping:
+                raise MeasurementError(f"subcircuit {words[1]} starts inside another")
+            found[words[1].lower()] += 1
+            skipping = True
+            continue
+        if skipping:
+            if keyword == ".ends":
+                skipping = False
+            elif keyword == ".subckt":
+                raise MeasurementError(f"subcircuit {words[1]} is nested in a conveyor")
+            continue
+        kept.append(line)
+    if skipping:
+        raise MeasurementError("a conveyor subcircuit has no .ends")
+    missing = sorted(name for name, count in found.items() if count != 1)
+    if missing:
+        raise MeasurementError(f"subcircuits not found exactly once: {', '.join(missing)}")
+    return "\n".join(kept) + "\n"
+
+
+def model_netlist(parameters):
+    """Subcircuits ccii and ccii_buffer as the Verilog-A conveyor with fitted parameters."""
+    lines = ["* conveyors as the Verilog-A model, parameters fitted to the cell runs"]
+    for cell in CONVEYORS:
+        values = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters[cell].items()))
+        lines += [
+            f".subckt {cell} Y X XD Z VBN VDD VSS",
+            f"nconveyor Y X XD Z VBN VDD VSS {cell}_fit",
+            f".model {cell}_fit ccii_model {values}",
+            f".ends {cell}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(folder, source=MODEL_SOURCE):
+    """The model compiled into folder, with a start-up file there that loads it before any netlist."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "ccii.osdi"
+    try:
+        result = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"cannot run openvaf: {error}") from error
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        raise MeasurementError(f"openvaf failed on {source}: {result.stderr.strip()[-300:]}")
+    # ngspice reads this file in place of the one that signoff points it to, so keep those lines
+    lines = ["set num_threads=1"]
+    inherited = os.environ.get("SPICE_USERINIT_DIR")
+    if inherited and (Path(inherited) / ".spiceinit").is_file():
+        lines = (Path(inherited) / ".spiceinit").read_text().splitlines()
+    lines.append(f"osdi '{target}'")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return target
+
+
+def build_model(header, netlists, folder):
+    """Fit both conveyors at the header's corner and write the netlist that puts the model in their place.
+
+    Returns the netlists for the model filter and the fitted parameters.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if len(netlists) != 1:
+        raise MeasurementError(f"expected one cell netlist, got {len(netlists)}")
+    compile_model(folder)
+    parameters = {cell: characterise(header, netlists[0], folder, cell) for cell in CONVEYORS}
+    others = folder / "cells_without_conveyors.spice"
+    others.write_text(without_subcircuits(Path(netlists[0]).read_text(), CONVEYORS))
+    conveyors = folder / "conveyors_model.spice"
+    conveyors.write_text(model_netlist(parameters))
+    return [others, conveyors], parameters
