@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist layout rules snapshot top test unit signoff crossings clean
+.PHONY: all netlist layout rules snapshot top test unit signoff crossings records clean
 
 all: netlist
 
@@ -68,6 +68,10 @@ signoff: netlist layout
 # each short bench at the crossings of the specification's ranges, outside CI
 crossings: netlist
 	python3 crossings/crossings.py
+
+# cutoff at every code and THD sweeps on the model at each corner, outside CI
+records: netlist layout
+	python3 records/records.py
 
 build/.xschem:
 	mkdir -p build/.xschem build/xschem

@@ -129,6 +129,8 @@ def bench_lines(header, netlist):
         "cref ibias 0 1p",
         "xbias vdd 0 ibias vcm bias",
         ".nodeset v(vcm)={vdd/2}",
+        "* the well currents are a few pA, so the default abstol of 1 pA would hide them",
+        ".options abstol=1e-16",
     ]
 
 

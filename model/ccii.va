@@ -3,8 +3,9 @@
 // Left out: noise, the class-A cut-off and every other large-signal limit,
 // slewing, the follower's loop peaking above about 20 kHz, the bias input VBN
 // (it draws nothing), and any move of supply or temperature away from the
-// point where the parameters were fitted. XD is tied to X through 1 ohm,
-// because the parameters describe the follower with the two joined.
+// point where the parameters were fitted. The parameters describe the
+// follower with XD joined to X, as in the filter. X itself draws only the
+// well current, as the transistor cell's X does.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -46,12 +47,11 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS);
         I(source, VSS) <+ V(source, VSS) - x_gain * V(Y, VSS) - x_offset;
         I(source, VSS) <+ ddt(V(source, VSS)) / (`M_TWO_PI * x_pole);
 
-        // current into X times x_resistance
+        // class-A current out of XD times x_resistance, set by X against the open-circuit voltage
         I(lag, VSS) <+ V(lag, VSS) - V(X, source);
         I(lag, VSS) <+ ddt(V(lag, VSS)) / (`M_TWO_PI * x_zero);
         I(current, VSS) <+ V(current, VSS) - V(lag, VSS) - ddt(V(lag, VSS)) / (`M_TWO_PI * x_impedance_pole);
-        I(X, VSS) <+ V(current, VSS) / x_resistance;
-        I(X, XD) <+ V(X, XD);
+        I(XD, VSS) <+ V(current, VSS) / x_resistance;
 
         // Z output
         I(Z, VSS) <+ z_current

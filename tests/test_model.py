@@ -1,0 +1,334 @@
+import contextlib
+import io
+import math
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import filter_model
+import model
+from filter_model import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+STAND_IN = CASES / "trimmed_lowpass.spice"
+FREQUENCY = numpy.geomspace(100, 100e3, 61)
+
+CONVEYOR = {
+    "x_gain": 0.9946, "x_pole": 19.5e3, "x_resistance": 32e3, "x_zero": 430.0, "x_impedance_pole": 26e3,
+    "z_gain": 0.998, "z_zero": 170e3, "x_capacitance": 1.2e-12, "x_conductance": 2.9e-9,
+    "z_resistance": 350e6, "z_capacitance": 22e-15, "y_capacitance": 300e-15,
+    "y_well_current": 1.4e-14, "x_well_current": 3.9e-14, "well_slope": 0.051,
+    "z_current": -1e-13, "x_offset": 0.0016,
+}
+SUPPLY = 0.5
+Y_REST = 0.29
+
+
+def well(saturation, slope, voltage):
+    return saturation * numpy.exp((SUPPLY - voltage) / slope)
+
+
+def synthetic(p, load_f=0.0, filter_cell=True):
+    """Runs of a conveyor that obeys the model's equations, as the characterisation would read them."""
+    f = FREQUENCY
+    s = 2j * math.pi * f
+    slope = p["well_slope"]
+    x_rest = p["x_gain"] * Y_REST + p["x_offset"]
+    x_rest += p["x_resistance"] * well(p["x_well_current"], slope, x_rest)
+    well_conductance = well(p["x_well_current"], slope, x_rest) / slope
+    gain = p["x_gain"] / (1 + 1j * f / p["x_pole"])
+    impedance = p["x_resistance"] * (1 + 1j * f / p["x_zero"]) / (1 + 1j * f / p["x_impedance_pole"])
+    y_admittance = s * p["y_capacitance"] + well(p["y_well_current"], slope, Y_REST) / slope
+
+    # Y driven, X open
+    x_from_y = gain / (1 + well_conductance * impedance)
+    z_from_y = (p["z_gain"] * (1 + 1j * f / p["z_zero"]) * (-well_conductance * x_from_y)
+                - (p["x_conductance"] + s * p["x_capacitance"]) * x_from_y)
+
+    # unit current into X
+    x_from_x = impedance / (1 + well_conductance * impedance)
+    z_from_x = (p["z_gain"] * (1 + 1j * f / p["z_zero"]) * (1 - well_conductance * x_from_x)
+                - (p["x_conductance"] + s * p["x_capacitance"]) * x_from_x)
+    z_admittance = 1 / p["z_resistance"] + s * p["z_capacitance"]
+
+    z_rest = p["z_current"] + p["z_gain"] * well(p["x_well_current"], slope, x_rest)
+    sweep = Y_REST + numpy.arange(-3, 4) * 0.025
+    wells = (sweep, well(p["y_well_current"], slope, sweep), well(p["x_well_current"], slope, sweep))
+    if not filter_cell:
+        x_from_y = x_from_y / (1 + s * load_f * impedance)
+        x_from_x = impedance / (1 + s * load_f * impedance)
+        return ([SUPPLY, Y_REST, x_rest], wells, (f, [x_from_y, -y_admittance]), (f, [x_from_x]), None)
+    return ([SUPPLY, Y_REST, x_rest, -z_rest], wells, (f, [x_from_y, -z_from_y, -y_admittance]),
+            (f, [x_from_x, -z_from_x]), (f, [-z_admittance]))
+
+
+def fitted(p, **options):
+    rest, wells, ac_y, ac_x, ac_z = synthetic(p, **options)
+    load_f = options.get("load_f", 0.0)
+    return filter_model.fit_conveyor("ccii" if ac_z else "ccii_buffer", rest, wells, ac_y, ac_x, ac_z, load_f)
+
+
+class WellFit(unittest.TestCase):
+    forward = numpy.linspace(0.13, 0.28, 7)
+
+    def test_known_current(self):
+        saturation, slope = filter_model.fit_well(self.forward, 2e-15 * numpy.exp(self.forward / 0.05) - 3e-14)
+        self.assertAlmostEqual(saturation / 2e-15, 1.0, delta=0.02)
+        self.assertAlmostEqual(slope / 0.05, 1.0, delta=0.01)
+
+    def test_twice_the_current(self):
+        saturation, slope = filter_model.fit_well(self.forward, 4e-15 * numpy.exp(self.forward / 0.05))
+        self.assertAlmostEqual(saturation / 4e-15, 1.0, delta=0.02)
+
+    def test_current_falling_with_forward_bias_fails(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_well(self.forward, 2e-15 * numpy.exp(-self.forward / 0.05))
+
+    def test_two_points_fail(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_well(self.forward[:2], [1e-12, 2e-12])
+
+
+class ResponseFits(unittest.TestCase):
+    frequency = numpy.geomspace(1e3, 1e4, 21)
+
+    def test_pole(self):
+        ratio = 1 / (1 + 1j * self.frequency / 20e3)
+        self.assertAlmostEqual(filter_model.fit_pole(self.frequency, ratio) / 20e3, 1.0, delta=0.001)
+        self.assertAlmostEqual(filter_model.fit_pole(self.frequency, ratio, True) / 20e3, 1.0, delta=0.001)
+
+    def test_lower_pole(self):
+        ratio = 1 / (1 + 1j * self.frequency / 10e3)
+        self.assertAlmostEqual(filter_model.fit_pole(self.frequency, ratio) / 10e3, 1.0, delta=0.001)
+
+    def test_lead_is_no_pole(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_pole(self.frequency, 1 + 1j * self.frequency / 20e3)
+
+    def test_zero_and_pole(self):
+        ratio = (1 + 1j * self.frequency / 430) / (1 + 1j * self.frequency / 26e3)
+        zero, pole = filter_model.fit_zero_pole(self.frequency, ratio)
+        self.assertAlmostEqual(zero / 430, 1.0, delta=0.001)
+        self.assertAlmostEqual(pole / 26e3, 1.0, delta=0.001)
+
+    def test_falling_impedance_fails(self):
+        ratio = (1 + 1j * self.frequency / 26e3) / (1 + 1j * self.frequency / 430)
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_zero_pole(self.frequency, ratio)
+
+    def test_zero(self):
+        self.assertAlmostEqual(filter_model.fit_zero(self.frequency, 1 + 1j * self.frequency / 170e3) / 170e3,
+                               1.0, delta=0.001)
+
+    def test_lag_is_no_zero(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_zero(self.frequency, 1 - 1j * self.frequency / 170e3)
+
+    def test_capacitance_and_sign(self):
+        admittance = 2j * math.pi * self.frequency * 300e-15
+        self.assertAlmostEqual(filter_model.fit_capacitance(self.frequency, admittance) / 300e-15, 1.0, delta=1e-6)
+        self.assertLess(filter_model.fit_capacitance(self.frequency, -admittance), 0)
+
+
+class ConveyorFit(unittest.TestCase):
+    def check(self, values, expected, names, tolerance=0.02):
+        for name in names:
+            with self.subTest(name=name):
+                self.assertAlmostEqual(values[name] / expected[name], 1.0, delta=tolerance)
+
+    def test_filter_conveyor(self):
+        values = fitted(CONVEYOR)
+        self.check(values, CONVEYOR, CONVEYOR)
+
+    def test_doubled_values(self):
+        doubled = dict(CONVEYOR, x_resistance=64e3, x_capacitance=2.4e-12, z_resistance=700e6,
+                       y_capacitance=600e-15, x_pole=39e3)
+        values = fitted(doubled)
+        self.check(values, doubled, ["x_resistance", "x_capacitance", "z_resistance", "y_capacitance", "x_pole"])
+
+    def test_negative_x_conductance(self):
+        changed = dict(CONVEYOR, x_conductance=-2.9e-9)
+        self.check(fitted(changed), changed, ["x_conductance"])
+
+    def test_buffer_with_its_load(self):
+        values = fitted(CONVEYOR, load_f=2e-12, filter_cell=False)
+        self.check(values, CONVEYOR, ["x_gain", "x_pole", "x_resistance", "x_zero", "x_impedance_pole",
+                                      "y_capacitance", "x_offset"])
+        self.assertEqual(values["z_gain"], 0.0)
+
+    def test_load_left_on_moves_the_pole(self):
+        rest, wells, ac_y, ac_x, _ = synthetic(CONVEYOR, load_f=2e-12, filter_cell=False)
+        values = filter_model.fit_conveyor("ccii_buffer", rest, wells, ac_y, ac_x, None, 0.0)
+        self.assertGreater(abs(values["x_pole"] / CONVEYOR["x_pole"] - 1), 0.1)
+
+    def test_inverted_z_fails(self):
+        with self.assertRaises(MeasurementError):
+            fitted(dict(CONVEYOR, z_gain=-0.998))
+
+    def test_inverted_follower_fails(self):
+        with self.assertRaises(MeasurementError):
+            fitted(dict(CONVEYOR, x_gain=-0.9946))
+
+
+class Tables(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        path = Path(folder) / "table.txt"
+        path.write_text(text)
+        return path
+
+    def test_complex_columns(self):
+        scale, (first,) = filter_model.read_table(self.write("100 1 2\n200 3 4\n"), 1, True)
+        self.assertEqual(list(scale), [100, 200])
+        self.assertEqual(first[1], 3 + 4j)
+
+    def test_missing_file(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.read_table(CASES / "missing.txt", 1, True)
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.read_table(self.write("100 1 2\n200 3 x4\n"), 1, True)
+
+    def test_wrong_columns(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.read_table(self.write("100 1\n200 3\n"), 1, True)
+
+    def test_not_finite(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.read_table(self.write("100 1 nan\n200 3 4\n"), 1, True)
+
+
+class Netlists(unittest.TestCase):
+    text = (".subckt ccii Y X XD Z VBN VDD VSS\nm1 a b c d pmos\n.ends\n"
+            ".subckt bias VDD VSS IBIAS VCM\nr1 a b 1\n.ends\n"
+            ".subckt ccii_buffer Y X XD Z VBN VDD VSS\nm1 a b c d pmos\n.ends ccii_buffer\n")
+
+    def test_conveyors_removed(self):
+        kept = filter_model.without_subcircuits(self.text, filter_model.CONVEYORS)
+        self.assertEqual(kept, ".subckt bias VDD VSS IBIAS VCM\nr1 a b 1\n.ends\n")
+
+    def test_missing_conveyor(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.without_subcircuits(self.text.split(".subckt ccii_buffer")[0], filter_model.CONVEYORS)
+
+    def test_twice(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.without_subcircuits(self.text + self.text, filter_model.CONVEYORS)
+
+    def test_unterminated(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.without_subcircuits(self.text + ".subckt ccii Y X\n", filter_model.CONVEYORS)
+
+    def test_model_cards(self):
+        text = filter_model.model_netlist({cell: {"x_gain": 0.99} for cell in filter_model.CONVEYORS})
+        self.assertIn(".subckt ccii Y X XD Z VBN VDD VSS\nnconveyor Y X XD Z VBN VDD VSS ccii_fit\n", text)
+        self.assertIn(".model ccii_buffer_fit ccii_model x_gain=0.99\n", text)
+
+
+class RoundTrip(unittest.TestCase):
+    """The compiled model, characterised as a cell, gives back its own parameters."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp())
+        filter_model.compile_model(cls.folder)
+        buffer = dict(CONVEYOR, z_gain=0.0, x_conductance=0.0, x_capacitance=0.0, z_resistance=1e15,
+                      z_capacitance=0.0, z_current=0.0)
+        cls.parameters = {"ccii": dict(CONVEYOR, x_rest=0.29, z_rest=0.25), "ccii_buffer": dict(buffer, x_rest=0.29, z_rest=0.25)}
+        netlist = cls.folder / "cells.spice"
+        netlist.write_text((CASES / "model_bias.spice").read_text() + filter_model.model_netlist(cls.parameters))
+        header = cls.folder / "header.spice"
+        header.write_text(".temp 27\n.param vdd=0.5\n")
+        cls.values = {cell: filter_model.characterise(header, netlist, cls.folder, cell)
+                      for cell in filter_model.CONVEYORS}
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def check(self, cell, names, tolerance):
+        for name in names:
+            with self.subTest(cell=cell, name=name):
+                self.assertAlmostEqual(self.values[cell][name] / self.parameters[cell][name], 1.0, delta=tolerance)
+
+    def test_filter_conveyor(self):
+        self.check("ccii", ["x_gain", "x_pole", "x_resistance", "x_zero", "x_impedance_pole", "z_gain", "z_zero",
+                            "x_capacitance", "x_conductance", "z_resistance", "z_capacitance", "y_capacitance",
+                            "y_well_current", "x_well_current", "well_slope"], 0.02)
+
+    def test_buffer(self):
+        self.check("ccii_buffer", ["x_gain", "x_pole", "x_resistance", "x_zero", "x_impedance_pole",
+                                   "y_capacitance"], 0.02)
+
+    def test_offset(self):
+        self.assertAlmostEqual(self.values["ccii"]["x_offset"], CONVEYOR["x_offset"], delta=2e-5)
+
+
+def stand_in_model(ratio):
+    def build(header, netlists, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "model.spice"
+        path.write_text(Path(netlists[0]).read_text().replace("*f46*", f"*f46*{ratio}*"))
+        return [path], {"ccii": {"x_gain": 0.99}}
+
+    return build
+
+
+def model_run(build, section="tt"):
+    with tempfile.TemporaryDirectory() as folder:
+        header = Path(folder) / "header.spice"
+        header.write_text(f".lib {CASES / 'stand_in_corners.lib'} {section}\n.temp 27\n.param vdd=0.5\n"
+                          ".param vddd=1.2\n.param f46={f46_nominal*vdd/0.5}\n")
+        environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN), "SIGNOFF_DIR": folder}
+        output, errors = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+            status = model.main(environ, reset_file=CASES / "reset_code_12.inc", levels=[], build=build)
+        values = {}
+        for line in output.getvalue().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals:
+                values[name] = float(value)
+        return status, values, errors.getvalue()
+
+
+class ModelBench(unittest.TestCase):
+    def test_model_high(self):
+        status, values, errors = model_run(stand_in_model(1.02))
+        self.assertEqual(status, 0, errors)
+        self.assertAlmostEqual(values["fc_error_pct"], 2.0, delta=0.1)
+        self.assertEqual(values["ccii_x_gain"], 0.99)
+
+    def test_model_low(self):
+        status, values, errors = model_run(stand_in_model(0.98))
+        self.assertEqual(status, 0, errors)
+        self.assertAlmostEqual(values["fc_error_pct"], -2.0, delta=0.1)
+
+    def test_same_code_on_both(self):
+        # 4400 Hz at code 12 on the model picks 17, and the transistors run at 17 too
+        status, values, errors = model_run(stand_in_model(1.0))
+        self.assertEqual(values["code"], 17)
+        self.assertAlmostEqual(values["fc_transistors_khz"], 4.4 * 46 / 51, delta=0.005)
+
+    def test_missing_environment(self):
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors):
+            self.assertNotEqual(model.main({}), 0)
+
+    def test_netlist_without_conveyors_fails(self):
+        status, values, errors = model_run(filter_model.build_model)
+        self.assertNotEqual(status, 0)
+        self.assertEqual(values, {})
+        self.assertIn("model:", errors)
+
+
+if __name__ == "__main__":
+    unittest.main()
