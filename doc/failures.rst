@@ -230,6 +230,38 @@ at typical (top bench), above the plan's 280 nA and under the
 specification's 300 nA. Trimming the replica current back to 278.5 nA left
 the noise at typical 0.1 uVrms under its limit, so the current was kept.
 
+Model fitted away from the cutoff
+---------------------------------
+
+The first fit of the Verilog-A conveyor took the follower pole and the X
+impedance from 200 Hz to 20 kHz, with the pole from the phase alone. The model
+filter then read 2.1 % below the transistor filter at typical (model bench,
+code 14). The filter conveyor's pole came out 7 % high, and the buffer's
+response near 4 kHz has less droop than a single pole with its phase, so its
+fitted pole took 1.2 % off the output at the cutoff. Every fit now runs from
+1 to 10 kHz, the pole by least squares on the whole response, and the
+buffer's pole by magnitude alone, since the buffer sits outside every loop.
+The model bench reads +0.06, +0.24 and -0.26 % at typical, slow and fast.
+
+Well currents under the solver's tolerance
+------------------------------------------
+
+The well junction currents at 27 C are 0.1 to 10 pA, under ngspice's default
+abstol of 1 pA. A DC sweep of the compiled model with a known saturation
+current read 17 % low at every point but the first, while an operating point
+at the same voltage read it exactly. The characterisation decks now set
+abstol to 1e-16 A.
+
+Model follower current on the wrong pin
+---------------------------------------
+
+The first model drew the follower's output current through X and tied XD to
+X with 1 ohm. In the well run, which holds X and XD apart, the model's X then
+carried nA of follower current where the transistor cell's X carries only
+its well current, and the unit test that characterises the compiled model read
+an X well current 120 times too large. The model now drives XD, as M3 does, and X draws only its well
+current.
+
 Open: noise at the slow corner
 ------------------------------
 

@@ -1,7 +1,6 @@
-// Behavioural CCII+ for the filter conveyor and the output buffer.
-//
-// Left out: noise, the class-A cut-off and every other large-signal limit,
-// slewing, the follower's loop peaking above about 20 kHz, the bias input VBN
+// The model leaves out noise, the class-A cut-off and every other large-signal
+// limit, the conveyors' own distortion, slewing, the follower's loop peaking
+// above about 20 kHz, the loss of the Y input above 1 kHz, the bias input VBN
 // (it draws nothing), and any move of supply or temperature away from the
 // point where the parameters were fitted. The parameters describe the
 // follower with XD joined to X, as in the filter. X itself draws only the
