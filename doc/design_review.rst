@@ -102,9 +102,18 @@ Findings on the plan
      - The cutoff budget left out the model's error, yet the code is picked
        on the model.
      - medium
-     - Model error budgeted at 1 %.
-     - pending: the model and its bench are not built. The pick runs on
-       transistors until then.
+     - Model error budgeted at 1 %. The trim bench picks the code on the
+       Verilog-A model filter, fitted to cell runs at 27 C and 0.5 V for the
+       corner's process.
+     - model bench, row model_agreement: +0.06, +0.24 and -0.26 %, the model
+       filter against the extracted conveyors and bank at each corner's own
+       supply and temperature, at the code that the model picks there (14, 3
+       and 31). trim bench: the model picks 14, 5 and 29, the codes that the
+       transistors picked, so the cutoff row keeps -6.2 to +3.5 % and the
+       mismatch row -3.6 to +3.6 % (16 samples). The fault z_copy_wider (Z
+       copy M4 drawn 12 um against 10 um for M3) moves the fitted Z gain from
+       1.00 to 1.19 and the model's pick at typical from 14 to 31, and the
+       top bench catches it (rejection 21.9 dB against 24.9 dB clean).
    * - DR-10
      - With TRIM from a kit inverter, no run shows trim_reg delivering the
        reset code from power-up, and a late VDDD or an early RST_N release

@@ -65,8 +65,9 @@ the Y and X wells. It leaves out the conveyors' own distortion, the swing of
 the pair current with the signal among it, so its THD is only the part that
 the wells give. At fast, where the wells dominate, the model reads -43.1 dB
 for 150 mVpp at 1 kHz against -41.7 dB from the thd bench on the extracted
-conveyors. At typical and slow it reads -75.4 dB and -100.7 dB against
--53.8 dB and -46.8 dB on transistors, so the record bounds nothing there.
+conveyors (the clean run of ``signoff run signoff/ledgelowpass.toml --only
+faults``). At typical and slow it reads -75.4 dB and -100.7 dB against
+-53.8 dB and -46.8 dB from the same run, so the record bounds nothing there.
 
 .. list-table::
    :header-rows: 1
