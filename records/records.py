@@ -9,11 +9,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from model_records import RESULT_FILE
+
 CONFIG = "records/ledgelowpass.toml"
 OUT = ROOT / "build" / "records"
 RECORDS = ROOT / "doc" / "records"
 CORNERS = ["typical", "slow", "fast"]
-RESULT_FILE = "records.json"
 
 
 def command(bench, corner, out=OUT):

@@ -71,8 +71,8 @@ def harmonic_amplitudes(time_s, signal, frequency_hz, periods=PERIODS, orders=ra
 
 
 def thd_db(amplitudes):
-    if not amplitudes.get(1, 0) > 0:
-        raise MeasurementError("no fundamental at the output")
+    if not amplitudes.get(1, 0) > 1e-6:
+        raise MeasurementError("no fundamental above 1 uV at the output")
     distortion = math.sqrt(sum(amplitudes[order] ** 2 for order in HARMONICS))
     return 20 * math.log10(distortion / amplitudes[1]) if distortion > 0 else -math.inf
 
