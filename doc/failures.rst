@@ -236,12 +236,13 @@ Model fitted away from the cutoff
 The first fit of the Verilog-A conveyor took the follower pole and the X
 impedance from 200 Hz to 20 kHz, with the pole from the phase alone. The model
 filter then read 2.1 % below the transistor filter at typical (model bench,
-code 14). The filter conveyor's pole came out 7 % high, and the buffer's
+code 14, extracted conveyors and bank). The filter conveyor's pole came out 7 % high, and the buffer's
 response near 4 kHz has less droop than a single pole with its phase, so its
 fitted pole took 1.2 % off the output at the cutoff. Every fit now runs from
 1 to 10 kHz, the pole by least squares on the whole response, and the
 buffer's pole by magnitude alone, since the buffer sits outside every loop.
-The model bench reads +0.06, +0.24 and -0.26 % at typical, slow and fast.
+The model bench reads +0.06, +0.24 and -0.26 % at typical, slow and fast
+against the extracted conveyors and bank.
 
 Well currents under the solver's tolerance
 ------------------------------------------
@@ -288,3 +289,15 @@ with wcs passives. At 0.45 V the raised VCM leaves CCII2's Z copy about
 R1 and with it the leakage's effect. Noise misses at the same three
 crossings (202 to 227 uVrms). These cases are listed and not mended in this
 revision.
+
+Open: distortion on the model
+-----------------------------
+
+The model's only nonlinearity is the well junction current. At fast, where
+the wells dominate, its THD for 150 mVpp at 1 kHz is -43.1 dB against
+-41.7 dB on the extracted conveyors, but at typical and slow it reads
+-75.4 dB and -100.7 dB against -53.8 dB and -46.8 dB (``make records`` on
+the model, thd bench in the clean run of the faults check on transistors).
+The conveyors' own distortion, from the pair current that swings with the
+signal, is not in the model, so the THD record bounds the distortion only at
+fast. This is listed and not mended.
