@@ -238,7 +238,7 @@ impedance from 200 Hz to 20 kHz, with the pole from the phase alone. The model
 filter then read 2.1 % below the transistor filter at typical (model bench,
 code 14, extracted conveyors and bank). The filter conveyor's pole came out 7 % high, and the buffer's
 response near 4 kHz has less droop than a single pole with its phase, so its
-fitted pole took 1.2 % off the output at the cutoff. Every fit now runs from
+fitted pole took 1.1 % off the output at the cutoff. Every fit now runs from
 1 to 10 kHz, the pole by least squares on the whole response, and the
 buffer's pole by magnitude alone, since the buffer sits outside every loop.
 The model bench reads +0.06, +0.24 and -0.26 % at typical, slow and fast
