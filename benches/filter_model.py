@@ -385,6 +385,9 @@ def fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z=None, load_f=0.0):
 
 def characterise(header, netlist, folder, cell):
     folder = Path(folder)
+    # a run that stops early must not leave an older run's table to be read
+    for name in ("rest", "wells", "ac_y", "ac_x", "ac_z"):
+        (folder / f"{cell}_{name}.txt").unlink(missing_ok=True)
     run_deck(follower_deck(header, netlist, cell), folder, f"{cell}_follower")
     run_deck(well_deck(header, netlist, cell), folder, f"{cell}_wells")
     filter_cell = cell == "ccii"
