@@ -12,7 +12,7 @@ import trim
 from filter_model import MeasurementError
 
 
-def run(header, netlists, folder, reset_file=trim.RESET_FILE, levels=filter_model.LEVELS,
+def run(header, netlists, folder, reset_file=None, levels=filter_model.LEVELS,
         build=filter_model.build_model):
     folder = Path(folder)
     model_folder = folder / "model"
@@ -22,7 +22,8 @@ def run(header, netlists, folder, reset_file=trim.RESET_FILE, levels=filter_mode
         text = filter_model.deck(header, model_netlists, code, levels)
         return filter_model.simulate(text, model_folder, f"model_code_{code}")
 
-    code, cutoffs = trim.pick(model_cutoff, trim.read_reset_code(reset_file))
+    reset_code = trim.read_reset_code() if reset_file is None else trim.read_reset_code(reset_file)
+    code, cutoffs = trim.pick(model_cutoff, reset_code)
     transistors = filter_model.simulate(filter_model.deck(header, netlists, code, levels), folder,
                                         f"transistors_code_{code}")
     return {
@@ -33,7 +34,7 @@ def run(header, netlists, folder, reset_file=trim.RESET_FILE, levels=filter_mode
     }, parameters
 
 
-def main(environ=os.environ, reset_file=trim.RESET_FILE, levels=filter_model.LEVELS,
+def main(environ=os.environ, reset_file=None, levels=filter_model.LEVELS,
          build=filter_model.build_model):
     try:
         result, parameters = run(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"].split(),
