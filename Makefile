@@ -8,7 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist layout rules snapshot top test unit signoff crossings logic flow clean
+.PHONY: all netlist layout rules snapshot top test unit signoff crossings logic flow records characteristics datasheet clean
 
 all: netlist
 
@@ -97,6 +97,27 @@ signoff: netlist layout
 # each short bench at the crossings of the specification's ranges, outside CI
 crossings: netlist
 	python3 crossings/crossings.py
+
+# cutoff at every code and THD sweeps on the model at each corner, outside CI
+records: netlist layout
+	python3 records/records.py
+
+# datasheet tables and curves from a signoff run folder, outside CI
+RUN ?= build/signoff/ledgelowpass
+PLOT_PYTHON := build/plotenv/bin/python3
+
+characteristics:
+	python3 doc/characteristics.py $(RUN)
+
+datasheet: characteristics build/plotenv/matplotlib.stamp
+	$(PLOT_PYTHON) tests/plots_drawing.py
+	$(PLOT_PYTHON) doc/plots.py $(RUN)
+
+# matplotlib goes into a virtual environment of its own, since CI and the other targets never import it
+build/plotenv/matplotlib.stamp:
+	python3 -m venv build/plotenv
+	$(PLOT_PYTHON) -m pip install --quiet matplotlib
+	touch $@
 
 build/.xschem:
 	mkdir -p build/.xschem build/xschem
