@@ -121,8 +121,14 @@ Findings on the plan
      - medium
      - trim_reg's gate netlist drives TRIM in the top bench, and RST_N is
        held low through both supply ramps.
-     - pending: trim_reg is not built. The top bench ramps VDDD after VDD
-       and drives TRIM from kit inverters at VDDD.
+     - top bench, own rows trim_reset and trim_load, with trim_reg as its
+       Yosys gate netlist in the kit's cell SPICE at VDDD. VDD ramps over
+       the first 0.1 ms, VDDD from 0.2 to 0.3 ms, and RST_N is released at
+       0.4 ms. At 3.5 ms TRIM reads the reset code 14 and SDO reads 0 at
+       typical, slow and fast. After the tones code 17 is shifted in and
+       latched, and TRIM and the SDO read-back both give 17 at each corner.
+       Icarus reset test (logic bench, RTL): 0 unknown or floating outputs
+       in 174 checks, with the clock stopped and running.
 
 Cases from the second reading
 -----------------------------
@@ -138,10 +144,11 @@ Cases from the second reading
      - The plan did not say whether an edge with LATCH high also shifts.
        Either reading loads a wrong code on one host sequence, which moves
        the cutoff by about 23 %.
-     - Not built. The rule is in the trim register description (an edge
-       with LATCH high copies the five bits already held and does not shift,
-       so a load takes six edges) and on the pending list with a check of
-       TRIM and the SDO read-back.
+     - Fixed in trim_reg: an edge with LATCH high copies the five bits
+       already held and does not shift, so a load takes six edges. The logic
+       bench checks TRIM and the SDO read-back after every load, 0 failures
+       in 465 checks. The planted fault trim_reg_latch_shifts, an edge that
+       also shifts, gives 52 failures.
    * - Loop bench with the filter loop closed
      - With Y1 tied to B, the filter loop closes around CCII1's probe. The
        loop gain of the first cut then crossed unity first near 2.4 kHz with

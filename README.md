@@ -67,15 +67,45 @@ devices in those wells are kept narrow.
 | TRIM4 to TRIM0 | input | 0 or VDDD (1.08 to 1.32 V) |
 
 TRIM sets the bank to 30 + code units of 8.87 um square in each sub-bank.
-Code 14 centres the typical corner and is the reset code, defined in
-benches/trim_reset.inc until the trim register holds it.
+Code 14 centres the typical corner and is the reset code of the trim
+register.
 
-The trim register (trim_reg, not built yet) shifts five bits in on SDI at each
-rising CLK, MSB first, and shows the last bit of the shift register on SDO. A
-rising CLK edge with LATCH high copies the five bits already held to TRIM and
-does not shift, so a load takes six rising edges. RST_N (active low,
-asynchronous) clears the shift register and loads the reset code into TRIM. It
-must stay low until both VDD and VDDD are up.
+## Trim register
+
+trim_reg (rtl/trim_reg.sv) is a separate SystemVerilog block at VDDD beside
+the macro, and drives TRIM. It shifts five bits in on SDI at each rising CLK,
+MSB first, and shows the last bit of the shift register on SDO. A rising CLK
+edge with LATCH high copies the five bits already held to TRIM and does not
+shift, so a load takes six rising edges. RST_N (active low, asynchronous)
+clears the shift register and loads the reset code into TRIM. It must stay
+low until both VDD and VDDD are up.
+
+| port | direction | function |
+|---|---|---|
+| SDI, CLK | input | serial data, shifted in at each rising CLK, MSB first |
+| LATCH | input | high at a rising CLK: TRIM takes the bits held, nothing shifts |
+| RST_N | input | active low, asynchronous: shift register cleared, TRIM at the reset code |
+| SDO | output | last bit of the shift register, for read-back |
+| TRIM[4:0] | output | to the macro, at VDDD |
+
+The reset code is defined once, as RESET_CODE in rtl/trim_reg.sv. `make
+netlist` derives from the same RTL what the SPICE benches use:
+build/trim_reset.inc (the reset code as `.param reset_code`, written by
+benches/trim_reset.py) and build/trim_reg.spice (the gate netlist, synthesised
+by Yosys with synth/trim_reg.tcl to the kit's sg13g2 cells and written as a
+subcircuit by synth/gate_spice.py). benches/trim.py reads the reset code from
+the RTL too. The top bench runs the gate netlist at VDDD from power-up, while
+the other benches drive TRIM from kit inverters.
+
+`make logic` runs the logic bench in Icarus (benches/logic.py): a
+self-checking bench around the model's cutoff against code, which is generated
+from doc/records/cutoff_codes_model.csv into build/logic, and a reset test
+that counts unknown and floating outputs. The bench fails while that record is
+missing. `make flow` runs the kit's stock OpenROAD flow on trim_reg in
+build/flow (flow/flow.py, with flow/trim_reg for its configuration and
+constraints) and prints the routing and DRC violations and the worst slack at
+the slow and fast corners with a 5 % derate. Its DRC leaves out the kit
+deck's global density rules, which hold for a whole chip after its fill.
 
 ## Results
 
