@@ -12,7 +12,7 @@ STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 all: netlist
 
-netlist: $(NETLISTS) spice/lpf_core.spice build/trim_reset.inc build/trim_reg.spice
+netlist: $(NETLISTS) spice/lpf_core.spice build/trim_reset.inc build/trim_reg.spice build/trim_reg.v
 
 # xschem writes a top schematic as a commented subcircuit; the sed turns it into a real one
 build/%.spice: cells/%.sch | build/.xschem
@@ -39,9 +39,10 @@ build/trim_reset.inc: rtl/trim_reg.sv benches/trim_reset.py benches/trim.py
 	python3 benches/trim_reset.py > $@.tmp
 	mv $@.tmp $@
 
-build/trim_reg.json: rtl/trim_reg.sv synth/trim_reg.tcl
+build/trim_reg.json build/trim_reg.v &: rtl/trim_reg.sv synth/trim_reg.tcl
 	mkdir -p build
-	STDCELL_LIB=$(STDCELL_LIB) NETLIST_JSON=$@ yosys -q -l build/trim_reg.synth.log -c synth/trim_reg.tcl
+	STDCELL_LIB=$(STDCELL_LIB) NETLIST_JSON=build/trim_reg.json NETLIST_VERILOG=build/trim_reg.v \
+	  yosys -q -l build/trim_reg.synth.log -c synth/trim_reg.tcl
 
 build/trim_reg.spice: build/trim_reg.json synth/gate_spice.py
 	python3 synth/gate_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice trim_reg > $@.tmp

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench of the trim register in Icarus: the self-checking bench around the cutoff model, and the reset test."""
+"""Logic bench of the trim register in Icarus, on its RTL and on its gate netlist: the self-checking bench around the cutoff model, and the reset test."""
 
 import os
 import re
@@ -8,7 +8,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim
+
 RTL = ROOT / "rtl" / "trim_reg.sv"
+GATES = "build/trim_reg.v"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 MODEL = "build/logic/cutoff_model.sv"
 BENCH = ROOT / "benches" / "logic" / "trim_reg_tb.sv"
 RESET_BENCH = ROOT / "benches" / "logic" / "trim_reg_reset_tb.sv"
@@ -48,42 +54,61 @@ def run(command, folder):
     return output
 
 
-def simulate(sources, folder, name):
+def simulate(sources, folder, name, defines=()):
     """Compile and run one bench; the first source gives the time scale, since the RTL has none of its own."""
     image = Path(folder) / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], folder)
+    flags = [f"-D{define}" for define in defines]
+    run(["iverilog", "-g2012", *flags, "-o", str(image), *map(str, sources)], folder)
     output = run(["vvp", "-n", str(image)], folder)
     (Path(folder) / f"{name}.log").write_text(output)
     return output
 
 
-def reset_test(folder, rtl=RTL, bench=RESET_BENCH):
-    return parse_summary(simulate([bench, rtl], folder, "reset"), "RESET_TEST",
-                         {"unknowns": "UNKNOWN", "failures": "FAIL"})
+def reset_define(rtl=RTL):
+    try:
+        return f"RESET_CODE=5'd{trim.read_reset_code(rtl)}"
+    except trim.MeasurementError as error:
+        raise LogicError(str(error)) from error
 
 
-def bench_test(folder, model, rtl=RTL, bench=BENCH):
-    return parse_summary(simulate([model, rtl, bench], folder, "bench"), "LOGIC_BENCH", {"failures": "FAIL"})
+def reset_test(folder, design=(RTL,), name="reset", bench=RESET_BENCH):
+    output = simulate([bench, *design], folder, name, [reset_define()])
+    return parse_summary(output, "RESET_TEST", {"unknowns": "UNKNOWN", "failures": "FAIL"})
 
 
-def build_model(target=MODEL):
+def bench_test(folder, model, design=(RTL,), name="bench", bench=BENCH):
+    output = simulate([model, *design, bench], folder, name, [reset_define()])
+    return parse_summary(output, "LOGIC_BENCH", {"failures": "FAIL"})
+
+
+def build(target):
     run(["make", "--no-print-directory", target], ROOT)
     return ROOT / target
+
+
+def gate_design(cells=KIT_CELLS):
+    return (build(GATES), cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v")
 
 
 def main(environ=os.environ):
     folder = Path(environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        reset = reset_test(folder)
-        bench = bench_test(folder, build_model())
+        gates = gate_design()
+        model = build(MODEL)
+        results = [
+            reset_test(folder, name="reset_rtl"),
+            reset_test(folder, gates, name="reset_gates"),
+            bench_test(folder, model, name="bench_rtl"),
+            bench_test(folder, model, gates, name="bench_gates"),
+        ]
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    print(f"checks = {bench['checks'] + reset['checks']}")
-    print(f"failures = {bench['failures'] + reset['failures']}")
-    print(f"reset_unknowns = {reset['unknowns']}")
+    print(f"checks = {sum(result['checks'] for result in results)}")
+    print(f"failures = {sum(result['failures'] for result in results)}")
+    print(f"reset_unknowns = {sum(result.get('unknowns', 0) for result in results)}")
     return 0
 
 

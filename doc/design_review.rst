@@ -127,8 +127,9 @@ Findings on the plan
        0.4 ms. At 3.5 ms TRIM reads the reset code 14 and SDO reads 0 at
        typical, slow and fast. After the tones code 17 is shifted in and
        latched, and TRIM and the SDO read-back both give 17 at each corner.
-       Icarus reset test (logic bench, RTL): 0 unknown or floating outputs
-       in 174 checks, with the clock stopped and running.
+       Icarus reset test (logic bench): 0 unknown or floating outputs in
+       174 checks each on the RTL and on the gate netlist with the kit's
+       cell models, with the clock stopped and running.
 
 Cases from the second reading
 -----------------------------
@@ -147,8 +148,9 @@ Cases from the second reading
      - Fixed in trim_reg: an edge with LATCH high copies the five bits
        already held and does not shift, so a load takes six edges. The logic
        bench checks TRIM and the SDO read-back after every load, 0 failures
-       in 465 checks. The planted fault trim_reg_latch_shifts, an edge that
-       also shifts, gives 52 failures.
+       in 465 checks each on the RTL and on the gate netlist. The planted
+       fault trim_reg_latch_shifts, an edge that also shifts, gives 52
+       failures on each.
    * - Loop bench with the filter loop closed
      - With Y1 tied to B, the filter loop closes around CCII1's probe. The
        loop gain of the first cut then crossed unity first near 2.4 kHz with

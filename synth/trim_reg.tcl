@@ -12,3 +12,4 @@ hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 write_json $::env(NETLIST_JSON)
+write_verilog -noattr $::env(NETLIST_VERILOG)

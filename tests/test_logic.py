@@ -73,7 +73,7 @@ class Icarus(unittest.TestCase):
     def test_floating_output_counted(self):
         # one floating bit at each of the 29 looks, and each of the 9 reset values wrong
         with tempfile.TemporaryDirectory() as folder:
-            counts = logic.reset_test(folder, rtl=CASES / "trim_reg_floating_trim0.sv")
+            counts = logic.reset_test(folder, (CASES / "trim_reg_floating_trim0.sv",))
         self.assertEqual((counts["unknowns"], counts["failures"]), (29, 9))
 
     def test_bench_on_the_rtl(self):
@@ -84,7 +84,7 @@ class Icarus(unittest.TestCase):
 
     def test_latch_edge_that_shifts(self):
         with tempfile.TemporaryDirectory() as folder:
-            counts = logic.bench_test(folder, write_model(folder), rtl=CASES / "trim_reg_latch_shifts.sv")
+            counts = logic.bench_test(folder, write_model(folder), (CASES / "trim_reg_latch_shifts.sv",))
         self.assertGreater(counts["failures"], 0)
 
     def test_cutoff_rising_with_code(self):
@@ -108,9 +108,26 @@ class Icarus(unittest.TestCase):
             with self.assertRaises(logic.LogicError):
                 logic.simulate([CASES / "logic_fatal.sv"], folder, "case")
 
-    def test_model_target_missing(self):
+    def test_make_target_missing(self):
         with self.assertRaises(logic.LogicError):
-            logic.build_model("build/logic/no_such_model.sv")
+            logic.build("build/logic/no_such_model.sv")
+
+    def test_gate_netlist(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gates = logic.gate_design()
+            reset = logic.reset_test(folder, gates)
+            bench = logic.bench_test(folder, write_model(folder), gates)
+        self.assertEqual((reset["unknowns"], reset["failures"], bench["failures"]), (0, 0, 0))
+
+    def test_missing_cell_models(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(logic.LogicError):
+                logic.reset_test(folder, logic.gate_design(Path(folder) / "nokit"))
+
+    def test_reset_define(self):
+        self.assertEqual(logic.reset_define(CASES / "trim_reg_reset_12.sv"), "RESET_CODE=5'd12")
+        with self.assertRaises(logic.LogicError):
+            logic.reset_define(CASES / "missing.sv")
 
 
 class Record(unittest.TestCase):

@@ -1,5 +1,7 @@
 `timescale 1ns / 1ps
 
+// RESET_CODE comes from the runner, which reads it from the RTL, so the gate netlist is held to it too
+
 module trim_reg_reset_tb;
 
   localparam real PERIOD = 100.0;
@@ -65,10 +67,10 @@ module trim_reg_reset_tb;
 
   task automatic expect_reset(input string where, input logic [4:0] trim, input logic sdo);
     watch(where, trim, sdo);
-    if (trim !== stopped.RESET_CODE || sdo !== 1'b0) begin
+    if (trim !== `RESET_CODE || sdo !== 1'b0) begin
       failures++;
       $display("FAIL at %0t ns: %s TRIM %b SDO %b, expected %b and 0", $time, where, trim, sdo,
-               stopped.RESET_CODE);
+               `RESET_CODE);
     end
   endtask
 

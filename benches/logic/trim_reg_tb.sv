@@ -1,5 +1,7 @@
 `timescale 1ns / 1ps
 
+// RESET_CODE comes from the runner, which reads it from the RTL, so the gate netlist is held to it too
+
 module trim_reg_tb;
   import ledgelowpass_cutoff::*;
 
@@ -101,14 +103,14 @@ module trim_reg_tb;
     @(negedge CLK);
     #(PERIOD / 4) RST_N = 1'b0;
     #1;
-    check(TRIM === dut.RESET_CODE, $sformatf("TRIM is %b in reset, expected %b", TRIM, dut.RESET_CODE));
+    check(TRIM === `RESET_CODE, $sformatf("TRIM is %b in reset, expected %b", TRIM, `RESET_CODE));
     check(SDO === 1'b0, $sformatf("SDO is %b in reset, expected 0", SDO));
     clock_edge(1'b1, 1'b1);
-    check(TRIM === dut.RESET_CODE, $sformatf("TRIM is %b after an edge in reset", TRIM));
+    check(TRIM === `RESET_CODE, $sformatf("TRIM is %b after an edge in reset", TRIM));
     check(SDO === 1'b0, $sformatf("SDO is %b after an edge in reset", SDO));
     #(PERIOD / 4) RST_N = 1'b1;
     held = '0;
-    loaded = dut.RESET_CODE;
+    loaded = `RESET_CODE;
   endtask
 
   initial begin
@@ -118,7 +120,7 @@ module trim_reg_tb;
     // ends of the range, the reset code, and codes that differ in every bit
     load(5'd0, 1);
     load(5'd31, 1);
-    load(dut.RESET_CODE, 1);
+    load(`RESET_CODE, 1);
     load(5'd1, 1);
     load(5'd30, 1);
     load(5'd21, 1);
@@ -137,7 +139,7 @@ module trim_reg_tb;
     // a reset in the middle of a session, then a load from it
     reset_between_edges();
     load(5'd0, 1);
-    load(dut.RESET_CODE, 1);
+    load(`RESET_CODE, 1);
 
     $display("LOGIC_BENCH checks=%0d failures=%0d", checks, failures);
     $finish;

@@ -97,7 +97,8 @@ subcircuit by synth/gate_spice.py). benches/trim.py reads the reset code from
 the RTL too. The top bench runs the gate netlist at VDDD from power-up, while
 the other benches drive TRIM from kit inverters.
 
-`make logic` runs the logic bench in Icarus (benches/logic.py): a
+`make logic` runs the logic bench in Icarus (benches/logic.py) on the RTL and
+on the gate netlist (build/trim_reg.v with the kit's Verilog cell models): a
 self-checking bench around the model's cutoff against code, which is generated
 from doc/records/cutoff_codes_model.csv into build/logic, and a reset test
 that counts unknown and floating outputs. The bench fails while that record is
