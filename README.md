@@ -107,6 +107,9 @@ build/flow (flow/flow.py, with flow/trim_reg for its configuration and
 constraints) and prints the routing and DRC violations and the worst slack at
 the slow and fast corners with a 5 % derate. Its DRC leaves out the kit
 deck's global density rules, which hold for a whole chip after its fill.
+These targets need Icarus Verilog, Yosys with read_slang, OpenROAD, KLayout
+and OpenROAD-flow-scripts at `$FLOW_HOME` with its ihp-sg13g2 platform, which
+.ci/setup checks.
 
 ## Results
 
