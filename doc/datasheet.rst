@@ -162,9 +162,9 @@ which use the code picked for each corner as described under Trim. Input noise
 at the slow corner misses the specification's 200 uVrms and stays on the
 project's pending list with its best figure. The stretch row at 0.4 V misses
 at the slow corner, where the code picked at 0.5 V leaves the cutoff far low.
-The rows of the Verilog-A model,
-of the trim register's bench and of its flow are not in the run below and are
-shown as not run.
+The model row compares the Verilog-A model filter with the transistor filter
+at the same code. The logic and flow rows belong to the trim register and are
+taken once, with no analog corner.
 
 .. include:: characteristics.rst
 
@@ -209,9 +209,10 @@ One code is picked for each process corner, as follows.
    0.55 V) and temperature (0, 27 and 70 C) of the corner for the cutoff row,
    and to 16 mismatch samples at the typical corner for the mismatch row.
 
-Until the model bench is built, the trim bench runs the pick on transistors
-and says so. The run behind the table picked code 14 at typical, 5 at slow and
-29 at fast (trim bench, extracted conveyors and bank).
+The model is characterised afresh for each pick, from runs of the conveyor
+cells alone with their real loads at 27 C and 0.5 V. The records of the model
+(cutoff at every code, THD against amplitude and frequency) are listed in
+Records on the model.
 
 Trim register
 -------------
@@ -254,3 +255,8 @@ high, copies the five bits to TRIM without shifting. For code 14 (binary
 
 RST_N must be held low until both VDD and VDDD are up. TRIM then holds the
 reset code, which centres the typical corner, until the first load.
+
+CLK may run at up to 10 MHz. The block is timed through the kit's stock
+OpenROAD flow at its slow and fast corners with a 5 % derate on a 100 ns
+period. The flow's DRC runs the kit's deck without its global density rules,
+which apply to a whole chip after its fill and not to a block of this size.
