@@ -12,7 +12,7 @@ vddd vddd 0 pwl(0 0 {2*tramp} 0 {3*tramp} {vddd})
 iref vdd ibias pwl(0 0 {tramp} 10n)
 
 * trim register at vddd, its inputs from kit inverters; rst_n stays low until both supplies are up
-.param trelease=400u tload=9.01m tclk=2u tedge=2n
+.param trelease=400u tload=9.01m tclk=2u tedge=4n
 .param load_code={31-reset_code}
 .param load4={floor(load_code/16)-2*floor(load_code/32)} load3={floor(load_code/8)-2*floor(load_code/16)}
 .param load2={floor(load_code/4)-2*floor(load_code/8)} load1={floor(load_code/2)-2*floor(load_code/4)}
@@ -25,7 +25,7 @@ xinvlatch latch latch_in vddd 0 sg13g2_inv_1
 
 * inverter inputs: five shifts MSB first, one edge with latch high, five read-back shifts
 * the clock is a pwl rather than a pulse train, because ngspice stepped over the later pulse edges,
-* and every edge is 2 ns, because ngspice stopped on sharper ones at ss and slower ones raced the flops
+* and every edge is 4 ns, because ngspice stopped on sharper ones at ss and at ff with 0.45 V, and 10 ns raced the flops
 vrst rst_in 0 pwl(0 {vddd} {trelease} {vddd} {trelease+tedge} 0)
 vclk clk_in 0 pwl(0 {vddd}
 + {tload} {vddd} {tload+tedge} 0 {tload+tclk/2} 0 {tload+tclk/2+tedge} {vddd}

@@ -39,7 +39,7 @@ and passives and then sweeps the cutoff rows, and the bias bench sweeps the VCM 
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 4e5bed7 by ``make crossings``, which runs
+The figures were made on revision 3b0a1e9 by ``make crossings``, which runs
 
 ::
 
@@ -62,13 +62,13 @@ Slow and cold (slow)
      - Result
    * - ac
      - passband
-     - -0.27 dB
+     - -0.2763 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -46.79 dB
+     - -45.99 dB
      - at the crossing
      - at most -40
      - met
@@ -92,49 +92,49 @@ Slow and cold (slow)
      - met
    * - loop
      - pm_buffer
-     - 65.68 deg
+     - 62.69 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51412)
+     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51413)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -6.162 %
-     - temp=0 vdd=0.45 (9 values from -6.162 to 2.259)
+     - -6.433 %
+     - temp=0 vdd=0.45 (9 values from -6.433 to 1.82)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -21.94 %
+     - -22.19 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - **missed** (stretch)
    * - trim
      - untrimmed_cutoff
-     - -19.3 %
+     - -19.51 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 291.7 nA
+     - 301.3 nA
      - at the crossing
      - at most 300
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function_typical
-     - 28.1 dB
+     - 27.83 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 28.1 dB
+     - 27.83 dB
      - at the crossing
      - at least 18
      - met
@@ -144,14 +144,26 @@ Slow and cold (slow)
      - at the crossing
      - at most 2
      - met
+   * - top
+     - trim_reset
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - top
+     - trim_load
+     - 0
+     - at the crossing
+     - at most 0
+     - met
    * - noise
      - noise
-     - 208.1 uVrms
+     - 201.5 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: cutoff_0v4 at -21.94 % (stretch), noise at 208.1 uVrms. The trim bench picked code 5.
+Missed here: cutoff_0v4 at -22.19 % (stretch), noise at 201.5 uVrms. The trim bench picked code 5.
 
 Fast and hot at low supply (fast_hot_low)
 -----------------------------------------
@@ -168,13 +180,13 @@ Fast and hot at low supply (fast_hot_low)
      - Result
    * - ac
      - passband
-     - -0.3808 dB
+     - -0.3794 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.22 dB
+     - -39.29 dB
      - at the crossing
      - at most -40
      - **missed**
@@ -198,66 +210,78 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - loop
      - pm_buffer
-     - 67.89 deg
+     - 64.58 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - 12.03 mV
-     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.027)
+     - temp=70 vdd=0.55 (9 values from -4.4676 to 12.027)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 2.755 %
-     - temp=70 vdd=0.55 (9 values from -0.8533 to 2.755)
+     - 2.252 %
+     - temp=70 vdd=0.55 (9 values from -1.186 to 2.252)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.9902 %
+     - 0.6256 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - 30.29 %
+     - 29.65 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 281.4 nA
+     - 
      - at the crossing
-     - at most 300
-     - met (typical row only)
+     - 
+     - not measured (typical row only)
    * - top
      - function_typical
-     - 23.3 dB
+     - 
      - at the crossing
-     - at least 22.9
-     - met (typical row only)
+     - 
+     - not measured (typical row only)
    * - top
      - function
-     - 23.3 dB
+     - 
      - at the crossing
-     - at least 18
-     - met
+     - 
+     - not measured
    * - top
      - vcm_settled
-     - 0 mV
+     - 
      - at the crossing
-     - at most 2
-     - met
+     - 
+     - not measured
+   * - top
+     - trim_reset
+     - 
+     - at the crossing
+     - 
+     - not measured
+   * - top
+     - trim_load
+     - 
+     - at the crossing
+     - 
+     - not measured
    * - noise
      - noise
-     - 202.1 uVrms
+     - 194.9 uVrms
      - at the crossing
      - at most 200
-     - **missed**
+     - met
 
-Missed here: thd at -39.22 dB, noise at 202.1 uVrms. The trim bench picked code 29.
+Missed here: thd at -39.29 dB. Runs that failed: top: row supply_current not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row function_typical not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row function not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row vcm_settled not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row trim_reset not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row trim_load not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log. The trim bench picked code 29.
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------
@@ -274,13 +298,13 @@ Slow and hot at low supply (slow_hot_low)
      - Result
    * - ac
      - passband
-     - -0.4517 dB
+     - -0.44 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.24 dB
+     - -39.27 dB
      - at the crossing
      - at most -40
      - **missed**
@@ -304,49 +328,49 @@ Slow and hot at low supply (slow_hot_low)
      - met
    * - loop
      - pm_buffer
-     - 65.08 deg
+     - 61.41 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51412)
+     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51413)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -6.162 %
-     - temp=0 vdd=0.45 (9 values from -6.162 to 2.259)
+     - -6.433 %
+     - temp=0 vdd=0.45 (9 values from -6.433 to 1.82)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -21.94 %
+     - -22.19 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - **missed** (stretch)
    * - trim
      - untrimmed_cutoff
-     - -19.3 %
+     - -19.51 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 291.2 nA
+     - 301 nA
      - at the crossing
      - at most 300
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function_typical
-     - 28.43 dB
+     - 27.85 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 28.43 dB
+     - 27.85 dB
      - at the crossing
      - at least 18
      - met
@@ -356,14 +380,26 @@ Slow and hot at low supply (slow_hot_low)
      - at the crossing
      - at most 2
      - met
+   * - top
+     - trim_reset
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - top
+     - trim_load
+     - 0
+     - at the crossing
+     - at most 0
+     - met
    * - noise
      - noise
-     - 226.6 uVrms
+     - 219.1 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -39.24 dB, cutoff_0v4 at -21.94 % (stretch), noise at 226.6 uVrms. The trim bench picked code 5.
+Missed here: thd at -39.27 dB, cutoff_0v4 at -22.19 % (stretch), noise at 219.1 uVrms. The trim bench picked code 5.
 
 Slow transistors with best-case passives (slow_bcs)
 ---------------------------------------------------
@@ -380,13 +416,13 @@ Slow transistors with best-case passives (slow_bcs)
      - Result
    * - ac
      - passband
-     - -0.2125 dB
+     - -0.2188 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -46.73 dB
+     - -45.98 dB
      - at the crossing
      - at most -40
      - met
@@ -410,7 +446,7 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - loop
      - pm_buffer
-     - 63.14 deg
+     - 58.72 deg
      - at the crossing
      - at least 55
      - met
@@ -422,37 +458,37 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - trim
      - cutoff
-     - -6.323 %
-     - temp=0 vdd=0.45 (9 values from -6.323 to 2.395)
+     - -6.619 %
+     - temp=0 vdd=0.45 (9 values from -6.619 to 1.876)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -23.87 %
+     - -24.1 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - **missed** (stretch)
    * - trim
      - untrimmed_cutoff
-     - 25.36 %
+     - 24.67 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 291.7 nA
+     - 301.3 nA
      - at the crossing
      - at most 300
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function_typical
-     - 21.23 dB
+     - 21.03 dB
      - at the crossing
      - at least 22.9
      - **missed** (typical row only)
    * - top
      - function
-     - 21.23 dB
+     - 21.03 dB
      - at the crossing
      - at least 18
      - met
@@ -462,14 +498,26 @@ Slow transistors with best-case passives (slow_bcs)
      - at the crossing
      - at most 2
      - met
+   * - top
+     - trim_reset
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - top
+     - trim_load
+     - 0
+     - at the crossing
+     - at most 0
+     - met
    * - noise
      - noise
-     - 180.9 uVrms
+     - 174.6 uVrms
      - at the crossing
      - at most 200
      - met
 
-Missed here: cutoff_0v4 at -23.87 % (stretch). The trim bench picked code 27.
+Missed here: cutoff_0v4 at -24.1 % (stretch). The trim bench picked code 27.
 
 Fast transistors with worst-case passives (fast_wcs)
 ----------------------------------------------------
@@ -486,13 +534,13 @@ Fast transistors with worst-case passives (fast_wcs)
      - Result
    * - ac
      - passband
-     - -0.4772 dB
+     - -0.4807 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.95 dB
+     - -39.88 dB
      - at the crossing
      - at most -40
      - **missed**
@@ -516,49 +564,49 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - loop
      - pm_buffer
-     - 69.29 deg
+     - 67.13 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - 12.03 mV
-     - temp=70 vdd=0.55 (9 values from -4.4676 to 12.027)
+     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.027)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 2.576 %
-     - temp=70 vdd=0.55 (9 values from -1.445 to 2.576)
+     - 2.162 %
+     - temp=70 vdd=0.55 (9 values from -1.731 to 2.162)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.64 %
+     - 0.3341 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -16.6 %
+     - -16.82 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 317 nA
+     - 325.1 nA
      - at the crossing
      - at most 300
      - **missed** (typical row only)
    * - top
      - function_typical
-     - 29.91 dB
+     - 29.36 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 29.91 dB
+     - 29.36 dB
      - at the crossing
      - at least 18
      - met
@@ -568,11 +616,23 @@ Fast transistors with worst-case passives (fast_wcs)
      - at the crossing
      - at most 2
      - met
+   * - top
+     - trim_reset
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - top
+     - trim_load
+     - 0
+     - at the crossing
+     - at most 0
+     - met
    * - noise
      - noise
-     - 225.9 uVrms
+     - 218.6 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -39.95 dB, noise at 225.9 uVrms. The trim bench picked code 6.
+Missed here: thd at -39.88 dB, noise at 218.6 uVrms. The trim bench picked code 6.
