@@ -20,6 +20,10 @@ CONVEYORS = ("ccii", "ccii_buffer")
 LOAD_F = 2e-12
 DC_STEP = 0.025
 DC_STEPS = 3
+SWEEP_SPAN = 0.1
+SWEEP_STEP = 0.005
+CAPACITANCE_OFFSET = 0.05
+CURRENT_OFFSET = 4e-9
 AC_BAND_HZ = (1e3, 10e3)
 
 
@@ -139,7 +143,10 @@ def follower_deck(header, netlist, cell):
 
     The filter conveyor has X joined to XD and open, and Z held at VCM by a
     source that reads its current, as the filter holds Z near VCM. The buffer
-    has Z joined to XD and X, with its 2 pF load.
+    has Z joined to XD and X, with its 2 pF load. For the large-signal fit the
+    responses to Y and to X are run again with Y moved below and above VCM and
+    with a steady current into X, and Y, and Z of the filter conveyor, are
+    swept about VCM one at a time.
     """
     if cell == "ccii":
         cell_lines = ["xcell y x x z ibias vdd 0 ccii", "ez zb 0 vcm 0 1", "vz z zb dc 0 ac 0"]
@@ -177,6 +184,21 @@ def follower_deck(header, netlist, cell):
             "ac dec 20 100 100k",
             f"wrdata {cell}_ac_z.txt i(vz)",
         ]
+
+    # large-signal runs
+    lines += ["alter @ix[acmag]=0", "alter @vz[acmag]=0"] if cell == "ccii" else ["alter @ix[acmag]=0"]
+    runs = [("vy", "vy", CAPACITANCE_OFFSET, "ac_y", " i(vy)"), ("ix", "ix", CURRENT_OFFSET, "ac_x", ""),
+            ("vy", "ix", CURRENT_OFFSET, "ac_y_pushed", " i(vy)")]
+    for driven, moved, offset, name, extra in runs:
+        lines.append(f"alter @{driven}[acmag]=1")
+        for side, sign in (("low", -1), ("high", 1)):
+            lines += [f"alter @{moved}[dc]={sign * offset:g}", "ac dec 20 100 100k",
+                      f"wrdata {cell}_{name}_{side}.txt {reads}{extra}"]
+        lines += [f"alter @{moved}[dc]=0", f"alter @{driven}[acmag]=0"]
+    sweep = f"{-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}"
+    lines += [f"dc vy {sweep}", f"wrdata {cell}_transfer.txt v(y) {reads}"]
+    if cell == "ccii":
+        lines += [f"dc vz {sweep}", f"wrdata {cell}_z_sweep.txt v(z) i(vz)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -245,6 +267,45 @@ def fit_well(forward_v, current_a):
         raise MeasurementError("the well current does not grow with forward bias")
     if slope in (0.01, 0.3) or math.isclose(slope, 0.01) or math.isclose(slope, 0.3):
         raise MeasurementError(f"the well slope sits at the end of its search, {slope:.4g} V")
+    return saturation, slope
+
+
+def fit_cubic(offset_v, value):
+    """Square and cube coefficients of a cubic in offset_v, by least squares."""
+    offset_v = numpy.asarray(offset_v, float)
+    value = numpy.asarray(value, float)
+    if len(offset_v) < 6 or len(offset_v) != len(value) or not numpy.all(numpy.isfinite(value)):
+        raise MeasurementError("a cubic fit needs at least six finite points")
+    if numpy.ptp(offset_v) <= 0:
+        raise MeasurementError("the sweep does not move")
+    cube, square, *_ = numpy.polyfit(offset_v, value, 3)
+    return float(square), float(cube)
+
+
+def fit_headroom(below_supply_v, current_a):
+    """Current I0 and slope of c + g v + I0 exp(v/slope), v the node's voltage less the supply.
+
+    The slope is scanned, the rest is linear least squares.
+    """
+    below_supply_v = numpy.asarray(below_supply_v, float)
+    current_a = numpy.asarray(current_a, float)
+    if len(below_supply_v) < 6 or len(below_supply_v) != len(current_a) \
+            or not numpy.all(numpy.isfinite(current_a)):
+        raise MeasurementError("a headroom fit needs at least six finite points")
+    shift = numpy.max(below_supply_v)
+    best = None
+    for slope in numpy.geomspace(0.004, 0.2, 600):
+        basis = numpy.column_stack([numpy.ones_like(below_supply_v), below_supply_v - shift,
+                                    numpy.exp((below_supply_v - shift) / slope)])
+        solution, *_ = numpy.linalg.lstsq(basis, current_a, rcond=None)
+        residual = numpy.sum((basis @ solution - current_a) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, slope, solution[2] * math.exp(-shift / slope))
+    residual, slope, saturation = best
+    if not saturation > 0:
+        raise MeasurementError("the Z current does not rise toward the supply")
+    if math.isclose(slope, 0.004) or math.isclose(slope, 0.2):
+        raise MeasurementError(f"the headroom slope sits at the end of its search, {slope:.4g} V")
     return saturation, slope
 
 
@@ -383,10 +444,124 @@ def fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z=None, load_f=0.0):
     return params
 
 
+def capacitance_slope(low, high, offset_v):
+    """Change of capacitance per volt between two runs offset_v below and above rest."""
+    if not offset_v > 0:
+        raise MeasurementError("the capacitance runs need a positive offset")
+    return (high - low) / (2 * offset_v)
+
+
+def offset_capacitances(ac_y, filter_cell):
+    """Y input capacitance and, for the filter conveyor, the X capacitance copied to Z, from a response to Y."""
+    frequency, vectors = ac_y
+    chosen = band(frequency)
+    low_band = band(frequency, 100, 5000)
+    y_capacitance = fit_capacitance(frequency[low_band], -vectors[-1][low_band])
+    if not filter_cell:
+        return y_capacitance, None
+    copied = vectors[1] / vectors[0]
+    return y_capacitance, fit_capacitance(frequency[chosen], copied[chosen])
+
+
+def class_a_current(ac_x_offsets, current_offset_a, load_f=0.0):
+    """Current Ic of the class-A stage, Ic (1 - exp(-v/(R Ic))) into XD, from the X impedance at -i and +i.
+
+    The impedance of that stage is R/(1 - i/Ic) at a steady current i into X,
+    so Ic comes from the ratio of the impedances between 1 and 10 kHz.
+    """
+    magnitudes = []
+    for frequency, (impedance, *_) in ac_x_offsets:
+        if load_f:
+            impedance = 1.0 / (1.0 / impedance - 2j * math.pi * frequency * load_f)
+        magnitudes.append(float(numpy.mean(numpy.abs(impedance[band(frequency)]))))
+    ratio = magnitudes[1] / magnitudes[0]
+    if not ratio > 1:
+        raise MeasurementError("the X impedance does not rise as current is pushed into X")
+    return current_offset_a * (ratio + 1) / (ratio - 1)
+
+
+def class_a_slopes(ac_y_pushed, current_offset_a, filter_cell):
+    """Change of the follower gain and, for the filter conveyor, of the X conductance copied to Z, per ampere into X."""
+    (_, (low_gain, *low_rest)), (_, (high_gain, *high_rest)) = ac_y_pushed
+    gain_slope = float((high_gain[0].real - low_gain[0].real) / (2 * current_offset_a))
+    if not filter_cell:
+        return gain_slope, 0.0
+    low_conductance = (low_rest[0][0] / low_gain[0]).real
+    high_conductance = (high_rest[0][0] / high_gain[0]).real
+    return gain_slope, float((high_conductance - low_conductance) / (2 * current_offset_a))
+
+
+def pair(runs, name):
+    if runs is None or len(runs) != 2:
+        raise MeasurementError(f"the large-signal fit needs {name}, one run each side of rest")
+    return runs
+
+
+def fit_large_signal(params, supply, transfer, z_sweep, y_moved, x_pushed, y_pushed, load_f=0.0):
+    """The small-signal params with the large-signal terms of the follower, the class-A stage and the Z copy.
+
+    transfer holds v(y), v(x) and, for the filter conveyor, i(vz) from the Y
+    sweep with X open, and z_sweep v(z) and i(vz) from the Z sweep (None for
+    the buffer). y_moved holds the responses to Y with Y below and above rest,
+    x_pushed the responses to a current into X with a steady current out of
+    and into X, and y_pushed the responses to Y with those steady currents,
+    each a pair of runs read as ac_y and ac_x in fit_conveyor.
+
+    The follower's open-circuit voltage is X less what the X well current
+    drops across x_resistance. The Z current of the Y sweep is fitted after
+    the model's own well copy is taken off it. Each headroom term's current
+    and conductance at rest come off the rest and small-signal parameters,
+    which were fitted with it in.
+    """
+    params = dict(params)
+    filter_cell = z_sweep is not None
+    params["class_a_current"] = class_a_current(pair(x_pushed, "the X impedance with current pushed"),
+                                                CURRENT_OFFSET, load_f)
+    params["x_gain_slope"], params["x_conductance_slope"] = class_a_slopes(
+        pair(y_pushed, "the responses to Y with current pushed into X"), CURRENT_OFFSET, filter_cell)
+    low, high = (offset_capacitances(run, filter_cell) for run in pair(y_moved, "the responses to Y moved"))
+    params["y_capacitance_slope"] = capacitance_slope(low[0], high[0], CAPACITANCE_OFFSET)
+    params["x_capacitance_slope"] = capacitance_slope(low[1], high[1], CAPACITANCE_OFFSET) if filter_cell else 0.0
+
+    y_v, x_v, *z_of_y = (numpy.asarray(vector, float) for vector in transfer)
+    if numpy.ptp(y_v) < SWEEP_SPAN:
+        raise MeasurementError(f"the Y sweep spans {numpy.ptp(y_v):.4g} V, under {SWEEP_SPAN:g} V")
+    x_well = params["x_well_current"] * numpy.exp((supply - x_v) / params["well_slope"])
+    params["y_rest"] = params["z_rest"]
+    params["x_square"], params["x_cube"] = fit_cubic(y_v - params["y_rest"], x_v - params["x_resistance"] * x_well)
+    if not filter_cell:
+        params.update(xd_headroom_current=0.0, xd_headroom_slope=0.02, z_headroom_current=0.0, z_headroom_slope=0.02)
+        return params
+    if len(z_of_y) != 1:
+        raise MeasurementError("the Y sweep of the filter conveyor has no Z current")
+
+    # class-A side: Z current out of the cell, less the well copy
+    saturation, slope = fit_headroom(x_v - supply, z_of_y[0] + params["z_gain"] * x_well)
+    at_rest = saturation * math.exp((params["x_rest"] - supply) / slope)
+    params["xd_headroom_current"], params["xd_headroom_slope"] = saturation, slope
+    params["z_current"] += at_rest
+    params["x_conductance"] -= at_rest / slope
+
+    # Z side: Z current into the cell
+    z_v, z_current = (numpy.asarray(vector, float) for vector in z_sweep)
+    if numpy.ptp(z_v) < SWEEP_SPAN:
+        raise MeasurementError(f"the Z sweep spans {numpy.ptp(z_v):.4g} V, under {SWEEP_SPAN:g} V")
+    saturation, slope = fit_headroom(z_v - supply, -z_current)
+    at_rest = saturation * math.exp((params["z_rest"] - supply) / slope)
+    conductance = 1.0 / params["z_resistance"] - at_rest / slope
+    if not conductance > 0:
+        raise MeasurementError("the Z output conductance left after the headroom term is not positive")
+    params["z_headroom_current"], params["z_headroom_slope"] = saturation, slope
+    params["z_current"] -= at_rest
+    params["z_resistance"] = 1.0 / conductance
+    return params
+
+
 def characterise(header, netlist, folder, cell):
     folder = Path(folder)
     # a run that stops early must not leave an older run's table to be read
-    for name in ("rest", "wells", "ac_y", "ac_x", "ac_z"):
+    for name in ("rest", "wells", "ac_y", "ac_x", "ac_z", "transfer", "z_sweep", "ac_y_low", "ac_y_high",
+                 "ac_x_low", "ac_x_high", "ac_y_pushed_low", "ac_y_pushed_high"):
         (folder / f"{cell}_{name}.txt").unlink(missing_ok=True)
     run_deck(follower_deck(header, netlist, cell), folder, f"{cell}_follower")
     run_deck(well_deck(header, netlist, cell), folder, f"{cell}_wells")
@@ -399,7 +574,19 @@ def characterise(header, netlist, folder, cell):
     ac_y = read_table(folder / f"{cell}_ac_y.txt", 3 if filter_cell else 2, True)
     ac_x = read_table(folder / f"{cell}_ac_x.txt", 2 if filter_cell else 1, True)
     ac_z = read_table(folder / f"{cell}_ac_z.txt", 1, True) if filter_cell else None
-    return fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z, 0.0 if filter_cell else LOAD_F)
+    params = fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z, 0.0 if filter_cell else LOAD_F)
+
+    sweep_points = int(round(2 * SWEEP_SPAN / SWEEP_STEP)) + 1
+    _, transfer = read_table(folder / f"{cell}_transfer.txt", 3 if filter_cell else 2, False, rows=sweep_points)
+    z_sweep = None
+    if filter_cell:
+        _, z_sweep = read_table(folder / f"{cell}_z_sweep.txt", 2, False, rows=sweep_points)
+    y_columns, x_columns = (3, 2) if filter_cell else (2, 1)
+    y_moved = [read_table(folder / f"{cell}_ac_y_{side}.txt", y_columns, True) for side in ("low", "high")]
+    x_pushed = [read_table(folder / f"{cell}_ac_x_{side}.txt", x_columns, True) for side in ("low", "high")]
+    y_pushed = [read_table(folder / f"{cell}_ac_y_pushed_{side}.txt", y_columns, True) for side in ("low", "high")]
+    return fit_large_signal(params, rest[0], transfer, z_sweep, y_moved, x_pushed, y_pushed,
+                            0.0 if filter_cell else LOAD_F)
 
 
 # model netlist

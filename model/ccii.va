@@ -1,10 +1,10 @@
-// The model leaves out noise, the class-A cut-off and every other large-signal
-// limit, the conveyors' own distortion, slewing, the follower's loop peaking
-// above about 20 kHz, the loss of the Y input above 1 kHz, the bias input VBN
-// (it draws nothing), and any move of supply or temperature away from the
-// point where the parameters were fitted. The parameters describe the
-// follower with XD joined to X, as in the filter. X itself draws only the
-// well current, as the transistor cell's X does.
+// The model leaves out noise, slewing, the follower's loop peaking above about
+// 20 kHz, the loss of the Y input above 1 kHz, the bias input VBN (it draws
+// nothing), and any move of supply or temperature away from the point where
+// the parameters were fitted. The parameters describe the follower with XD
+// joined to X, as in the filter. X itself draws only the well current, as the
+// transistor cell's X does. The large-signal terms are fitted over 100 mV
+// either side of VCM and 4 nA into and out of X, and mean little beyond.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -13,53 +13,76 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS);
     inout Y, X, XD, Z, VBN, VDD, VSS;
     electrical Y, X, XD, Z, VBN, VDD, VSS;
     electrical source, lag, current;
+    real class_a;
 
     // follower, Y to X
     parameter real x_gain = 1.0 from (0:inf);
     parameter real x_offset = 0.0;
     parameter real x_pole = 20e3 from (0:inf);
+    parameter real y_rest = 0.25;
+    parameter real x_square = 0.0;
+    parameter real x_cube = 0.0;
+    parameter real x_gain_slope = 0.0;
 
     // X output impedance, rising above x_zero and flat again above x_impedance_pole
     parameter real x_resistance = 30e3 from (0:inf);
     parameter real x_zero = 500 from (0:inf);
     parameter real x_impedance_pole = 25e3 from (0:inf);
+    parameter real class_a_current = 1.0 from (0:inf);
 
     // Z output: copy of the X current with a lead, and the X load that the class-A stage carries
     parameter real z_gain = 1.0;
     parameter real z_zero = 200e3 from (0:inf);
     parameter real z_current = 0.0;
     parameter real x_conductance = 0.0;
+    parameter real x_conductance_slope = 0.0;
     parameter real x_capacitance = 0.0 from [0:inf);
+    parameter real x_capacitance_slope = 0.0;
     parameter real x_rest = 0.25;
     parameter real z_resistance = 400e6 from (0:inf);
     parameter real z_capacitance = 0.0 from [0:inf);
     parameter real z_rest = 0.25;
 
+    // headroom of the class-A device (drain XD) and of its Z copy, each toward VDD
+    parameter real xd_headroom_current = 0.0 from [0:inf);
+    parameter real xd_headroom_slope = 0.02 from (0:inf);
+    parameter real z_headroom_current = 0.0 from [0:inf);
+    parameter real z_headroom_slope = 0.02 from (0:inf);
+
     // Y input and the forward-biased wells
     parameter real y_capacitance = 0.0 from [0:inf);
+    parameter real y_capacitance_slope = 0.0;
     parameter real y_well_current = 0.0 from [0:inf);
     parameter real x_well_current = 0.0 from [0:inf);
     parameter real well_slope = 0.05 from (0:inf);
 
     analog begin
+        // class-A current, which saturates at the sink current as the device turns off
+        class_a = class_a_current * (1 - exp(-V(current, VSS) / (x_resistance * class_a_current)));
+
         // open-circuit follower voltage, one pole
-        I(source, VSS) <+ V(source, VSS) - x_gain * V(Y, VSS) - x_offset;
+        I(source, VSS) <+ V(source, VSS) - x_gain * V(Y, VSS) - x_offset
+            - x_square * pow(V(Y, VSS) - y_rest, 2) - x_cube * pow(V(Y, VSS) - y_rest, 3)
+            - x_gain_slope * class_a * (V(Y, VSS) - y_rest);
         I(source, VSS) <+ ddt(V(source, VSS)) / (`M_TWO_PI * x_pole);
 
-        // class-A current out of XD times x_resistance, set by X against the open-circuit voltage
+        // class-A drive, set by X against the open-circuit voltage (XD current times x_resistance when small)
         I(lag, VSS) <+ V(lag, VSS) - V(X, source);
         I(lag, VSS) <+ ddt(V(lag, VSS)) / (`M_TWO_PI * x_zero);
         I(current, VSS) <+ V(current, VSS) - V(lag, VSS) - ddt(V(lag, VSS)) / (`M_TWO_PI * x_impedance_pole);
-        I(XD, VSS) <+ V(current, VSS) / x_resistance;
+        I(XD, VSS) <+ class_a;
 
         // Z output
         I(Z, VSS) <+ z_current
-            + z_gain * (V(current, VSS) + ddt(V(current, VSS)) / (`M_TWO_PI * z_zero)) / x_resistance
-            - x_conductance * (V(X, VSS) - x_rest) - x_capacitance * ddt(V(X, VSS))
-            + (V(Z, VSS) - z_rest) / z_resistance + z_capacitance * ddt(V(Z, VSS));
+            + z_gain * (class_a + ddt(class_a) / (`M_TWO_PI * z_zero))
+            - (x_conductance + x_conductance_slope * class_a) * (V(X, VSS) - x_rest)
+            - ddt(x_capacitance * V(X, VSS) + x_capacitance_slope * pow(V(X, VSS) - x_rest, 2) / 2)
+            + (V(Z, VSS) - z_rest) / z_resistance + z_capacitance * ddt(V(Z, VSS))
+            + z_headroom_current * exp(V(Z, VDD) / z_headroom_slope)
+            - xd_headroom_current * exp(V(XD, VDD) / xd_headroom_slope);
 
         // Y input
-        I(Y, VSS) <+ y_capacitance * ddt(V(Y, VSS));
+        I(Y, VSS) <+ ddt(y_capacitance * V(Y, VSS) + y_capacitance_slope * pow(V(Y, VSS) - y_rest, 2) / 2);
 
         // source junctions of the bulk-driven devices, forward-biased from VDD
         I(VDD, Y) <+ y_well_current * exp(V(VDD, Y) / well_slope);

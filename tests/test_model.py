@@ -26,6 +26,14 @@ CONVEYOR = {
     "y_well_current": 1.4e-14, "x_well_current": 3.9e-14, "well_slope": 0.051,
     "z_current": -1e-13, "x_offset": 0.0016,
 }
+LARGE_SIGNAL = {
+    "y_rest": 0.25, "x_square": -0.09, "x_cube": -0.21, "y_capacitance_slope": -2.6e-13,
+    "class_a_current": 3.5e-8, "x_gain_slope": 1e6,
+}
+Z_LARGE_SIGNAL = {
+    "x_capacitance_slope": -5e-13, "x_conductance_slope": -0.04,
+    "z_headroom_current": 9e-7, "z_headroom_slope": 0.017, "xd_headroom_current": 8e-7, "xd_headroom_slope": 0.018,
+}
 SUPPLY = 0.5
 Y_REST = 0.29
 
@@ -93,6 +101,101 @@ class WellFit(unittest.TestCase):
     def test_two_points_fail(self):
         with self.assertRaises(MeasurementError):
             filter_model.fit_well(self.forward[:2], [1e-12, 2e-12])
+
+
+class LargeSignalFits(unittest.TestCase):
+    offset = numpy.linspace(-0.1, 0.1, 41)
+    below_supply = 0.29 - 0.5 + offset
+
+    def test_cubic(self):
+        square, cube = filter_model.fit_cubic(self.offset, 0.01 + 0.98 * self.offset - 0.09 * self.offset ** 2
+                                              - 0.21 * self.offset ** 3)
+        self.assertAlmostEqual(square, -0.09, delta=1e-6)
+        self.assertAlmostEqual(cube, -0.21, delta=1e-6)
+
+    def test_cubic_doubled_and_inverted(self):
+        square, cube = filter_model.fit_cubic(self.offset, 0.18 * self.offset ** 2 + 0.42 * self.offset ** 3)
+        self.assertAlmostEqual(square, 0.18, delta=1e-6)
+        self.assertAlmostEqual(cube, 0.42, delta=1e-6)
+
+    def test_cubic_garbled(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_cubic(self.offset[:5], self.offset[:5])
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_cubic(self.offset, numpy.where(self.offset > 0, numpy.nan, self.offset))
+
+    def headroom(self, saturation, slope):
+        return 2e-11 + 2.9e-9 * self.below_supply + saturation * numpy.exp(self.below_supply / slope)
+
+    def test_headroom(self):
+        saturation, slope = filter_model.fit_headroom(self.below_supply, self.headroom(8.8e-8, 0.0177))
+        self.assertAlmostEqual(saturation / 8.8e-8, 1.0, delta=0.03)
+        self.assertAlmostEqual(slope / 0.0177, 1.0, delta=0.01)
+
+    def test_headroom_doubled(self):
+        saturation, slope = filter_model.fit_headroom(self.below_supply, self.headroom(17.6e-8, 0.0177))
+        self.assertAlmostEqual(saturation / 17.6e-8, 1.0, delta=0.03)
+
+    def test_headroom_falling_fails(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_headroom(self.below_supply, -self.headroom(8.8e-8, 0.0177))
+
+    def test_headroom_too_short(self):
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_headroom(self.below_supply[:4], self.headroom(8.8e-8, 0.0177)[:4])
+
+    def test_capacitance_slope(self):
+        self.assertAlmostEqual(filter_model.capacitance_slope(1.28e-12, 1.23e-12, 0.05), -0.5e-12, delta=1e-18)
+        self.assertAlmostEqual(filter_model.capacitance_slope(1.23e-12, 1.28e-12, 0.05), 0.5e-12, delta=1e-18)
+        with self.assertRaises(MeasurementError):
+            filter_model.capacitance_slope(1.23e-12, 1.28e-12, 0.0)
+
+
+class ClassAFits(unittest.TestCase):
+    frequency = numpy.geomspace(100, 100e3, 61)
+    pushed = 4e-9
+
+    def impedance(self, current, load_f=0.0, class_a=35e-9):
+        """X impedance R (1 + jf/z)/(1 + jf/p) of the class-A stage, scaled by 1/(1 - i/Ic), with a load across it."""
+        f = self.frequency
+        bare = 32e3 * (1 + 1j * f / 430) / (1 + 1j * f / 26e3) / (1 - current / class_a)
+        return (f, [1 / (1 / bare + 2j * math.pi * f * load_f)])
+
+    def test_current(self):
+        runs = [self.impedance(-self.pushed), self.impedance(self.pushed)]
+        self.assertAlmostEqual(filter_model.class_a_current(runs, self.pushed) / 35e-9, 1.0, delta=1e-6)
+
+    def test_half_the_current(self):
+        runs = [self.impedance(-self.pushed, class_a=17.5e-9), self.impedance(self.pushed, class_a=17.5e-9)]
+        self.assertAlmostEqual(filter_model.class_a_current(runs, self.pushed) / 17.5e-9, 1.0, delta=1e-6)
+
+    def test_current_with_load(self):
+        runs = [self.impedance(-self.pushed, 2e-12), self.impedance(self.pushed, 2e-12)]
+        self.assertAlmostEqual(filter_model.class_a_current(runs, self.pushed, 2e-12) / 35e-9, 1.0, delta=1e-6)
+
+    def test_runs_swapped_fail(self):
+        runs = [self.impedance(self.pushed), self.impedance(-self.pushed)]
+        with self.assertRaises(MeasurementError):
+            filter_model.class_a_current(runs, self.pushed)
+
+    def test_slopes(self):
+        f = self.frequency
+        low = (f, [numpy.full(len(f), 0.964 + 0j), numpy.full(len(f), 3.40e-9 * 0.964 + 0j), numpy.zeros(len(f))])
+        high = (f, [numpy.full(len(f), 0.972 + 0j), numpy.full(len(f), 3.02e-9 * 0.972 + 0j), numpy.zeros(len(f))])
+        gain, conductance = filter_model.class_a_slopes([low, high], self.pushed, True)
+        self.assertAlmostEqual(gain, 1e6, delta=1)
+        self.assertAlmostEqual(conductance, -0.0475, delta=1e-6)
+        gain, conductance = filter_model.class_a_slopes([high, low], self.pushed, True)
+        self.assertAlmostEqual(gain, -1e6, delta=1)
+        self.assertAlmostEqual(conductance, 0.0475, delta=1e-6)
+
+    def test_missing_runs_fail(self):
+        runs = [self.impedance(-self.pushed), self.impedance(self.pushed)]
+        transfer = (numpy.linspace(0.19, 0.39, 41), numpy.linspace(0.19, 0.39, 41))
+        params = dict(CONVEYOR, z_rest=0.29, x_rest=0.29)
+        for x_pushed in (None, runs[:1]):
+            with self.subTest(x_pushed=x_pushed), self.assertRaises(MeasurementError):
+                filter_model.fit_large_signal(params, 0.5, transfer, None, runs, x_pushed, runs)
 
 
 class ResponseFits(unittest.TestCase):
@@ -241,8 +344,9 @@ class RoundTrip(unittest.TestCase):
         cls.folder = Path(tempfile.mkdtemp())
         filter_model.compile_model(cls.folder)
         buffer = dict(CONVEYOR, z_gain=0.0, x_conductance=0.0, x_capacitance=0.0, z_resistance=1e15,
-                      z_capacitance=0.0, z_current=0.0)
-        cls.parameters = {"ccii": dict(CONVEYOR, x_rest=0.29, z_rest=0.25), "ccii_buffer": dict(buffer, x_rest=0.29, z_rest=0.25)}
+                      z_capacitance=0.0, z_current=0.0, **LARGE_SIGNAL)
+        cls.parameters = {"ccii": dict(CONVEYOR, x_rest=0.29, z_rest=0.25, **LARGE_SIGNAL, **Z_LARGE_SIGNAL),
+                          "ccii_buffer": dict(buffer, x_rest=0.29, z_rest=0.25)}
         netlist = cls.folder / "cells.spice"
         netlist.write_text((CASES / "model_bias.spice").read_text() + filter_model.model_netlist(cls.parameters))
         header = cls.folder / "header.spice"
@@ -270,6 +374,10 @@ class RoundTrip(unittest.TestCase):
 
     def test_offset(self):
         self.assertAlmostEqual(self.values["ccii"]["x_offset"], CONVEYOR["x_offset"], delta=2e-5)
+
+    def test_large_signal(self):
+        self.check("ccii", [*LARGE_SIGNAL, *Z_LARGE_SIGNAL], 0.05)
+        self.check("ccii_buffer", LARGE_SIGNAL, 0.05)
 
 
 def stand_in_model(ratio):
