@@ -13,7 +13,7 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS);
     inout Y, X, XD, Z, VBN, VDD, VSS;
     electrical Y, X, XD, Z, VBN, VDD, VSS;
     electrical source, lag, current;
-    real class_a;
+    real drive, class_a, class_a_bounded;
 
     // follower, Y to X
     parameter real x_gain = 1.0 from (0:inf);
@@ -58,12 +58,20 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS);
 
     analog begin
         // class-A current, which saturates at the sink current as the device turns off
-        class_a = class_a_current * (1 - exp(-V(current, VSS) / (x_resistance * class_a_current)));
+        drive = V(current, VSS) / (x_resistance * class_a_current);
+        if (drive > -1)
+            class_a = class_a_current * (1 - exp(-drive));
+        else
+            class_a = class_a_current * (1 + `M_E * drive);
+
+        // the exponential is continued as a line, and the terms that multiply by the class-A current see it
+        // bounded, so that the operating point search cannot run away
+        class_a_bounded = class_a_current * tanh(class_a / class_a_current);
 
         // open-circuit follower voltage, one pole
         I(source, VSS) <+ V(source, VSS) - x_gain * V(Y, VSS) - x_offset
             - x_square * pow(V(Y, VSS) - y_rest, 2) - x_cube * pow(V(Y, VSS) - y_rest, 3)
-            - x_gain_slope * class_a * (V(Y, VSS) - y_rest);
+            - x_gain_slope * class_a_bounded * (V(Y, VSS) - y_rest);
         I(source, VSS) <+ ddt(V(source, VSS)) / (`M_TWO_PI * x_pole);
 
         // class-A drive, set by X against the open-circuit voltage (XD current times x_resistance when small)
@@ -75,7 +83,7 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS);
         // Z output
         I(Z, VSS) <+ z_current
             + z_gain * (class_a + ddt(class_a) / (`M_TWO_PI * z_zero))
-            - (x_conductance + x_conductance_slope * class_a) * (V(X, VSS) - x_rest)
+            - (x_conductance + x_conductance_slope * class_a_bounded) * (V(X, VSS) - x_rest)
             - ddt(x_capacitance * V(X, VSS) + x_capacitance_slope * pow(V(X, VSS) - x_rest, 2) / 2)
             + (V(Z, VSS) - z_rest) / z_resistance + z_capacitance * ddt(V(Z, VSS))
             + z_headroom_current * exp(V(Z, VDD) / z_headroom_slope)
