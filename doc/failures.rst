@@ -327,14 +327,68 @@ R1 and with it the leakage's effect. Noise misses at the same three
 crossings (202 to 227 uVrms). These cases are listed and not mended in this
 revision.
 
-Open: distortion on the model
------------------------------
+Distortion missing from the model
+---------------------------------
 
-The model's only nonlinearity is the well junction current. At fast, where
-the wells dominate, its THD for 150 mVpp at 1 kHz is -43.1 dB against
--41.7 dB on the extracted conveyors, but at typical and slow it reads
--75.4 dB and -100.7 dB against -53.8 dB and -46.8 dB (``make records`` on
-the model, thd bench in the clean run of the faults check on transistors).
-The conveyors' own distortion, from the pair current that swings with the
-signal, is not in the model, so the THD record bounds the distortion only at
-fast. This is listed and not mended.
+The first model's only nonlinearity was the well junction current. For
+150 mVpp at 1 kHz it read -43.1 dB at fast against -41.7 dB on the extracted
+conveyors, but -75.4 dB at typical and -100.7 dB at slow against -53.8 dB
+and -46.8 dB (``make records`` on the model, thd bench in the clean run of
+the faults check).
+
+The conveyors were then swept alone at each corner's own point (Y and Z by
+100 mV about VCM, and 20 nA into X), and the thd bench deck was rerun by
+hand with every node saved and with one filter conveyor at a time swapped
+for the model. Three effects were found.
+
+1. The Z copy runs out of headroom as its drain nears VDD. With Y and X
+   held, the Z current of the filter conveyor departs from a line by 31 pA
+   at 70 mV above VCM at typical, growing about e-fold every 18 mV. The
+   class-A device M3 does the same with X, with the opposite sign. At
+   typical and 100 Hz these two give most of the 87 uV second harmonic at
+   node B.
+2. The follower's static transfer is curved. Its square term is -0.09 per
+   volt for CCII1 and -0.08 for the buffer at slow, about -50 dB each at
+   75 mV, against -0.002 and -0.004 at typical.
+3. The class-A current of CCII1 swings by about 5 nA at 1 kHz. Pushing 4 nA
+   into X rather than out of it raises the X impedance by about a quarter,
+   raises the follower gain by 0.008 at slow and lowers the X conductance
+   copied to Z by a tenth. Before these terms were in the model, the model's
+   CCII1 in an otherwise transistor filter left 32 uV of second harmonic at
+   node A against 121 uV at typical.
+
+Each term is now in the model with its own parameters, fitted from DC sweeps
+of Y and Z and from AC runs with Y moved and with current pushed into X. For
+150 mVpp at 1 kHz the model reads -53.9, -46.9 and -43.6 dB at typical, slow
+and fast (``make records``, production codes 14, 5 and 29) against -53.9,
+-46.0 and -41.6 dB from the thd bench (reset code 14). At 300 mVpp it reads
+-32.1, -25.8 and -32.3 dB against -33.1, -27.0 and -33.0 dB from the thd
+bench deck rerun by hand at that amplitude.
+
+Model filter without an operating point
+---------------------------------------
+
+With the class-A current as a plain exponential, the model filter found no
+operating point at ff, 27 C and 0.5 V (gmin and source stepping both
+failed), read its cutoff 96.5 % below 4 kHz, and the trim bench picked
+code 0 at fast. The exponential grows without bound as the drive goes
+negative, and the follower gain term multiplied it. The exponential now
+continues as a line once the current drawn from X passes 1.7 times the sink
+current, and the gain and conductance terms see the class-A current bounded
+by a tanh at the sink current. The trim bench picks 14, 5 and 29 again, and
+the model bench reads +0.27, +0.25 and -0.05 % at typical, slow and fast.
+
+Open: model distortion above 1 kHz
+----------------------------------
+
+Above 1 kHz the distortion on transistors rises far faster than on the
+model. For 150 mVpp the thd bench deck rerun by hand (reset code 14) reads
+-38.3 dB at 2 kHz and -30.4 dB at 4 kHz at typical, -35.7 dB at 4 kHz at
+slow and -25.2 dB at 4 kHz at fast, against -47.7, -45.1, -45.9 and
+-41.0 dB on the model (``make records``, production codes). At 4 kHz and
+typical the output holds 1.56 mV of second harmonic against 0.45 mV at
+node B, so the buffer adds most of it. A deck of the buffer alone with its
+2 pF load and 52 mV at 4 kHz on Y, run by hand, gives 1.08 mV of second
+harmonic on transistors and 0.04 mV on the model. The cause within
+the buffer, likely its pair current swinging with Y faster than the replica
+follows, is not yet separated. This is listed and not mended.

@@ -42,32 +42,82 @@ are from the committed run of ``make records`` on the model.
      - Code 14
      - Code 31
    * - typical
-     - 5.79 kHz
-     - 4.02 kHz
-     - 3.03 kHz
+     - 5.77 kHz
+     - 4.01 kHz
+     - 3.02 kHz
    * - slow
-     - 4.35 kHz
-     - 3.08 kHz
+     - 4.34 kHz
+     - 3.07 kHz
      - 2.33 kHz
    * - fast
-     - 7.71 kHz
-     - 5.35 kHz
-     - 3.99 kHz
+     - 7.67 kHz
+     - 5.33 kHz
+     - 3.98 kHz
 
-At its own supply and temperature the fast corner needs code 31 to reach
-4 kHz. The production pick at 27 C and 0.5 V gives code 29 there.
+At its own supply and temperature the fast corner comes closest to 4 kHz at
+code 31. The production pick at 27 C and 0.5 V gives code 29 there.
 
 Distortion
 ----------
 
-The model carries one nonlinearity, the exponential well junction current of
-the Y and X wells. It leaves out the conveyors' own distortion, the swing of
-the pair current with the signal among it, so its THD is only the part that
-the wells give. At fast, where the wells dominate, the model reads -43.1 dB
-for 150 mVpp at 1 kHz against -41.7 dB from the thd bench on the extracted
-conveyors (the clean run of ``signoff run signoff/ledgelowpass.toml --only
-faults``). At typical and slow it reads -75.4 dB and -100.7 dB against
--53.8 dB and -46.8 dB from the same run, so the record bounds nothing there.
+Each model conveyor carries the large-signal terms found to set the
+distortion of the transistor cells, fitted at each corner from runs of the
+conveyor alone with its real load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Parameters
+     - Fitted from
+   * - follower curvature
+     - ``x_square``, ``x_cube``
+     - DC sweep of Y over 100 mV either side of VCM, X open
+   * - class-A current and its limit
+     - ``class_a_current``
+     - X impedance with 4 nA pushed into and out of X
+   * - class-A current on the follower gain and the copied X conductance
+     - ``x_gain_slope``, ``x_conductance_slope``
+     - response to Y with 4 nA pushed into and out of X
+   * - headroom of the class-A device (XD)
+     - ``xd_headroom_current``, ``xd_headroom_slope``
+     - Z current in the DC sweep of Y
+   * - headroom of the Z copy
+     - ``z_headroom_current``, ``z_headroom_slope``
+     - DC sweep of Z over 100 mV either side of VCM
+   * - Y and copied X capacitance against voltage
+     - ``y_capacitance_slope``, ``x_capacitance_slope``
+     - response to Y with Y moved 50 mV down and up
+   * - well junction currents
+     - ``y_well_current``, ``x_well_current``, ``well_slope``
+     - DC sweep of every pin together
+
+For 150 mVpp at 1 kHz the model agrees with the transistors within about
+2 dB at every corner. The transistor figures come from the thd bench
+(``signoff sim signoff/ledgelowpass.toml thd``, extracted conveyors and bank,
+schematic buffer and bias), which runs at the reset code. The model figures
+come from the committed run of ``make records``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, production code
+     - Transistors, reset code 14
+   * - typical
+     - -53.9 dB (code 14)
+     - -53.9 dB
+   * - slow
+     - -46.9 dB (code 5)
+     - -46.0 dB
+   * - fast
+     - -43.6 dB (code 29)
+     - -41.6 dB
+
+The headroom of the class-A device and of its Z copy dominates at typical
+(M4 of CCII2 as node B swings, M3 of CCII1 as X1 swings), joined at 1 kHz by
+the swing of the class-A current in CCII1. At slow the static curvature of the CCII1 and buffer
+followers dominates, and at fast the well junction currents.
 
 .. list-table::
    :header-rows: 1
@@ -79,25 +129,30 @@ faults``). At typical and slow it reads -75.4 dB and -100.7 dB against
      - 150 mVpp at 100 Hz
      - 150 mVpp at 4 kHz
    * - typical
-     - -86.3 dB
-     - -75.4 dB
-     - -64.9 dB
-     - -74.8 dB
-     - -94.4 dB
+     - -64.8 dB
+     - -53.9 dB
+     - -32.1 dB
+     - -56.8 dB
+     - -45.1 dB
    * - slow
-     - -101.1 dB
-     - -100.7 dB
-     - -93.0 dB
-     - -103.8 dB
-     - -115.2 dB
+     - -57.9 dB
+     - -46.9 dB
+     - -25.8 dB
+     - -48.7 dB
+     - -45.9 dB
    * - fast
-     - -53.6 dB
-     - -43.1 dB
-     - -34.6 dB
-     - -42.8 dB
-     - -64.5 dB
+     - -53.0 dB
+     - -43.6 dB
+     - -32.3 dB
+     - -44.9 dB
+     - -41.0 dB
 
-At fast the model passes -40 dB up to 150 mVpp and misses it from 200 mVpp
-(-39.9 dB) to 300 mVpp (-34.6 dB). Above 150 mVpp the input is beyond the
-specified full scale. The distortion falls toward 4 kHz because the filter
-attenuates the harmonics.
+The model passes -40 dB up to 200 mVpp at typical and fast and up to
+150 mVpp at slow. Above 150 mVpp the input is beyond the specified full
+scale. The distortion rises with amplitude far faster than the square law
+beyond 150 mVpp, because the headroom terms grow exponentially.
+
+Above 1 kHz the record reads low. The output buffer's own distortion rises
+steeply with frequency on transistors and is missing from the model, so the
+4 kHz column understates the distortion by 10 to 16 dB (see the open model
+entry in the design failures).
