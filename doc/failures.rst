@@ -358,7 +358,9 @@ for the model. Three effects were found.
    node A against 121 uV at typical.
 
 Each term is now in the model with its own parameters, fitted from DC sweeps
-of Y and Z and from AC runs with Y moved and with current pushed into X. For
+of Y and Z and from AC runs with Y moved and with current pushed into X. The
+voltage slopes of the Y capacitance and of the X capacitance copied to Z
+(about -0.2 and -0.5 pF per volt at typical) went in with them. For
 150 mVpp at 1 kHz the model reads -53.9, -46.9 and -43.6 dB at typical, slow
 and fast (``make records``, production codes 14, 5 and 29) against -53.9,
 -46.0 and -41.6 dB from the thd bench (reset code 14). At 300 mVpp it reads

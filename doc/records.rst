@@ -114,10 +114,13 @@ come from the committed run of ``make records``.
      - -43.6 dB (code 29)
      - -41.6 dB
 
-The headroom of the class-A device and of its Z copy dominates at typical
-(M4 of CCII2 as node B swings, M3 of CCII1 as X1 swings), joined at 1 kHz by
-the swing of the class-A current in CCII1. At slow the static curvature of the CCII1 and buffer
-followers dominates, and at fast the well junction currents.
+With one group of terms taken out at a time (the tone deck of ``make
+records`` rerun by hand at the reset code), the model's THD falls most at
+fast without the well currents (6.2 dB), at slow without the follower
+curvature or the class-A terms (3.9 and 4.0 dB), and at typical without the
+capacitance slopes, the class-A terms or the headroom terms (3.7, 2.3 and
+1.0 dB). The harmonics of the terms add with their phases, so these figures
+rank the terms and do not add up.
 
 .. list-table::
    :header-rows: 1
