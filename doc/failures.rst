@@ -391,6 +391,9 @@ slow and -25.2 dB at 4 kHz at fast, against -47.7, -45.1, -45.9 and
 typical the output holds 1.56 mV of second harmonic against 0.45 mV at
 node B, so the buffer adds most of it. A deck of the buffer alone with its
 2 pF load and 52 mV at 4 kHz on Y, run by hand, gives 1.08 mV of second
-harmonic on transistors and 0.04 mV on the model. The cause within
-the buffer, likely its pair current swinging with Y faster than the replica
-follows, is not yet separated. This is listed and not mended.
+harmonic on transistors and 0.04 mV on the model. In that deck, taking out
+the capacitor on VBP (C8) lowers it to 0.74 mV and holding VBP with 1 uF
+raises it to 2.41 mV. A large part of it is therefore the pair current,
+which swings with Y once the replica no longer follows. The model has no
+such term, and the rest of the cause is not yet separated. This is listed
+and not mended.
