@@ -49,6 +49,11 @@ vsdi sdi_in 0 pwl(0 {vddd}
 vlatch latch_in 0 pwl(0 {vddd} {tload+4.5*tclk} {vddd} {tload+4.5*tclk+tedge} 0
 + {tload+5.5*tclk} 0 {tload+5.5*tclk+tedge} {vddd})
 
+* breakpoints every 0.1 us through the load and read-back, on a node of their own; ngspice
+* otherwise takes 0.5 us steps up to a clock edge and can fail to converge at it
+vpace pace 0 pwl(0 0 {tload-tclk/4} 0 {tload-tclk/4+50n} 1 {tload-tclk/4+100n} 0) r={tload-tclk/4}
+rpace pace 0 1k
+
 * codes as voltages, for the measures
 vreset_code reset_code_v 0 {reset_code}
 vload_code load_code_v 0 {load_code}
