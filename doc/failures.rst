@@ -264,6 +264,21 @@ its well current, and the unit test that characterises the compiled model read
 an X well current 120 times too large. The model now drives XD, as M3 does, and X draws only its well
 current.
 
+Top bench stopping at a clock edge of the trim load
+---------------------------------------------------
+
+With trim_reg's gate netlist in the top bench, ngspice stopped with
+"timestep too small" at a clock edge of the load after the tones: at ff,
+70 C and 0.45 V with 2 ns edges (crossings), then at typical with 4 ns edges
+once the planted buffer and conveyor faults were applied, and at typical in a
+whole signoff run. The node named changed from run to run (ibias, a mirror
+node of CCII1, trim4), so no one node was at fault. The solver came to each
+edge on a 0.5 us step. A 0.2 us maximum step throughout cured it but made
+each run four times longer. A voltage source on a node of its own now puts a
+breakpoint every 0.1 us from just before the load to the end of the run, so
+the steps are short only there. The run at typical takes about 3 minutes
+(top bench, clean and with the replica fault, and at ff with 0.45 V).
+
 Open: noise at the slow corner
 ------------------------------
 
