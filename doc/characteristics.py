@@ -15,10 +15,12 @@ CONFIG = "signoff/ledgelowpass.toml"
 OUTPUT = ROOT / "doc" / "characteristics.rst"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_BENCHES = {"model"}
+# benches with no analog corner, which signoff marks as configured
+COMMAND_SOURCES = {"logic": "RTL and gate netlist", "flow": "routed layout"}
 NOT_RUN = "not run"
 
 # the run folder, not this word, tells which cells were extracted
-STATUS = re.compile(r"^(met|missed|measured) on the [\w ]+?( \(stretch\))?$")
+STATUS = re.compile(r"^(met|missed|measured)(?: on the [\w ]+?)?( \(stretch\))?$")
 
 
 class InputError(RuntimeError):
@@ -162,6 +164,11 @@ def source(row, run, netlist):
         return "model"
     if netlist == "layout":
         return "extracted"
+    if netlist == "configured":
+        bench = row["figure"].split(".")[0]
+        if bench not in COMMAND_SOURCES:
+            raise InputError(f"row {row['name']}: bench {bench} has no analog corner and no known source")
+        return COMMAND_SOURCES[bench]
     if netlist == "schematic":
         return "extracted" if run["extracted"] else "schematic"
     raise InputError(f"row {row['name']}: unknown netlist '{netlist}'")

@@ -131,6 +131,14 @@ class Sources(unittest.TestCase):
         with self.assertRaises(characteristics.InputError):
             characteristics.source(row, self.mix, "rc")
 
+    def test_benches_with_no_corner(self):
+        logic = {"name": "logic_bench", "figure": "logic.failures"}
+        flow = {"name": "flow_slack_slow", "figure": "flow.slack_slow_ns"}
+        self.assertEqual(characteristics.source(logic, self.mix, "configured"), "RTL and gate netlist")
+        self.assertEqual(characteristics.source(flow, self.mix, "configured"), "routed layout")
+        with self.assertRaises(characteristics.InputError):
+            characteristics.source({"name": "passband", "figure": "ac.gain_db"}, self.mix, "configured")
+
 
 class BadInputs(unittest.TestCase):
     def setUp(self):
@@ -202,6 +210,14 @@ class BadInputs(unittest.TestCase):
     def test_row_missing_from_table(self):
         self.edit("table.md", "| gain at 100 Hz |", "| gain at 1 kHz |")
         self.assertFails("not in the table")
+
+    def test_status_with_no_netlist(self):
+        self.edit("table.md", "| met on the schematic |\n| current", "| met |\n| current")
+        statuses = characteristics.read_statuses(self.folder)
+        self.assertEqual(statuses["gain at 100 Hz"], "met")
+        self.assertEqual(statuses["current from VDD"], "met")
+        self.edit("table.md", "| 280 | 280 | met on the schematic |", "| 280 | 280 | missed |")
+        self.assertEqual(characteristics.read_statuses(self.folder)["current from VDD"], "missed")
 
     def test_unread_status(self):
         self.edit("table.md", "| met on the schematic |\n| current", "| passed |\n| current")
