@@ -171,6 +171,15 @@ taken once, with no analog corner.
 Typical curves
 --------------
 
+The frequency response and the noise density come from the transistor run
+behind the table. The THD and cutoff curves come from the Verilog-A model,
+with each corner's conveyors fitted at that corner's own supply and
+temperature. Note that above 1 kHz the model leaves out part of the buffer's
+distortion, so its THD curve against frequency reads low there. The thd bench
+deck rerun by hand at 4 kHz gave -30.4 dB at typical, -35.7 dB at slow and
+-25.2 dB at fast on transistors, against -45.1, -45.9 and -41.0 dB on the
+model. The specification's THD row is held at 1 kHz only.
+
 .. include:: figures.rst
 
 .. figure:: ccii.png

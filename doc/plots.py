@@ -145,6 +145,19 @@ def thd_series(records):
     return series
 
 
+def thd_split(series, full_scale=FULL_SCALE_MVPP):
+    """Curves against amplitude (series with more than one amplitude) and, for each corner, against frequency at full scale."""
+    against_amplitude = {key: points for key, points in series.items() if len(points) > 1}
+    against_frequency = {}
+    for (corner, frequency), points in series.items():
+        for amplitude, thd in points:
+            if math.isclose(amplitude, full_scale):
+                against_frequency.setdefault(corner, []).append((frequency, thd))
+    for points in against_frequency.values():
+        points.sort()
+    return against_amplitude, against_frequency
+
+
 def cutoff_series(records):
     """Cutoff against code, one curve for each corner."""
     series = {}
@@ -218,16 +231,32 @@ def draw_noise(curves, corners, path):
 
 
 def draw_thd(series, corners, path):
-    figure, plot = axes("input amplitude (mVpp)", "THD, harmonics 2 to 9 (dB)")
-    frequencies = sorted({frequency for _, frequency in series})
-    for (name, frequency), points in sorted(series.items(), key=lambda item: list(corners).index(item[0][0])):
-        style = ["-", "--", ":", "-."][frequencies.index(frequency) % 4]
-        plot.plot([amplitude for amplitude, _ in points], [thd for _, thd in points], marker=".",
-                  color=colour(name, corners), linestyle=style,
-                  label=f"{process_label(name, corners[name])}, {frequency:g} Hz")
-    plot.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
-    plot.axvline(FULL_SCALE_MVPP, color="grey", linestyle=":", linewidth=0.8)
-    save(figure, plot, path)
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    pyplot.rcParams.update({"font.size": 8})
+    against_amplitude, against_frequency = thd_split(series)
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(SIZE_INCHES[0] * 1.6, SIZE_INCHES[1]), dpi=DPI,
+                                            sharey=True)
+    order = list(corners)
+    for (name, frequency), points in sorted(against_amplitude.items(), key=lambda item: order.index(item[0][0])):
+        left.plot([amplitude for amplitude, _ in points], [thd for _, thd in points], marker=".",
+                  color=colour(name, corners), label=f"{process_label(name, corners[name])}, {frequency:g} Hz")
+    for name, points in sorted(against_frequency.items(), key=lambda item: order.index(item[0])):
+        right.semilogx([frequency for frequency, _ in points], [thd for _, thd in points], marker=".",
+                       color=colour(name, corners), label=f"{process_label(name, corners[name])}, "
+                                                          f"{FULL_SCALE_MVPP:g} mVpp")
+    left.set_xlabel("input amplitude (mVpp)")
+    left.set_ylabel("THD, harmonics 2 to 9 (dB)")
+    left.axvline(FULL_SCALE_MVPP, color="grey", linestyle=":", linewidth=0.8)
+    right.set_xlabel("input frequency (Hz)")
+    for plot in (left, right):
+        plot.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
+        plot.grid(True, which="both", linewidth=0.3)
+        plot.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    pyplot.close(figure)
 
 
 def draw_cutoff(series, corners, path):
@@ -291,7 +320,7 @@ def figures(runs, records, output, corners, drawers=DRAWERS):
            lambda path: drawers["response"](captured["response"], corners, path))
     figure("noise_density", "Input-referred noise density at the three corners with the reset code", noise,
            lambda path: drawers["noise"](captured["noise"], corners, path))
-    figure("thd_amplitude", "THD against input amplitude", thd,
+    figure("thd_amplitude", "THD against input amplitude at 1 kHz and against frequency at 150 mVpp", thd,
            lambda path: drawers["thd"](captured["thd"], corners, path))
     figure("cutoff_codes", "Cutoff against trim code", cutoff,
            lambda path: drawers["cutoff"](captured["cutoff"], corners, path))

@@ -15,6 +15,7 @@ import plots
 CASES = Path(__file__).resolve().parent / "cases"
 CONFIG = "tests/cases/datasheet_config.toml"
 NAMES = ["frequency_response", "noise_density", "thd_amplitude", "cutoff_codes"]
+SIZES = {"thd_amplitude": (800, 320)}
 
 
 def png_size(path):
@@ -35,7 +36,7 @@ class Drawing(unittest.TestCase):
         self.assertEqual(status, 0)
         for name in NAMES:
             width, height = png_size(self.folder / f"{name}.png")
-            self.assertEqual((width, height), (500, 320), name)
+            self.assertEqual((width, height), SIZES.get(name, (500, 320)), name)
             self.assertLess((self.folder / f"{name}.png").stat().st_size, 100_000, name)
 
     def test_not_a_png(self):
