@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. Each finding below is a case that failed in the
 first plan, with the fix that the plan took and the bench or run that now
-covers it. Figures are from ``signoff sim signoff/ledgelowpass.toml BENCH``
+covers it. Figures are from ``signoff run signoff/ledgelowpass.toml``
 on this revision, with the filter conveyors and the bank extracted from their
 layouts and the buffer and bias cell from their schematics, at the reset code
 14 unless a row says otherwise. Corners are given as typical, slow and fast.
@@ -27,10 +27,10 @@ Findings on the plan
        and compensating it costs rejection at 16 kHz.
      - high
      - The buffer is a cell of its own (ccii_buffer) with 2 x 14 nA of output
-       current, a 24 nA pair and a 1.2 pF Miller capacitor. The function rows
+       current, a 29 nA pair and a 1.4 pF Miller capacitor. The function rows
        bound the rejection from below only.
-     - loop bench, pm_buffer 65.6, 65.7 and 67.1 deg. top bench, rejection
-       24.9 dB at typical. The step into 2 pF at slow has not been run.
+     - loop bench, pm_buffer 61.9, 62.7 and 63.5 deg. top bench, rejection
+       24.6 dB at typical. The step into 2 pF at slow has not been run.
    * - DR-2
      - With the buffer's Z joined to X, M4 drives OUT around the Tian probe,
        the probe reads (T/2)/(1+T/2) and pm_buffer can never be read.
@@ -69,9 +69,9 @@ Findings on the plan
      - high
      - Stage 1 at 16 nA a side in the filter conveyors with pair and mirror
        devices of 100 um2 or more.
-     - noise bench: 198.0, 208.1 and 196.9 uVrms. Missed at slow and
-       pending after three recorded attempts. The two filter conveyors
-       (172 uVrms together) and the buffer (111 uVrms) dominate at slow.
+     - noise bench: 191.4, 201.5 and 190.0 uVrms. Missed at slow and
+       pending after seven recorded attempts. The two filter conveyors
+       (172 uVrms together) and the buffer (99 uVrms) dominate at slow.
    * - DR-6
      - CCII1's 25 nA class-A sink is below the 26.4 nA peak X current at the
        low rppd corner and 70 C, so M3 cuts off and Z1 clips.
@@ -89,15 +89,15 @@ Findings on the plan
        node B (the Y and X wells of CCII1 and the Y well of the buffer, 0.84
        nA together) feeds R1. The fix raises VCM about 40 to 60 mV above
        VDD/2 and takes 6.5 um of well edge off node B (doc/failures.rst).
-     - thd bench: -53.8, -46.8 and -41.7 dB, extracted. The plan's -46 dB
+     - thd bench: -53.9, -46.0 and -41.6 dB, extracted. The plan's -46 dB
        is not reached at fast.
    * - DR-8
      - The supply budget had no room once the bias had four branches.
      - medium
      - Budget redone branch by branch, 254 nA at typical.
-     - top bench, 285.2 nA at typical, 5 % under the limit and above the
-       revised plan's 280 nA. The bias bench prints the branches of the
-       buffer and bias cell.
+     - top bench, 294.4 nA at typical, 2 % under the limit and above the
+       revised plan's 280 nA, after the buffer pair was raised for noise.
+       The bias bench prints the branches of the buffer and bias cell.
    * - DR-9
      - The cutoff budget left out the model's error, yet the code is picked
        on the model.
@@ -105,15 +105,15 @@ Findings on the plan
      - Model error budgeted at 1 %. The trim bench picks the code on the
        Verilog-A model filter, fitted to cell runs at 27 C and 0.5 V for the
        corner's process.
-     - model bench, row model_agreement: +0.06, +0.24 and -0.26 %, the model
+     - model bench, row model_agreement: +0.27, +0.25 and -0.05 %, the model
        filter against the extracted conveyors and bank at each corner's own
        supply and temperature, at the code that the model picks there (14, 3
        and 31). trim bench: the model picks 14, 5 and 29, the codes that the
-       transistors picked, so the cutoff row keeps -6.2 to +3.5 % and the
-       mismatch row -3.6 to +3.6 % (16 samples). The fault z_copy_wider (Z
+       transistors picked, and the cutoff row reads -6.4 to +3.0 % and the
+       mismatch row -3.9 to +3.2 % (16 samples). The fault z_copy_wider (Z
        copy M4 drawn 12 um against 10 um for M3) moves the fitted Z gain from
        1.00 to 1.19 and the model's pick at typical from 14 to 31, and the
-       top bench catches it (rejection 21.9 dB against 24.9 dB clean).
+       top bench catches it (rejection 21.5 dB against 24.6 dB clean).
    * - DR-10
      - With TRIM from a kit inverter, no run shows trim_reg delivering the
        reset code from power-up, and a late VDDD or an early RST_N release
