@@ -21,7 +21,9 @@ schematic, with estimated wire and well loads. trim_reg goes through the kit's
 stock OpenROAD flow, and its gate netlist drives TRIM in the whole-circuit
 bench from power-up.
 
-Every row of the specification is measured in CI. One binding row is missed
+Every row of the specification is measured in CI. The figures here and in the
+datasheet come from `signoff run signoff/ledgelowpass.toml` on this revision.
+One binding row is missed
 and stands in [signoff/pending](signoff/pending) with its best figure: input
 noise at the slow corner, 201.5 uVrms against 200 uVrms (noise bench,
 extracted conveyors and bank, reset code). Seven recorded attempts and the
