@@ -39,7 +39,7 @@ and passives and then sweeps the cutoff rows, and the bias bench sweeps the VCM 
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 3b0a1e9 by ``make crossings``, which runs
+The figures were made on revision 7f70632 by ``make crossings``, which runs
 
 ::
 
@@ -240,40 +240,40 @@ Fast and hot at low supply (fast_hot_low)
      - measured (stretch)
    * - top
      - supply_current
-     - 
+     - 289.5 nA
      - at the crossing
-     - 
-     - not measured (typical row only)
+     - at most 300
+     - met (typical row only)
    * - top
      - function_typical
-     - 
+     - 22.79 dB
      - at the crossing
-     - 
-     - not measured (typical row only)
+     - at least 22.9
+     - **missed** (typical row only)
    * - top
      - function
-     - 
+     - 22.79 dB
      - at the crossing
-     - 
-     - not measured
+     - at least 18
+     - met
    * - top
      - vcm_settled
-     - 
+     - 0 mV
      - at the crossing
-     - 
-     - not measured
+     - at most 2
+     - met
    * - top
      - trim_reset
-     - 
+     - 0
      - at the crossing
-     - 
-     - not measured
+     - at most 0
+     - met
    * - top
      - trim_load
-     - 
+     - 0
      - at the crossing
-     - 
-     - not measured
+     - at most 0
+     - met
    * - noise
      - noise
      - 194.9 uVrms
@@ -281,7 +281,7 @@ Fast and hot at low supply (fast_hot_low)
      - at most 200
      - met
 
-Missed here: thd at -39.29 dB. Runs that failed: top: row supply_current not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row function_typical not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row function not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row vcm_settled not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row trim_reset not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log; top: row trim_load not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.009015, timestep = 6.25e-19: trouble with node "trim4", run simulation(s) aborted and 1 more; see build/crossings/fast_hot_low/top/spec/top/fast_hot_low/run.log. The trim bench picked code 29.
+Missed here: thd at -39.29 dB. The trim bench picked code 29.
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------

@@ -334,13 +334,13 @@ Open: distortion at the hot crossings
 -------------------------------------
 
 The crossings (doc/crossings.rst, ``make crossings``) miss the THD limit by
-up to 0.8 dB where 70 C meets a low supply or worst-case passives: -39.2 dB
-at ff, 70 C and 0.45 V, -39.2 dB at ss, 70 C and 0.45 V, and -40.0 dB at ff
+up to 0.7 dB where 70 C meets a low supply or worst-case passives: -39.3 dB
+at ff, 70 C and 0.45 V, -39.3 dB at ss, 70 C and 0.45 V, and -39.9 dB at ff
 with wcs passives. At 0.45 V the raised VCM leaves CCII2's Z copy about
 100 mV, so its copy error adds to the well leakage, and wcs resistors raise
-R1 and with it the leakage's effect. Noise misses at the same three
-crossings (202 to 227 uVrms). These cases are listed and not mended in this
-revision.
+R1 and with it the leakage's effect. Noise misses at ss, 70 C and 0.45 V
+(219.1 uVrms) and at ff with wcs passives (218.6 uVrms). These cases are
+listed and not mended in this revision.
 
 Distortion missing from the model
 ---------------------------------
