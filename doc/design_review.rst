@@ -70,7 +70,7 @@ Findings on the plan
      - Stage 1 at 16 nA a side in the filter conveyors with pair and mirror
        devices of 100 um2 or more.
      - noise bench: 191.4, 201.5 and 190.0 uVrms. Missed at slow and
-       pending after seven recorded attempts. The two filter conveyors
+       pending after eight recorded attempts. The two filter conveyors
        (172 uVrms together) and the buffer (99 uVrms) dominate at slow.
    * - DR-6
      - CCII1's 25 nA class-A sink is below the 26.4 nA peak X current at the

@@ -297,7 +297,7 @@ carry the signal without gain ahead of them lead: CCII1's pair 84.7 uVrms
 and the buffer's pair 86.6 uVrms, then the buffer mirror 65.6, CCII2's class-A
 device and Z copy 57 each, and CCII1's 51 each. Below 300 Hz the whole
 circuit gives 80.5 of the 201 uVrms, so most of it is white noise near the
-band edge. Four more attempts were made, each on a scratch copy of the
+band edge. Five more attempts were made, each on a scratch copy of the
 cells, with the noise at slow from the schematic:
 
 4. Buffer mirror of the same W/L at four times the area (two 1.5 um by
@@ -320,6 +320,12 @@ cells, with the noise at slow from the schematic:
    4.6 mV in the last millisecond before the tones at slow. The filter
    mirrors at four times the area gave -1.4 uVrms and would need the drawn
    conveyor redrawn, for an extracted figure near 200.1 uVrms. Not kept.
+
+8. Replicas at half their current (M10 half as wide, M5 twice as long), to
+   free current for the pairs: the pair currents fell at slow (buffer pair
+   28.8 against 31.8 nA) and rose at typical, so with the filter mirrors of
+   attempt 7 the slow corner read 200.0 uVrms and the typical supply current
+   304.6 nA. Not kept.
 
 The noise row therefore stays pending at 201.5 uVrms at slow. The bench
 holds the reset code, at which the slow corner's cutoff is 23 % low

@@ -26,7 +26,7 @@ datasheet come from `signoff run signoff/ledgelowpass.toml` on this revision.
 One binding row is missed
 and stands in [signoff/pending](signoff/pending) with its best figure: input
 noise at the slow corner, 201.5 uVrms against 200 uVrms (noise bench,
-extracted conveyors and bank, reset code). Seven recorded attempts and the
+extracted conveyors and bank, reset code). Eight recorded attempts and the
 analysis are in [doc/failures.rst](doc/failures.rst). The stretch row at
 0.4 V misses at the slow corner (-22.2 %), where the code picked at
 0.5 V leaves the cutoff low.
