@@ -248,24 +248,34 @@ def read_table(path, columns, complex_values, rows=2):
 
 # fits
 
+def scan_exponential(voltage, current, slopes, with_line):
+    """Best slope of c [+ g v] + I0 exp(v/slope) over the slopes given, and I0 at v = 0.
+
+    The slope is scanned and the rest is linear least squares, with v shifted to its
+    largest value so that the exponential stays in range.
+    """
+    shift = numpy.max(voltage)
+    best = None
+    for slope in slopes:
+        columns = [numpy.ones_like(voltage)] + ([voltage - shift] if with_line else [])
+        basis = numpy.column_stack(columns + [numpy.exp((voltage - shift) / slope)])
+        solution, *_ = numpy.linalg.lstsq(basis, current, rcond=None)
+        residual = numpy.sum((basis @ solution - current) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, slope, solution[-1] * math.exp(-shift / slope))
+    return best[2], best[1]
+
+
 def fit_well(forward_v, current_a):
     """Saturation current and slope (volts per e-fold) of c + I0 exp(v/slope), by a scan of the slope."""
     forward_v = numpy.asarray(forward_v, float)
     current_a = numpy.asarray(current_a, float)
     if len(forward_v) < 3 or len(forward_v) != len(current_a):
         raise MeasurementError("a well fit needs at least three points")
-    best = None
-    for slope in numpy.geomspace(0.01, 0.3, 600):
-        shift = numpy.max(forward_v)
-        basis = numpy.column_stack([numpy.ones_like(forward_v), numpy.exp((forward_v - shift) / slope)])
-        solution, *_ = numpy.linalg.lstsq(basis, current_a, rcond=None)
-        residual = numpy.sum((basis @ solution - current_a) ** 2)
-        if best is None or residual < best[0]:
-            best = (residual, slope, solution[1] * math.exp(-shift / slope))
-    residual, slope, saturation = best
+    saturation, slope = scan_exponential(forward_v, current_a, numpy.geomspace(0.01, 0.3, 600), False)
     if not saturation > 0:
         raise MeasurementError("the well current does not grow with forward bias")
-    if slope in (0.01, 0.3) or math.isclose(slope, 0.01) or math.isclose(slope, 0.3):
+    if math.isclose(slope, 0.01) or math.isclose(slope, 0.3):
         raise MeasurementError(f"the well slope sits at the end of its search, {slope:.4g} V")
     return saturation, slope
 
@@ -283,25 +293,13 @@ def fit_cubic(offset_v, value):
 
 
 def fit_headroom(below_supply_v, current_a):
-    """Current I0 and slope of c + g v + I0 exp(v/slope), v the node's voltage less the supply.
-
-    The slope is scanned, the rest is linear least squares.
-    """
+    """Current I0 and slope of c + g v + I0 exp(v/slope), v the node's voltage less the supply."""
     below_supply_v = numpy.asarray(below_supply_v, float)
     current_a = numpy.asarray(current_a, float)
     if len(below_supply_v) < 6 or len(below_supply_v) != len(current_a) \
             or not numpy.all(numpy.isfinite(current_a)):
         raise MeasurementError("a headroom fit needs at least six finite points")
-    shift = numpy.max(below_supply_v)
-    best = None
-    for slope in numpy.geomspace(0.004, 0.2, 600):
-        basis = numpy.column_stack([numpy.ones_like(below_supply_v), below_supply_v - shift,
-                                    numpy.exp((below_supply_v - shift) / slope)])
-        solution, *_ = numpy.linalg.lstsq(basis, current_a, rcond=None)
-        residual = numpy.sum((basis @ solution - current_a) ** 2)
-        if best is None or residual < best[0]:
-            best = (residual, slope, solution[2] * math.exp(-shift / slope))
-    residual, slope, saturation = best
+    saturation, slope = scan_exponential(below_supply_v, current_a, numpy.geomspace(0.004, 0.2, 600), True)
     if not saturation > 0:
         raise MeasurementError("the Z current does not rise toward the supply")
     if math.isclose(slope, 0.004) or math.isclose(slope, 0.2):
