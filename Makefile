@@ -80,7 +80,7 @@ doc/%.png: build/layout/%.gds layout/snapshot.py
 	python3 layout/snapshot.py $< $@ 1400
 
 # main job: the whole circuit from power-up at the typical corner
-top: netlist
+top: netlist layout
 	signoff sim signoff/ledgelowpass.toml top --corner typical
 
 test: unit rules signoff
@@ -96,7 +96,7 @@ signoff: netlist layout
 	done
 
 # each short bench at the crossings of the specification's ranges, outside CI
-crossings: netlist
+crossings: netlist layout
 	python3 crossings/crossings.py
 
 # cutoff at every code and THD sweeps on the model at each corner, outside CI

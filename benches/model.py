@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import filter_model
 import trim
@@ -13,7 +13,7 @@ from filter_model import MeasurementError
 
 
 def run(header, netlists, folder, reset_file=None, levels=filter_model.LEVELS,
-        build=filter_model.build_model):
+        build=filter_model.build_model, bank=trim.BANK_NETLIST):
     folder = Path(folder)
     model_folder = folder / "model"
     model_netlists, parameters = build(header, netlists, model_folder)
@@ -23,7 +23,7 @@ def run(header, netlists, folder, reset_file=None, levels=filter_model.LEVELS,
         return filter_model.simulate(text, model_folder, f"model_code_{code}")
 
     reset_code = trim.read_reset_code() if reset_file is None else trim.read_reset_code(reset_file)
-    code, cutoffs = trim.pick(model_cutoff, reset_code)
+    code, cutoffs = trim.pick(model_cutoff, reset_code, trim.read_bank(bank))
     transistors = filter_model.simulate(filter_model.deck(header, netlists, code, levels), folder,
                                         f"transistors_code_{code}")
     return {
@@ -35,10 +35,10 @@ def run(header, netlists, folder, reset_file=None, levels=filter_model.LEVELS,
 
 
 def main(environ=os.environ, reset_file=None, levels=filter_model.LEVELS,
-         build=filter_model.build_model):
+         build=filter_model.build_model, bank=trim.BANK_NETLIST):
     try:
         result, parameters = run(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"].split(),
-                                 environ["SIGNOFF_DIR"], reset_file, levels, build)
+                                 environ["SIGNOFF_DIR"], reset_file, levels, build, bank)
     except (MeasurementError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import filter_model
 import trim
@@ -107,16 +107,7 @@ def thd_record(environ):
     header = environ["SIGNOFF_HEADER"]
     cells = environ["SIGNOFF_NETLIST"].split()
 
-    # production code: picked on the model at the pick point
-    pick_path = folder / "pick_header.spice"
-    pick_path.write_text(filter_model.pick_header(Path(header).read_text()))
-    pick_netlists, _ = filter_model.build_model(pick_path, cells, folder / "pick")
-
-    def measure(code):
-        return filter_model.simulate(filter_model.deck(pick_path, pick_netlists, code), folder / "pick",
-                                     f"pick_code_{code}")
-
-    code, _ = trim.pick(measure, trim.read_reset_code())
+    code, *_ = trim.production_pick(header, cells, folder / "pick")
 
     netlists, _ = filter_model.build_model(header, cells, folder / "model")
     points = [(amplitude, THD_FREQUENCY_HZ) for amplitude in AMPLITUDES_MVPP]

@@ -7,17 +7,18 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "cells"))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import filter_model
-import trim_array
 from filter_model import (FIXTURES, LEVELS, PICK_TEMP, PICK_VDD, TARGET_HZ, MeasurementError, deck,
                           error_pct, parse_cutoff, pick_header, simulate)
 
-FIXED_UNITS = trim_array.FIXED_UNITS
-LAST_CODE = 2**trim_array.BITS - 1
+# width of TRIM[4:0], checked against the bank's pins
+BITS = 5
+LAST_CODE = 2**BITS - 1
 RESET_FILE = ROOT / "rtl" / "trim_reg.sv"
+BANK_NETLIST = ROOT / "build" / "trim_array.spice"
+UNTRIMMED_RESPONSE = "untrimmed_response.dat"
 
 
 class RangeError(RuntimeError):
@@ -41,16 +42,47 @@ def read_reset_code(path=RESET_FILE):
     return code
 
 
-def law_cutoff(cutoff_hz, code, new_code):
-    return cutoff_hz * (FIXED_UNITS + code) / (FIXED_UNITS + new_code)
+def read_bank(path=BANK_NETLIST):
+    """Units of the fixed part of the sub-bank on A, counted in the bank's netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the bank netlist: {error}") from error
+    found = re.search(r"^\.subckt\s+trim_array\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise MeasurementError(f"no trim_array subcircuit in {path}")
+    pins = found.group(1).split()
+    bits = sum(1 for pin in pins if re.fullmatch(r"TRIM\d+", pin, re.I))
+    if bits != BITS:
+        raise MeasurementError(f"the bank in {path} has {bits} trim pins, the trim word {BITS} bits")
+
+    units = 0
+    for line in found.group(2).splitlines():
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != "cap_cmim":
+            continue
+        if {words[1].upper(), words[2].upper()} != {"A", "VSS"}:
+            continue
+        copies = [word for word in words[4:] if word.lower().startswith("m=")]
+        try:
+            units += int(copies[-1][2:]) if copies else 1
+        except ValueError as error:
+            raise MeasurementError(f"unreadable copy count in {path}: {line}") from error
+    if units == 0:
+        raise MeasurementError(f"no fixed cap_cmim units between A and VSS in {path}")
+    return units
 
 
-def law_code(cutoff_hz, code, target_hz=TARGET_HZ):
+def law_cutoff(cutoff_hz, code, new_code, fixed_units):
+    return cutoff_hz * (fixed_units + code) / (fixed_units + new_code)
+
+
+def law_code(cutoff_hz, code, fixed_units, target_hz=TARGET_HZ):
     return min(range(LAST_CODE + 1),
-               key=lambda new: abs(error_pct(law_cutoff(cutoff_hz, code, new), target_hz)))
+               key=lambda new: abs(error_pct(law_cutoff(cutoff_hz, code, new, fixed_units), target_hz)))
 
 
-def pick(measure, reset_code, target_hz=TARGET_HZ):
+def pick(measure, reset_code, fixed_units, target_hz=TARGET_HZ):
     """Code nearest the target, and the cutoff of every code that was simulated.
 
     The bank's law gives the first guess. The search then steps until the cutoff
@@ -63,7 +95,7 @@ def pick(measure, reset_code, target_hz=TARGET_HZ):
             cutoffs[code] = measure(code)
         return cutoffs[code]
 
-    code = law_code(cutoffs[reset_code], reset_code, target_hz)
+    code = law_code(cutoffs[reset_code], reset_code, fixed_units, target_hz)
     step = 1 if cutoff(code) > target_hz else -1
     while 0 <= code + step <= LAST_CODE:
         neighbour = code + step
@@ -85,39 +117,54 @@ def check_range(code):
                          "so the untrimmed cutoff may lie outside it")
 
 
-def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, build=filter_model.build_model):
-    folder = Path(folder)
-    reset_code = read_reset_code(reset_file)
-    text = Path(header).read_text()
-    moved = pick_header(text)
-    pick_path = folder / "pick_header.spice"
-    pick_path.write_text(moved)
+def production_pick(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, bank=BANK_NETLIST,
+                    build=filter_model.build_model):
+    """Code that production would load: the model characterised at 27 C and 0.5 V for the run's
+    process and passives, mismatch-free, and searched from the reset code.
 
-    # production pick: the model characterised at the pick point, mismatch-free
+    Returns the code, the reset code and the model's cutoff at every code that was simulated.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    reset_code = read_reset_code(reset_file)
+    fixed_units = read_bank(bank)
+    pick_path = folder / "pick_header.spice"
+    pick_path.write_text(pick_header(Path(header).read_text()))
+
     model_folder = folder / "model"
     model_netlists, _ = build(pick_path, netlists, model_folder)
 
     def measure(code):
         return simulate(deck(pick_path, model_netlists, code, levels), model_folder, f"pick_code_{code}")
 
-    code, cutoffs = pick(measure, reset_code)
+    code, cutoffs = pick(measure, reset_code, fixed_units)
+    return code, reset_code, cutoffs, fixed_units
+
+
+def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, bank=BANK_NETLIST,
+        build=filter_model.build_model):
+    folder = Path(folder)
+    code, reset_code, cutoffs, fixed_units = production_pick(header, netlists, folder, levels, reset_file,
+                                                             bank, build)
 
     cutoff = simulate(deck(header, netlists, code, levels), folder, f"code_{code}")
+    law = law_cutoff(cutoffs[reset_code], reset_code, code, fixed_units)
     result = {
         "code": code,
         "reset_code": reset_code,
         "pick_runs": len(cutoffs),
         "fc_model_untrimmed_error_pct": error_pct(cutoffs[reset_code]),
         "fc_pick_error_pct": error_pct(cutoffs[code]),
-        "pick_law_error_pct": 100.0 * (cutoffs[code] / law_cutoff(cutoffs[reset_code], reset_code, code) - 1.0),
+        "pick_law_error_pct": 100.0 * (cutoffs[code] / law - 1.0),
         "fc_khz": cutoff / 1000,
         "fc_error_pct": error_pct(cutoff),
     }
 
     # the spread before trim, on transistors, where the run is the pick point
-    if moved == text:
-        untrimmed = cutoff if code == reset_code else simulate(
-            deck(header, netlists, reset_code, levels), folder, f"code_{reset_code}")
+    text = Path(header).read_text()
+    if pick_header(text) == text:
+        untrimmed = simulate(deck(header, netlists, reset_code, levels, response=UNTRIMMED_RESPONSE), folder,
+                             f"untrimmed_code_{reset_code}")
         result["fc_untrimmed_khz"] = untrimmed / 1000
         result["fc_untrimmed_error_pct"] = error_pct(untrimmed)
     return result
@@ -126,10 +173,11 @@ def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, build=fi
 FORMATS = {"code": "d", "reset_code": "d", "pick_runs": "d", "fc_khz": ".5g", "fc_untrimmed_khz": ".5g"}
 
 
-def main(environ=os.environ, levels=LEVELS, reset_file=RESET_FILE, build=filter_model.build_model):
+def main(environ=os.environ, levels=LEVELS, reset_file=RESET_FILE, bank=BANK_NETLIST,
+         build=filter_model.build_model):
     try:
         result = run(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"].split(),
-                     environ["SIGNOFF_DIR"], levels, reset_file, build)
+                     environ["SIGNOFF_DIR"], levels, reset_file, bank, build)
     except (MeasurementError, KeyError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -26,6 +26,9 @@ BENCHES = ["ac", "thd", "swing", "loop", "bias", "trim", "top", "noise"]
 LONGEST_FIRST = ["top", "trim", "thd", "swing", "bias", "loop", "ac", "noise"]
 AT_ONCE = 3
 
+# benches that run the production pick and print the code that they used
+PICKING = ["trim", "ac", "noise", "thd"]
+
 ROW = re.compile(r"^row (\w+), (met|missed|measured) on the ([\w ]+?): (\S+)(?: ([^(]*?))? "
                  r"\(([^)]*)\) at (.+?)(?:; (.+))?$")
 UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
@@ -87,7 +90,7 @@ def run_one(corner, bench, runner=subprocess.run):
     rows, failures = parse_run(output, corner)
     if result.returncode not in (0, 1):
         failures.append(f"signoff sim exited with {result.returncode}")
-    return {"rows": rows, "failures": failures, "codes": trim_codes(output) if bench == "trim" else []}
+    return {"rows": rows, "failures": failures, "codes": trim_codes(output, bench) if bench in PICKING else []}
 
 
 def run_all(runner=subprocess.run, crossings=CROSSINGS, benches=BENCHES):
@@ -155,9 +158,11 @@ def summary(results, corner, config_rows, benches=BENCHES):
         sentences.append("No row that holds at every corner is missed here.")
     if failures:
         sentences.append("Runs that failed: " + "; ".join(failures) + ".")
-    codes = results.get((corner, "trim"), {}).get("codes", [])
-    if codes:
-        sentences.append(f"The trim bench picked code {', '.join(map(str, codes))}.")
+    picked = [(bench, results[(corner, bench)]["codes"]) for bench in benches
+              if results.get((corner, bench), {}).get("codes")]
+    if picked:
+        sentences.append("Codes picked at 27 C and 0.5 V for this process and passives: "
+                         + ", ".join(f"{', '.join(map(str, codes))} ({bench})" for bench, codes in picked) + ".")
     return " ".join(sentences)
 
 
@@ -194,8 +199,10 @@ def document(results, corners, config_rows, revision_text, crossings=CROSSINGS, 
     lines += [
         "",
         "Each bench runs at the crossing's own supply and temperature, except where its rows",
-        "sweep them: the trim bench picks its code at 27 C and 0.5 V for the crossing's process",
-        "and passives and then sweeps the cutoff rows, and the bias bench sweeps the VCM row.",
+        "sweep them: the trim bench sweeps the cutoff rows and the bias bench sweeps the VCM row.",
+        "The trim, ac, noise and thd benches pick their code on the model at 27 C and 0.5 V for",
+        "the crossing's process and passives, as production would, and run at it. The top bench",
+        "keeps the reset code.",
         "Mismatch rows are left out. Rows that the sign-off holds at typical only are judged",
         "here too, and are marked so. A miss is in bold.",
         "",

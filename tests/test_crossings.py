@@ -110,7 +110,21 @@ class WholeDocument(unittest.TestCase):
 
     def test_stretch_and_code(self):
         self.assertIn("met (stretch)", self.text)
-        self.assertIn("The trim bench picked code 23.", self.text)
+        self.assertIn("Codes picked at 27 C and 0.5 V for this process and passives: 23 (trim).", self.text)
+
+    def test_codes_of_each_picking_bench(self):
+        thd = ("thd slow: code=5, reset_code=14, thd_db=-46.3\n"
+               "row thd, met on the schematic: -46.3 dB (at most -40) at slow\n")
+        trim = TRIM_MET.replace("fast_hot_low", "slow").replace("code=23", "code=6")
+        results = crossings.run_all(fake_runner({("slow", "thd"): (thd, 0), ("slow", "trim"): (trim, 0)}),
+                                    [("slow", "Slow and cold")], ["thd", "trim"])
+        self.assertEqual(results[("slow", "thd")]["codes"], [5])
+        self.assertIn("passives: 5 (thd), 6 (trim).", crossings.summary(results, "slow", self.rows, ["thd", "trim"]))
+
+    def test_top_codes_not_read(self):
+        output = "top slow: code=14, rejection_db=20\nrow function, met on the schematic: 20 dB (at least 18) at slow\n"
+        results = crossings.run_all(fake_runner({("slow", "top"): (output, 0)}), [("slow", "Slow and cold")], ["top"])
+        self.assertEqual(results[("slow", "top")]["codes"], [])
 
     def test_typical_row_not_counted(self):
         output = "row function_typical, missed on the schematic: 20.5 dB (at least 22.9) at slow\n"

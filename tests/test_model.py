@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import filter_model
 import model
@@ -399,7 +400,8 @@ def model_run(build, section="tt"):
         environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN), "SIGNOFF_DIR": folder}
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = model.main(environ, reset_file=CASES / "trim_reg_reset_12.sv", levels=[], build=build)
+            status = model.main(environ, reset_file=CASES / "trim_reg_reset_12.sv", levels=[], build=build,
+                                bank=CASES / "stand_in_bank.spice")
         values = {}
         for line in output.getvalue().splitlines():
             name, equals, value = line.partition(" = ")

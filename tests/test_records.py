@@ -13,6 +13,7 @@ import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "records"))
 
 import model_records

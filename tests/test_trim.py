@@ -9,12 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import trim
 
-# the cases are worked for the stand-in's bank of 34 fixed units and reset code 12,
-# not for the product's bank, so the law is pinned to it
-trim.FIXED_UNITS = 34
-
 CASES = Path(__file__).resolve().parent / "cases"
 STAND_IN = CASES / "trimmed_lowpass.spice"
+
+# the cases are worked for the stand-in's bank of 34 fixed units and reset code 12
+STAND_IN_BANK = CASES / "stand_in_bank.spice"
+STAND_IN_UNITS = 34
 
 
 def cutoff_of(netlist, params="", code=None):
@@ -35,7 +35,7 @@ def bank_law(untrimmed_hz, reset_code=12, extra_units=0):
 
     def measure(code):
         calls.append(code)
-        units = trim.FIXED_UNITS + extra_units
+        units = STAND_IN_UNITS + extra_units
         return untrimmed_hz * (units + reset_code) / (units + code)
 
     return measure, calls
@@ -73,7 +73,8 @@ def whole_run(section, vdd=0.5, temp=27, extra="", build=None):
                    "SIGNOFF_DIR": folder}
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = trim.main(environ, levels=[], reset_file=CASES / "trim_reg_reset_12.sv", build=build)
+            status = trim.main(environ, levels=[], reset_file=CASES / "trim_reg_reset_12.sv", bank=STAND_IN_BANK,
+                               build=build)
         files = sorted(path.name for path in Path(folder).iterdir())
         return status, output.getvalue(), errors.getvalue(), files
 
@@ -102,7 +103,7 @@ class CodeReachesBank(unittest.TestCase):
     def test_each_bit_follows_law(self):
         for code in (0, 1, 2, 4, 8, 16, 31):
             with self.subTest(code=code):
-                expected = 4000 * 46 / (trim.FIXED_UNITS + code)
+                expected = 4000 * 46 / (STAND_IN_UNITS + code)
                 self.assertAlmostEqual(cutoff_of(STAND_IN, "f46=4000", code) / expected, 1.0, delta=0.002)
 
 
@@ -173,58 +174,107 @@ class ResetCode(unittest.TestCase):
             self.read("localparam logic [4:0] RESET_CODE = 5'd32;\n")
 
 
+class BankCount(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "trim_array.spice"
+            path.write_text(text)
+            return trim.read_bank(path)
+
+    def bank(self, lines, pins="A B TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VSS"):
+        return self.read(f".subckt trim_array {pins}\n" + "".join(f"{line}\n" for line in lines) + ".ends\n")
+
+    def test_stand_in(self):
+        self.assertEqual(trim.read_bank(STAND_IN_BANK), 34)
+
+    def test_copies_and_instances_alike(self):
+        unit = "A VSS cap_cmim w=8.87u l=8.87u"
+        copied = self.bank([f"XCF {unit} m=30"])
+        separate = self.bank([f"XCF[{n}] {unit} m=1" for n in range(30)])
+        self.assertEqual((copied, separate), (30, 30))
+
+    def test_switched_and_b_units_left_out(self):
+        self.assertEqual(self.bank(["XCF A VSS cap_cmim w=8.87u l=8.87u m=2",
+                                    "XC0 A BP0 cap_cmim w=8.87u l=8.87u m=16",
+                                    "XCB B VSS cap_cmim w=8.87u l=8.87u m=60"]), 2)
+
+    def test_extracted_names(self):
+        self.assertEqual(self.bank(["X7 A VSS cap_cmim l=8.87u w=8.87u", "X8 VSS VSS cap_cmim l=8.87u w=8.87u",
+                                    "X9 VSS A cap_cmim l=8.87u w=8.87u"]), 2)
+
+    def test_missing_file(self):
+        with self.assertRaises(trim.MeasurementError):
+            trim.read_bank(CASES / "missing.spice")
+
+    def test_no_bank(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.read(".subckt other A VSS\nXCF A VSS cap_cmim w=8.87u l=8.87u m=30\n.ends\n")
+
+    def test_four_bits(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.bank(["XCF A VSS cap_cmim w=8.87u l=8.87u m=30"], pins="A B TRIM3 TRIM2 TRIM1 TRIM0 VSS")
+
+    def test_no_fixed_units(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.bank(["XC0 A BP0 cap_cmim w=8.87u l=8.87u m=16"])
+
+    def test_garbled_copies(self):
+        with self.assertRaises(trim.MeasurementError):
+            self.bank(["XCF A VSS cap_cmim w=8.87u l=8.87u m=3o"])
+
+
 class PickByLaw(unittest.TestCase):
     def test_cutoff_high_takes_more_units(self):
         # code 16 gives +1.2 %, code 17 gives -0.78 %
         measure, calls = bank_law(4400)
-        code, cutoffs = trim.pick(measure, 12)
+        code, cutoffs = trim.pick(measure, 12, STAND_IN_UNITS)
         self.assertEqual(code, 17)
         self.assertLessEqual(len(calls), 4)
 
     def test_cutoff_low_takes_fewer_units(self):
         # code 7 gives +0.98 %, code 8 gives -1.43 %
         measure, calls = bank_law(3600)
-        code, cutoffs = trim.pick(measure, 12)
+        code, cutoffs = trim.pick(measure, 12, STAND_IN_UNITS)
         self.assertEqual(code, 7)
         self.assertLessEqual(len(calls), 4)
 
     def test_centred_stays(self):
         measure, calls = bank_law(4000)
-        self.assertEqual(trim.pick(measure, 12)[0], 12)
+        self.assertEqual(trim.pick(measure, 12, STAND_IN_UNITS)[0], 12)
 
     def test_law_off_high(self):
         # the law guesses 17, the bank with 20 more fixed units needs 19 (-0.55 %, code 18 +0.83 %)
         measure, calls = bank_law(4400, extra_units=20)
-        code, cutoffs = trim.pick(measure, 12)
+        code, cutoffs = trim.pick(measure, 12, STAND_IN_UNITS)
         self.assertEqual(code, 19)
         self.assertIn(17, calls)
 
     def test_law_off_low(self):
         # the law guesses 7, the bank with 20 more fixed units needs 5 (+0.68 %, code 6 -1.0 %)
         measure, calls = bank_law(3600, extra_units=20)
-        code, cutoffs = trim.pick(measure, 12)
+        code, cutoffs = trim.pick(measure, 12, STAND_IN_UNITS)
         self.assertEqual(code, 5)
 
     def test_cutoffs_are_measured(self):
         measure, calls = bank_law(4400)
-        code, cutoffs = trim.pick(measure, 12)
+        code, cutoffs = trim.pick(measure, 12, STAND_IN_UNITS)
         self.assertEqual(sorted(cutoffs), sorted(set(calls)))
         self.assertAlmostEqual(cutoffs[code], 4400 * 46 / 51)
 
     def test_from_other_reset_code(self):
         measure, calls = bank_law(4400 * 46 / 39, reset_code=5)
-        self.assertEqual(trim.pick(measure, 5)[0], 17)
+        self.assertEqual(trim.pick(measure, 5, STAND_IN_UNITS)[0], 17)
 
     def test_top_end(self):
         measure, calls = bank_law(6000)
-        code = trim.pick(measure, 12)[0]
+        code = trim.pick(measure, 12, STAND_IN_UNITS)[0]
         self.assertEqual(code, 31)
         with self.assertRaises(trim.RangeError):
             trim.check_range(code)
 
     def test_bottom_end(self):
         measure, calls = bank_law(2800)
-        code = trim.pick(measure, 12)[0]
+        code = trim.pick(measure, 12, STAND_IN_UNITS)[0]
         self.assertEqual(code, 0)
         with self.assertRaises(trim.RangeError):
             trim.check_range(code)
@@ -238,7 +288,7 @@ class PickByLaw(unittest.TestCase):
             return 4400 * (34 + code) / 46
 
         with self.assertRaises(trim.MeasurementError):
-            trim.pick(measure, 12)
+            trim.pick(measure, 12, STAND_IN_UNITS)
 
     def test_failed_run(self):
         def measure(code):
@@ -247,7 +297,7 @@ class PickByLaw(unittest.TestCase):
             return 4400.0
 
         with self.assertRaises(trim.MeasurementError):
-            trim.pick(measure, 12)
+            trim.pick(measure, 12, STAND_IN_UNITS)
 
 
 class PickHeader(unittest.TestCase):
@@ -309,7 +359,8 @@ class WholeRun(unittest.TestCase):
         self.assertIn("model", output)
         self.assertIn("transistors", output)
         self.assertIn("code_17.sp", files)
-        self.assertIn("code_12.sp", files)
+        self.assertIn("untrimmed_code_12.sp", files)
+        self.assertIn("untrimmed_response.dat", files)
 
     def test_pick_at_half_volt_applied_at_low_supply(self):
         status, output, errors, files = whole_run("tt", vdd=0.45, temp=70)
@@ -320,6 +371,7 @@ class WholeRun(unittest.TestCase):
         self.assertAlmostEqual(values["fc_model_untrimmed_error_pct"], 10.0, delta=0.1)
         self.assertNotIn("fc_untrimmed_error_pct", values)
         self.assertIn("code_17.sp", files)
+        self.assertNotIn("untrimmed_response.dat", files)
 
     def test_model_high_picks_more_units(self):
         # the model reads 4620 Hz at code 12 and picks 19 (+0.25 %, code 20 -1.6 %); the transistors

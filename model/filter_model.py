@@ -79,7 +79,8 @@ def pick_header(text):
 
 # filter cutoff
 
-def deck(header, netlists, code, levels=LEVELS, fixtures=FIXTURES):
+def deck(header, netlists, code, levels=LEVELS, fixtures=FIXTURES, response=None):
+    """Cutoff run at one code; with response, the output in dB is written to that file too."""
     includes = [header, *netlists, *levels, *fixtures]
     lines = ["ledgelowpass cutoff at one trim code"]
     lines += [f".include {path}" for path in includes]
@@ -98,6 +99,7 @@ def deck(header, netlists, code, levels=LEVELS, fixtures=FIXTURES):
         "run",
         "let relative = vdb(out) - vdb(out)[0]",
         "meas ac fc_hz when relative=-3.0103 cross=1",
+        *([f"wrdata {response} vdb(out)"] if response else []),
         ".endc",
         ".end",
     ]
