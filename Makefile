@@ -12,7 +12,7 @@ STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 all: netlist
 
-netlist: $(NETLISTS) spice/lpf_core.spice build/trim_reset.inc build/trim_reg.spice build/trim_reg.v
+netlist: $(NETLISTS) build/trim_reset.inc build/trim_reg.spice build/trim_reg.v
 
 # xschem writes a top schematic as a commented subcircuit; the sed turns it into a real one
 build/%.spice: cells/%.sch | build/.xschem
@@ -20,18 +20,6 @@ build/%.spice: cells/%.sch | build/.xschem
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/$*.spice > $@
-
-spice/lpf_core.spice: spice/lpf_core.py
-	python3 $< > $@
-
-cells/trim_array.sch: cells/trim_array.py
-	python3 $< > $@
-
-cells/ccii.sch cells/ccii_buffer.sch: cells/%.sch: cells/ccii.py cells/schematic.py
-	python3 $< $* > $@
-
-cells/bias.sch: cells/bias.py cells/schematic.py
-	python3 $< > $@
 
 # trim register: the reset code for the benches and the gate netlist for the top bench
 build/trim_reset.inc: rtl/trim_reg.sv benches/trim_reset.py benches/trim.py

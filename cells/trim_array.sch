@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {trim_array, typed out by cells/trim_array.py} -600 -700 0 0 0.4 0.4 {}
+T {trim bank, three equal sub-banks of cap_cmim units on one trim code} -600 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -560 0 0 {name=p1 lab=A}
 C {iopin.sym} -560 -520 0 0 {name=p2 lab=B}
 C {ipin.sym} -560 -480 0 0 {name=p3 lab=TRIM4}

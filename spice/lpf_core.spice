@@ -1,4 +1,4 @@
-* lpf_core, typed out by spice/lpf_core.py
+* lpf_core: the two filter conveyors, their rppd chains and the trim bank
 * Y1, X1, XD1, X2 and XD2 are pins so that the loop bench can open each follower
 
 .subckt lpf_core IN A B Y1 X1 XD1 X2 XD2 VCM VBN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
