@@ -4,151 +4,209 @@ K {}
 V {}
 S {}
 E {}
-T {trim bank, three equal sub-banks of cap_cmim units on one trim code} -600 -700 0 0 0.4 0.4 {}
-C {iopin.sym} -560 -560 0 0 {name=p1 lab=A}
-C {iopin.sym} -560 -520 0 0 {name=p2 lab=B}
-C {ipin.sym} -560 -480 0 0 {name=p3 lab=TRIM4}
-C {ipin.sym} -560 -440 0 0 {name=p4 lab=TRIM3}
-C {ipin.sym} -560 -400 0 0 {name=p5 lab=TRIM2}
-C {ipin.sym} -560 -360 0 0 {name=p6 lab=TRIM1}
-C {ipin.sym} -560 -320 0 0 {name=p7 lab=TRIM0}
-C {iopin.sym} -560 -280 0 0 {name=p8 lab=VSS}
+T {trim bank, three equal sub-banks of cap_cmim units on one trim code} -100 -560 0 0 0.4 0.4 {}
 T {unit 8.87 um square, fixed part 30 units,
 so codes 0 to 31 give 30 to 61 units a sub-bank,
-a range that covers the measured spread of the cutoff before trim} -560 -100 0 0 0.2 0.2 {}
+a range that covers the measured spread of the cutoff before trim} -100 -480 0 0 0.2 0.2 {}
 T {thick-oxide switches, because the lv device leaks
-below 0.4 Gohm when off at ff and 70 C} -560 -20 0 0 0.2 0.2 {}
+below 0.4 Gohm when off at ff and 70 C} -100 -380 0 0 0.2 0.2 {}
 T {drawn by layout/trim_array.tcl, whose extraction gives the wire loads;
-the dummy ring has both plates on VSS and is left out here} -560 40 0 0 0.2 0.2 {}
-T {sub-bank 1 on A} 0 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1_F model=cap_cmim w=8.87u l=8.87u m=30 spiceprefix=X}
-C {lab_pin.sym} 0 170 0 1 {name=l1 lab=A}
-C {lab_pin.sym} 0 230 0 1 {name=l2 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 170 0 1 {name=l3 lab=A}
-C {lab_pin.sym} 400 230 0 1 {name=l4 lab=BP1_0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 340 0 0 {name=M1_0 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 360 340 0 0 {name=l5 lab=TRIM0}
-C {lab_pin.sym} 400 310 0 1 {name=l6 lab=BP1_0}
-C {lab_pin.sym} 400 370 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 400 340 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=C1_1 model=cap_cmim w=8.87u l=8.87u m=2 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 1 {name=l9 lab=A}
-C {lab_pin.sym} 800 230 0 1 {name=l10 lab=BP1_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 340 0 0 {name=M1_1 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 340 0 0 {name=l11 lab=TRIM1}
-C {lab_pin.sym} 800 310 0 1 {name=l12 lab=BP1_1}
-C {lab_pin.sym} 800 370 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 800 340 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C1_2 model=cap_cmim w=8.87u l=8.87u m=4 spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 1 {name=l15 lab=A}
-C {lab_pin.sym} 1200 230 0 1 {name=l16 lab=BP1_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 340 0 0 {name=M1_2 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 340 0 0 {name=l17 lab=TRIM2}
-C {lab_pin.sym} 1200 310 0 1 {name=l18 lab=BP1_2}
-C {lab_pin.sym} 1200 370 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1200 340 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C1_3 model=cap_cmim w=8.87u l=8.87u m=8 spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 1 {name=l21 lab=A}
-C {lab_pin.sym} 1600 230 0 1 {name=l22 lab=BP1_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 340 0 0 {name=M1_3 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 340 0 0 {name=l23 lab=TRIM3}
-C {lab_pin.sym} 1600 310 0 1 {name=l24 lab=BP1_3}
-C {lab_pin.sym} 1600 370 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 1600 340 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=C1_4 model=cap_cmim w=8.87u l=8.87u m=16 spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 1 {name=l27 lab=A}
-C {lab_pin.sym} 2000 230 0 1 {name=l28 lab=BP1_4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 340 0 0 {name=M1_4 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1960 340 0 0 {name=l29 lab=TRIM4}
-C {lab_pin.sym} 2000 310 0 1 {name=l30 lab=BP1_4}
-C {lab_pin.sym} 2000 370 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 2000 340 0 1 {name=l32 lab=VSS}
-T {sub-bank 2 on B} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C2_F model=cap_cmim w=8.87u l=8.87u m=30 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 1 {name=l33 lab=B}
-C {lab_pin.sym} 0 830 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C2_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 770 0 1 {name=l35 lab=B}
-C {lab_pin.sym} 400 830 0 1 {name=l36 lab=BP2_0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 940 0 0 {name=M2_0 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 360 940 0 0 {name=l37 lab=TRIM0}
-C {lab_pin.sym} 400 910 0 1 {name=l38 lab=BP2_0}
-C {lab_pin.sym} 400 970 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 400 940 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C2_1 model=cap_cmim w=8.87u l=8.87u m=2 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=l41 lab=B}
-C {lab_pin.sym} 800 830 0 1 {name=l42 lab=BP2_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 940 0 0 {name=M2_1 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 940 0 0 {name=l43 lab=TRIM1}
-C {lab_pin.sym} 800 910 0 1 {name=l44 lab=BP2_1}
-C {lab_pin.sym} 800 970 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 800 940 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C2_2 model=cap_cmim w=8.87u l=8.87u m=4 spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 1 {name=l47 lab=B}
-C {lab_pin.sym} 1200 830 0 1 {name=l48 lab=BP2_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 940 0 0 {name=M2_2 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 940 0 0 {name=l49 lab=TRIM2}
-C {lab_pin.sym} 1200 910 0 1 {name=l50 lab=BP2_2}
-C {lab_pin.sym} 1200 970 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 1200 940 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 800 0 0 {name=C2_3 model=cap_cmim w=8.87u l=8.87u m=8 spiceprefix=X}
-C {lab_pin.sym} 1600 770 0 1 {name=l53 lab=B}
-C {lab_pin.sym} 1600 830 0 1 {name=l54 lab=BP2_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 940 0 0 {name=M2_3 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 940 0 0 {name=l55 lab=TRIM3}
-C {lab_pin.sym} 1600 910 0 1 {name=l56 lab=BP2_3}
-C {lab_pin.sym} 1600 970 0 1 {name=l57 lab=VSS}
-C {lab_pin.sym} 1600 940 0 1 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=C2_4 model=cap_cmim w=8.87u l=8.87u m=16 spiceprefix=X}
-C {lab_pin.sym} 2000 770 0 1 {name=l59 lab=B}
-C {lab_pin.sym} 2000 830 0 1 {name=l60 lab=BP2_4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 940 0 0 {name=M2_4 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1960 940 0 0 {name=l61 lab=TRIM4}
-C {lab_pin.sym} 2000 910 0 1 {name=l62 lab=BP2_4}
-C {lab_pin.sym} 2000 970 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 2000 940 0 1 {name=l64 lab=VSS}
-T {sub-bank 3 on B} 0 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=C3_F model=cap_cmim w=8.87u l=8.87u m=30 spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 1 {name=l65 lab=B}
-C {lab_pin.sym} 0 1430 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 1400 0 0 {name=C3_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1370 0 1 {name=l67 lab=B}
-C {lab_pin.sym} 400 1430 0 1 {name=l68 lab=BP3_0}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 1540 0 0 {name=M3_0 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 360 1540 0 0 {name=l69 lab=TRIM0}
-C {lab_pin.sym} 400 1510 0 1 {name=l70 lab=BP3_0}
-C {lab_pin.sym} 400 1570 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 400 1540 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 1400 0 0 {name=C3_1 model=cap_cmim w=8.87u l=8.87u m=2 spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 1 {name=l73 lab=B}
-C {lab_pin.sym} 800 1430 0 1 {name=l74 lab=BP3_1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 1540 0 0 {name=M3_1 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 760 1540 0 0 {name=l75 lab=TRIM1}
-C {lab_pin.sym} 800 1510 0 1 {name=l76 lab=BP3_1}
-C {lab_pin.sym} 800 1570 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 800 1540 0 1 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 1400 0 0 {name=C3_2 model=cap_cmim w=8.87u l=8.87u m=4 spiceprefix=X}
-C {lab_pin.sym} 1200 1370 0 1 {name=l79 lab=B}
-C {lab_pin.sym} 1200 1430 0 1 {name=l80 lab=BP3_2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1180 1540 0 0 {name=M3_2 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 1540 0 0 {name=l81 lab=TRIM2}
-C {lab_pin.sym} 1200 1510 0 1 {name=l82 lab=BP3_2}
-C {lab_pin.sym} 1200 1570 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1200 1540 0 1 {name=l84 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=C3_3 model=cap_cmim w=8.87u l=8.87u m=8 spiceprefix=X}
-C {lab_pin.sym} 1600 1370 0 1 {name=l85 lab=B}
-C {lab_pin.sym} 1600 1430 0 1 {name=l86 lab=BP3_3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 1540 0 0 {name=M3_3 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1540 0 0 {name=l87 lab=TRIM3}
-C {lab_pin.sym} 1600 1510 0 1 {name=l88 lab=BP3_3}
-C {lab_pin.sym} 1600 1570 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 1600 1540 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 1400 0 0 {name=C3_4 model=cap_cmim w=8.87u l=8.87u m=16 spiceprefix=X}
-C {lab_pin.sym} 2000 1370 0 1 {name=l91 lab=B}
-C {lab_pin.sym} 2000 1430 0 1 {name=l92 lab=BP3_4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1980 1540 0 0 {name=M3_4 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
-C {lab_pin.sym} 1960 1540 0 0 {name=l93 lab=TRIM4}
-C {lab_pin.sym} 2000 1510 0 1 {name=l94 lab=BP3_4}
-C {lab_pin.sym} 2000 1570 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2000 1540 0 1 {name=l96 lab=VSS}
+the dummy ring has both plates on VSS and is left out here} -100 -300 0 0 0.2 0.2 {}
+C {iopin.sym} -100 0 0 1 {name=p1 lab=A}
+C {iopin.sym} -100 300 0 1 {name=p2 lab=B}
+C {ipin.sym} 3700 970 0 0 {name=p3 lab=TRIM4}
+C {ipin.sym} 2800 970 0 0 {name=p4 lab=TRIM3}
+C {ipin.sym} 1900 970 0 0 {name=p5 lab=TRIM2}
+C {ipin.sym} 1000 970 0 0 {name=p6 lab=TRIM1}
+C {ipin.sym} 100 970 0 0 {name=p7 lab=TRIM0}
+C {iopin.sym} -100 1100 0 1 {name=p8 lab=VSS}
+T {sub-bank 1 on A} 200 -50 0 0 0.3 0.3 {}
+N -100 0 5300 0 {}
+N 200 0 200 50 {}
+N 1100 0 1100 50 {}
+N 2000 0 2000 50 {}
+N 2900 0 2900 50 {}
+N 3800 0 3800 50 {}
+N 5300 0 5300 50 {}
+C {sg13g2_pr/cap_cmim.sym} 200 80 0 0 {name=C1_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {1 unit, bit 0; 8.87 um, 0.11 % mismatch} 215 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 80 0 0 {name=C1_1[1:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {2 units, bit 1; 8.87 um, 0.11 % mismatch} 1115 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 80 0 0 {name=C1_2[3:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {4 units, bit 2; 8.87 um, 0.11 % mismatch} 2015 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 80 0 0 {name=C1_3[7:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {8 units, bit 3; 8.87 um, 0.11 % mismatch} 2915 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3800 80 0 0 {name=C1_4[15:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {16 units, bit 4; 8.87 um, 0.11 % mismatch} 3815 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5300 80 0 0 {name=C1_F[29:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {30 units, so codes 0 to 31 give 30 to 61} 5315 120 0 0 0.2 0.2 {}
+N 200 110 200 820 {}
+N 1100 110 1100 820 {}
+N 2000 110 2000 820 {}
+N 2900 110 2900 820 {}
+N 3800 110 3800 820 {}
+N 5300 110 5300 1100 {}
+T {sub-bank 2 on B} 500 250 0 0 0.3 0.3 {}
+N -100 300 5000 300 {}
+N 0 300 0 600 {}
+N 500 300 500 350 {}
+N 1400 300 1400 350 {}
+N 2300 300 2300 350 {}
+N 3200 300 3200 350 {}
+N 4100 300 4100 350 {}
+N 5000 300 5000 350 {}
+C {sg13g2_pr/cap_cmim.sym} 500 380 0 0 {name=C2_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {1 unit, bit 0; 8.87 um, 0.11 % mismatch} 515 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 380 0 0 {name=C2_1[1:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {2 units, bit 1; 8.87 um, 0.11 % mismatch} 1415 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=C2_2[3:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {4 units, bit 2; 8.87 um, 0.11 % mismatch} 2315 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 380 0 0 {name=C2_3[7:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {8 units, bit 3; 8.87 um, 0.11 % mismatch} 3215 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4100 380 0 0 {name=C2_4[15:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {16 units, bit 4; 8.87 um, 0.11 % mismatch} 4115 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 380 0 0 {name=C2_F[29:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {30 units, so codes 0 to 31 give 30 to 61} 5015 420 0 0 0.2 0.2 {}
+N 500 410 500 820 {}
+N 1400 410 1400 820 {}
+N 2300 410 2300 820 {}
+N 3200 410 3200 820 {}
+N 4100 410 4100 820 {}
+N 5000 410 5000 1100 {}
+T {sub-bank 3 on B} 800 550 0 0 0.3 0.3 {}
+N 0 600 4700 600 {}
+N 800 600 800 650 {}
+N 1700 600 1700 650 {}
+N 2600 600 2600 650 {}
+N 3500 600 3500 650 {}
+N 4400 600 4400 650 {}
+N 4700 600 4700 650 {}
+C {sg13g2_pr/cap_cmim.sym} 800 680 0 0 {name=C3_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {1 unit, bit 0; 8.87 um, 0.11 % mismatch} 815 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 680 0 0 {name=C3_1[1:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {2 units, bit 1; 8.87 um, 0.11 % mismatch} 1715 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 680 0 0 {name=C3_2[3:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {4 units, bit 2; 8.87 um, 0.11 % mismatch} 2615 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 680 0 0 {name=C3_3[7:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {8 units, bit 3; 8.87 um, 0.11 % mismatch} 3515 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4400 680 0 0 {name=C3_4[15:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {16 units, bit 4; 8.87 um, 0.11 % mismatch} 4415 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4700 680 0 0 {name=C3_F[29:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {30 units, so codes 0 to 31 give 30 to 61} 4715 720 0 0 0.2 0.2 {}
+N 800 710 800 820 {}
+N 1700 710 1700 820 {}
+N 2600 710 2600 820 {}
+N 3500 710 3500 820 {}
+N 4400 710 4400 820 {}
+N 4700 710 4700 1100 {}
+C {lab_wire.sym} 200 820 1 0 {name=l1 lab=BP1_0}
+C {lab_wire.sym} 500 820 1 0 {name=l2 lab=BP2_0}
+C {lab_wire.sym} 800 820 1 0 {name=l3 lab=BP3_0}
+C {lab_wire.sym} 1100 820 1 0 {name=l4 lab=BP1_1}
+C {lab_wire.sym} 1400 820 1 0 {name=l5 lab=BP2_1}
+C {lab_wire.sym} 1700 820 1 0 {name=l6 lab=BP3_1}
+C {lab_wire.sym} 2000 820 1 0 {name=l7 lab=BP1_2}
+C {lab_wire.sym} 2300 820 1 0 {name=l8 lab=BP2_2}
+C {lab_wire.sym} 2600 820 1 0 {name=l9 lab=BP3_2}
+C {lab_wire.sym} 2900 820 1 0 {name=l10 lab=BP1_3}
+C {lab_wire.sym} 3200 820 1 0 {name=l11 lab=BP2_3}
+C {lab_wire.sym} 3500 820 1 0 {name=l12 lab=BP3_3}
+C {lab_wire.sym} 3800 820 1 0 {name=l13 lab=BP1_4}
+C {lab_wire.sym} 4100 820 1 0 {name=l14 lab=BP2_4}
+C {lab_wire.sym} 4400 820 1 0 {name=l15 lab=BP3_4}
+N 200 820 200 870 {}
+N 500 820 500 870 {}
+N 800 820 800 870 {}
+N 1100 820 1100 870 {}
+N 1400 820 1400 870 {}
+N 1700 820 1700 870 {}
+N 2000 820 2000 870 {}
+N 2300 820 2300 870 {}
+N 2600 820 2600 870 {}
+N 2900 820 2900 870 {}
+N 3200 820 3200 870 {}
+N 3500 820 3500 870 {}
+N 3800 820 3800 870 {}
+N 4100 820 4100 870 {}
+N 4400 820 4400 870 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 900 0 0 {name=M1_0 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 215 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 900 0 0 {name=M2_0 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 515 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 900 0 0 {name=M3_0 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 815 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 900 0 0 {name=M1_1 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 1115 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 900 0 0 {name=M2_1 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 1415 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 900 0 0 {name=M3_1 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 1715 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1980 900 0 0 {name=M1_2 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 2015 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 900 0 0 {name=M2_2 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 2315 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 900 0 0 {name=M3_2 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 2615 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 900 0 0 {name=M1_3 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 2915 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 900 0 0 {name=M2_3 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 3215 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 900 0 0 {name=M3_3 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 3515 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3780 900 0 0 {name=M1_4 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 3815 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4080 900 0 0 {name=M2_4 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 4115 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4380 900 0 0 {name=M3_4 model=sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 spiceprefix=X}
+T {minimum hv length, narrow for low leak} 4415 940 0 0 0.2 0.2 {}
+N 160 900 160 970 {}
+N 460 900 460 970 {}
+N 760 900 760 970 {}
+N 100 970 760 970 {}
+N 1060 900 1060 970 {}
+N 1360 900 1360 970 {}
+N 1660 900 1660 970 {}
+N 1000 970 1660 970 {}
+N 1960 900 1960 970 {}
+N 2260 900 2260 970 {}
+N 2560 900 2560 970 {}
+N 1900 970 2560 970 {}
+N 2860 900 2860 970 {}
+N 3160 900 3160 970 {}
+N 3460 900 3460 970 {}
+N 2800 970 3460 970 {}
+N 3760 900 3760 970 {}
+N 4060 900 4060 970 {}
+N 4360 900 4360 970 {}
+N 3700 970 4360 970 {}
+N 200 900 200 930 {}
+N 500 900 500 930 {}
+N 800 900 800 930 {}
+N 1100 900 1100 930 {}
+N 1400 900 1400 930 {}
+N 1700 900 1700 930 {}
+N 2000 900 2000 930 {}
+N 2300 900 2300 930 {}
+N 2600 900 2600 930 {}
+N 2900 900 2900 930 {}
+N 3200 900 3200 930 {}
+N 3500 900 3500 930 {}
+N 3800 900 3800 930 {}
+N 4100 900 4100 930 {}
+N 4400 900 4400 930 {}
+N 200 930 200 1100 {}
+N 500 930 500 1100 {}
+N 800 930 800 1100 {}
+N 1100 930 1100 1100 {}
+N 1400 930 1400 1100 {}
+N 1700 930 1700 1100 {}
+N 2000 930 2000 1100 {}
+N 2300 930 2300 1100 {}
+N 2600 930 2600 1100 {}
+N 2900 930 2900 1100 {}
+N 3200 930 3200 1100 {}
+N 3500 930 3500 1100 {}
+N 3800 930 3800 1100 {}
+N 4100 930 4100 1100 {}
+N 4400 930 4400 1100 {}
+N -100 1100 5300 1100 {}
