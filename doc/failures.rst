@@ -279,8 +279,8 @@ breakpoint every 0.1 us from just before the load to the end of the run, so
 the steps are short only there. The run at typical takes about 3 minutes
 (top bench, clean and with the replica fault, and at ff with 0.45 V).
 
-Open: noise at the slow corner
-------------------------------
+Noise at the slow corner
+------------------------
 
 The first cut read 224.6 uVrms at slow after three recorded attempts:
 
@@ -327,14 +327,31 @@ cells, with the noise at slow from the schematic:
    attempt 7 the slow corner read 200.0 uVrms and the typical supply current
    304.6 nA. Not kept.
 
-The noise row therefore stays pending at 201.5 uVrms at slow. The bench
-holds the reset code, at which the slow corner's cutoff is 23 % low
-(3.07 kHz, ac bench), so the input-referred density rises inside the
-integration band. With the code that the trim picks at slow (5) the same
-bench gives 194.0 uVrms (extracted, the bench rerun by hand with that code),
-which is the figure of a trimmed part. The remaining margin at the reset
-code would cost about 8 nA of pair current, which the 300 nA limit does not
-leave.
+After these attempts the slow corner read 201.5 uVrms at the reset code,
+at which its cutoff is 23 % low (3.07 kHz, ac bench), so the input-referred
+density rises inside the integration band. The part ships trimmed, and the
+noise bench now runs at the code that the model pick gives for the corner
+(14, 5 and 29 at typical, slow and fast). The whole sign-off run of revision
+b57de91 (``signoff run signoff/ledgelowpass.toml``, extracted conveyors and
+bank) reads 191.4, 194.0 and 196.8 uVrms, so the row is met at every corner.
+Fast keeps 3.2 uVrms of margin, just inside the plan's 197 uVrms target.
+Meeting the row at the reset code as well would cost about 8 nA of pair
+current, which the 300 nA limit does not leave.
+
+Open: cutoff under mismatch at the slow corner
+----------------------------------------------
+
+The cutoff_mismatch row runs its 16 seeded samples at each corner's own
+supply and temperature. At slow (0.45 V, 0 C, code 5) they read -10.29 to
+-3.16 % (sigma 1.58 %), so six samples miss the 7 % limit, while typical
+reads -3.92 to +3.21 % and fast -1.53 to +4.63 % (trim bench, sign-off run
+of revision b57de91). Two terms add up. The mismatch-free cutoff at that
+point is already -6.43 %, because the slow corner loses about 5 points from
+its pick point (27 C, 0.5 V) to 0.45 V and 0 C, and sigma of 1.6 % at every
+corner puts the worst of 16 samples about 3.9 points under the mean. The
+fix needs both a smaller sigma, bought with area where the device groups'
+shares point, and the cause of the cold, low-supply loss at slow. No
+attempt is recorded yet, and the row stands in signoff/pending.
 
 Open: distortion at the hot crossings
 -------------------------------------
