@@ -18,6 +18,15 @@ MODEL_BENCHES = {"model"}
 # benches with no analog corner, which signoff marks as configured
 COMMAND_SOURCES = {"logic": "RTL and gate netlist", "flow": "routed layout"}
 NOT_RUN = "not run"
+LAST_CODE = 31
+LOG = "command.log"
+
+# figures taken at the code that the model picks for the corner, and at the reset code
+PICKED = {"ac.gain_db", "noise.in_uvrms", "thd.thd_db", "trim.fc_error_pct"}
+RESET = {"top.rejection_db", "trim.fc_untrimmed_error_pct"}
+PICK_TEMP = 27.0
+PICK_VDD = 0.5
+PICK_POINT = f"temp={PICK_TEMP:g} vdd={PICK_VDD:g}"
 
 # the run folder, not this word, tells which cells were extracted
 STATUS = re.compile(r"^(met|missed|measured)(?: on the [\w ]+?)?( \(stretch\))?$")
@@ -71,6 +80,45 @@ def parse_where(where, corners):
         except ValueError as error:
             raise InputError(f"condition '{word}' in '{where}' is not a number") from error
     return words[0], point
+
+
+def point_folder(run, bench, where):
+    """Folder of one point of a bench, named as signoff names it from the point's words."""
+    return Path(run) / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
+
+
+def read_log(path, names):
+    """Figures printed as 'name = value' lines in a bench's log. Every name must be there, with one value."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}") from error
+    figures = {}
+    for name in names:
+        words = re.findall(rf"(?m)^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S*)", text)
+        if not words:
+            raise InputError(f"{path} has no '{name} =' line")
+        values = set()
+        for word in words:
+            try:
+                value = float(word)
+            except ValueError as error:
+                raise InputError(f"{path}: {name} '{word}' is not a number") from error
+            if not math.isfinite(value):
+                raise InputError(f"{path}: {name} {word} is not finite")
+            values.add(value)
+        if len(values) > 1:
+            raise InputError(f"{path} gives {name} more than once, as {', '.join(sorted(set(words)))}")
+        figures[name] = values.pop()
+    return figures
+
+
+def read_code(path, name="code"):
+    """A trim code from a bench's log."""
+    value = read_log(path, [name])[name]
+    if value != int(value) or not 0 <= value <= LAST_CODE:
+        raise InputError(f"{path}: {name} {value:g} is not a code from 0 to {LAST_CODE}")
+    return int(value)
 
 
 def read_values(folder, corners):
@@ -155,7 +203,7 @@ def describe_run(folder, corners, root=ROOT):
         command = f"signoff run {CONFIG}"
     else:
         command = f"signoff sim {CONFIG} {' '.join(benches)}"
-    return {"name": folder.name, "folder": str(shown), "command": command, "benches": benches,
+    return {"name": folder.name, "path": folder, "folder": str(shown), "command": command, "benches": benches,
             "corners": [name for name in corners if name in ran], "extracted": extracted, "schematic": schematic}
 
 
@@ -236,7 +284,7 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def conditions_text(row, corners):
+def conditions_text(row, corners, code=""):
     names = held_at(row, corners)
     words = ["every corner" if names == list(corners) else f"{', '.join(names)} corner"]
     sweep = row.get("at", {})
@@ -248,8 +296,48 @@ def conditions_text(row, corners):
         words.append(", ".join(f"{value:g}" for value in temperatures) + " C")
     text = words[0] + (" at " + " and ".join(words[1:]) if len(words) > 1 else "")
     if row.get("samples"):
-        text += f", {row['samples']} mismatch samples"
+        text += f", {row['samples']} mismatch samples" + (" at each" if len(names) > 1 else "")
+    if code:
+        text += f", {code}"
     return text
+
+
+def picked_codes(row, run, entries, corners):
+    """Code of each corner at which a trimmed row was taken, from the log of every point. A corner has one code."""
+    bench = row["figure"].split(".")[0]
+    found = {}
+    for entry in entries:
+        path = point_folder(run["path"], bench, entry["where"]) / LOG
+        found.setdefault(entry["corner"], {}).setdefault(read_code(path), path)
+    for name, codes in found.items():
+        if len(codes) > 1:
+            listed = ", ".join(f"{code} in {path}" for code, path in sorted(codes.items()))
+            raise InputError(f"row {row['name']} was taken at more than one code at {name}: {listed}")
+    return {name: next(iter(found[name])) for name in corners if name in found}
+
+
+def reset_code(runs, corners):
+    """The reset code that the trim bench printed at each corner's pick point, or None where no run holds one."""
+    found = {}
+    for run in runs:
+        for name in corners:
+            folder = point_folder(run["path"], "trim", f"{name} {PICK_POINT}")
+            if folder.is_dir():
+                found.setdefault(read_code(folder / LOG, "reset_code"), folder / LOG)
+    if len(found) > 1:
+        listed = ", ".join(f"{code} in {path}" for code, path in sorted(found.items()))
+        raise InputError(f"the trim bench printed more than one reset code: {listed}")
+    return next(iter(found), None)
+
+
+def code_text(row, codes=None, reset=None):
+    if row["figure"] in PICKED:
+        if not codes:
+            return "picked code"
+        return "picked code (" + ", ".join(f"{name} {code}" for name, code in codes.items()) + ")"
+    if row["figure"] in RESET:
+        return "reset code" if reset is None else f"reset code {reset}"
+    return ""
 
 
 def number(value):
@@ -264,6 +352,7 @@ def characterise(rows, corners, runs):
         if unknown:
             raise InputError(f"run {run['name']} has rows that the configuration does not hold: {', '.join(unknown)}")
 
+    reset = reset_code(runs, corners)
     lines = []
     for row in rows:
         found = [(run, [entry for entry in run["values"] if entry["row"] == row["name"]]) for run in runs]
@@ -276,7 +365,7 @@ def characterise(rows, corners, runs):
             ran = [run["name"] for run in runs if bench in run["benches"]]
             if ran:
                 raise InputError(f"row {row['name']}: bench {bench} ran in {', '.join(ran)} but left no figure")
-            lines.append({"row": row, "missing": True})
+            lines.append({"row": row, "missing": True, "code": code_text(row, reset=reset)})
             continue
 
         run, entries = found[0]
@@ -293,9 +382,10 @@ def characterise(rows, corners, runs):
         absent = [name for name in held_at(row, corners) if name not in {entry["corner"] for entry in entries}]
         if absent:
             status += f", not run at {', '.join(absent)}"
+        codes = picked_codes(row, run, entries, corners) if row["figure"] in PICKED else None
         lines.append({"row": row, "missing": False, "run": run["name"], "source": sources.pop(),
                       "least": least, "greatest": greatest, "typical": typical(entries, corners),
-                      "count": len(entries), "status": status})
+                      "count": len(entries), "status": status, "code": code_text(row, codes, reset)})
     return lines
 
 
@@ -331,7 +421,7 @@ def table(lines, corners):
         words = row.get("about", row["name"])
         out.append(f"   * - {words[:1].upper()}{words[1:]} (``{row['name']}``)")
         out.append(f"     - {limit_text(row)}")
-        out.append(f"     - {conditions_text(row, corners)}")
+        out.append(f"     - {conditions_text(row, corners, line['code'])}")
         if line["missing"]:
             out += [f"     - {NOT_RUN}"] * 3
             out.append(cell(row.get("unit", "")))
@@ -392,9 +482,14 @@ def document(rows, corners, runs, written_at):
         + (f", passives {corner['res']}" if "res" in corner else "") + ")"
         for name, corner in corners.items())
     out += [f"The corners are {corner_words}. Typical is the figure at the typical corner's own supply and "
-            "temperature. Minimum and maximum run over every corner, supply, temperature and sample that the "
-            "run holds for the row, and name where they fall. A row whose bench was not in the run is shown as "
-            "not run. The status is the one that signoff printed for the run.", ""]
+            "temperature, or the mean of its mismatch samples. Minimum and maximum run over every corner, supply, "
+            "temperature and sample that the run holds for the row, and name where they fall. A row whose bench "
+            "was not in the run is shown as not run. The status is the one that signoff printed for the run.", ""]
+    out += ["The part ships trimmed. A row with the picked code is taken at the code that the model picks for "
+            "the corner, as each point of the bench printed it in its log. A row with the reset code is taken "
+            "before any load, at the reset code that the trim bench printed at the pick point "
+            f"({PICK_TEMP:g} C and {PICK_VDD:g} V).",
+            ""]
 
     specification = [line for line in lines if not line["row"]["own"]]
     project = [line for line in lines if line["row"]["own"]]
