@@ -19,7 +19,10 @@ THD_COLUMNS = ["corner", "amplitude_mvpp", "frequency_hz", "thd_db"]
 CUTOFF_RECORD = "cutoff_codes_model.csv"
 CUTOFF_COLUMNS = ["corner", "code", "fc_hz"]
 RESPONSE_FILE = "ac_response.dat"
+UNTRIMMED_FILE = "untrimmed_response.dat"
 NOISE_FILE = "noise_density.dat"
+LOG = characteristics.LOG
+THD_FIGURES = {1000.0: "thd_db", 2000.0: "thd_2k_db", 4000.0: "thd_4k_db"}
 LAST_CODE = 31
 TARGET_HZ = 4000.0
 CUTOFF_TOLERANCE = 0.07
@@ -80,9 +83,41 @@ def bench_folder(runs, bench):
 
 
 def read_response(run, corner):
-    """Frequency and output gain in dB at one corner of an ac run."""
+    """Frequency and output gain in dB at one corner of an ac run, at the picked code."""
     rows = read_columns(Path(run) / "spec" / "ac" / corner / RESPONSE_FILE, 2)
     return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def pick_folder(run, corner):
+    return characteristics.point_folder(run, "trim", f"{corner} {characteristics.PICK_POINT}")
+
+
+def read_untrimmed(run, corner):
+    """Frequency and output gain in dB at the reset code, from the trim bench at one corner's pick point."""
+    rows = read_columns(pick_folder(run, corner) / UNTRIMMED_FILE, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def read_code(run, bench, corner):
+    """The code that a trimmed bench used at one corner."""
+    return characteristics.read_code(Path(run) / "spec" / bench / corner / LOG)
+
+
+def read_reset_code(run, corners):
+    """The reset code that the trim bench printed at the pick point of every corner, which must agree."""
+    codes = {name: characteristics.read_code(pick_folder(run, name) / LOG, "reset_code") for name in corners}
+    if len(set(codes.values())) != 1:
+        listed = ", ".join(f"{name} {code}" for name, code in codes.items())
+        raise InputError(f"the trim bench of {run} printed different reset codes ({listed})")
+    return next(iter(codes.values()))
+
+
+def read_thd(run, corner):
+    """Code and THD at 1, 2 and 4 kHz from the log of the thd bench at one corner."""
+    path = Path(run) / "spec" / "thd" / corner / LOG
+    figures = characteristics.read_log(path, list(THD_FIGURES.values()))
+    points = [(frequency, figures[name]) for frequency, name in sorted(THD_FIGURES.items())]
+    return {"code": characteristics.read_code(path), "points": points}
 
 
 def read_noise(run, corner):
@@ -182,6 +217,10 @@ def corner_label(name, corner):
     return f"{name} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C)"
 
 
+def pick_label(name, corner):
+    return f"{name} ({corner['process']}, {characteristics.PICK_VDD:g} V, {characteristics.PICK_TEMP:g} C)"
+
+
 def process_label(name, corner):
     """A model record sets its own supply and temperature, so its curves name only the process and passives."""
     passives = f", passives {corner['res']}" if "res" in corner else ""
@@ -214,28 +253,33 @@ def save(figure, plot, path):
 
 def draw_response(curves, corners, path):
     figure, plot = axes("frequency (Hz)", "gain, IN to OUT (dB)")
-    for name, (frequencies, gains) in curves.items():
-        plot.semilogx(frequencies, gains, color=colour(name, corners), label=corner_label(name, corners[name]))
+    for name, curve in curves.items():
+        plot.semilogx(*curve["trimmed"], color=colour(name, corners),
+                      label=f"{corner_label(name, corners[name])}, code {curve['code']}")
+    for name, curve in curves.items():
+        plot.semilogx(*curve["untrimmed"], color=colour(name, corners), linestyle="--", linewidth=0.8, alpha=0.6,
+                      label=f"{pick_label(name, corners[name])}, reset code {curve['reset_code']}")
     plot.axvline(TARGET_HZ, color="grey", linestyle=":", linewidth=0.8)
     save(figure, plot, path)
 
 
 def draw_noise(curves, corners, path):
     figure, plot = axes("frequency (Hz)", "input noise (uV/sqrt(Hz))")
-    for name, (frequencies, densities) in curves.items():
-        plot.loglog(frequencies, densities, color=colour(name, corners), label=corner_label(name, corners[name]))
+    for name, curve in curves.items():
+        plot.loglog(*curve["density"], color=colour(name, corners),
+                    label=f"{corner_label(name, corners[name])}, code {curve['code']}")
     from matplotlib.ticker import FormatStrFormatter
     plot.yaxis.set_major_formatter(FormatStrFormatter("%g"))
     plot.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     save(figure, plot, path)
 
 
-def draw_thd(series, corners, path):
+def draw_thd(data, corners, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     pyplot.rcParams.update({"font.size": 8})
-    against_amplitude, against_frequency = thd_split(series)
+    against_amplitude, against_frequency = thd_split(data["model"])
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(SIZE_INCHES[0] * 1.6, SIZE_INCHES[1]), dpi=DPI,
                                             sharey=True)
     order = list(corners)
@@ -244,12 +288,15 @@ def draw_thd(series, corners, path):
                   color=colour(name, corners), label=f"{process_label(name, corners[name])}, {frequency:g} Hz")
     for name, points in sorted(against_frequency.items(), key=lambda item: order.index(item[0])):
         right.semilogx([frequency for frequency, _ in points], [thd for _, thd in points], marker=".",
-                       color=colour(name, corners), label=f"{process_label(name, corners[name])}, "
-                                                          f"{FULL_SCALE_MVPP:g} mVpp")
+                       color=colour(name, corners), label=f"{process_label(name, corners[name])}, model")
+    for name, measured in data["transistors"].items():
+        right.semilogx([frequency for frequency, _ in measured["points"]], [thd for _, thd in measured["points"]],
+                       linestyle="none", marker="o", markerfacecolor="none", color=colour(name, corners),
+                       label=f"{corner_label(name, corners[name])}, transistors, code {measured['code']}")
     left.set_xlabel("input amplitude (mVpp)")
     left.set_ylabel("THD, harmonics 2 to 9 (dB)")
     left.axvline(FULL_SCALE_MVPP, color="grey", linestyle=":", linewidth=0.8)
-    right.set_xlabel("input frequency (Hz)")
+    right.set_xlabel("input frequency at 150 mVpp (Hz)")
     for plot in (left, right):
         plot.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
         plot.grid(True, which="both", linewidth=0.3)
@@ -279,6 +326,22 @@ def run_words(run):
             f"{', '.join(run['schematic'])} from schematics")
 
 
+def sources(benches, corners, words=""):
+    """The benches and the runs that hold them, each run described once."""
+    by_run = {}
+    for bench, run in benches:
+        by_run.setdefault(Path(run), []).append(bench)
+    parts = []
+    for run, names in by_run.items():
+        kind = "bench" if len(names) == 1 else "benches"
+        parts.append(f"{' and '.join(names)} {kind}{words} of {run_words(characteristics.describe_run(run, corners))}")
+    return " and ".join(parts)
+
+
+def code_words(codes):
+    return ", ".join(f"{name} {code}" for name, code in codes.items())
+
+
 def figures(runs, records, output, corners, drawers=DRAWERS):
     """Draw every figure that its inputs allow. Returns the rst lines and the problems met."""
     lines, problems = [], []
@@ -295,30 +358,46 @@ def figures(runs, records, output, corners, drawers=DRAWERS):
 
     order = [name for name in corners]
     captured = {}
+    pick = f"{characteristics.PICK_TEMP:g} C and {characteristics.PICK_VDD:g} V"
 
     def response():
         run = bench_folder(runs, "ac")
-        captured["response"] = {name: read_response(run, name) for name in order}
-        return f"Source: ac bench of {run_words(characteristics.describe_run(run, corners))}."
+        trim = bench_folder(runs, "trim")
+        reset = read_reset_code(trim, order)
+        captured["response"] = {name: {"code": read_code(run, "ac", name), "trimmed": read_response(run, name),
+                                       "reset_code": reset, "untrimmed": read_untrimmed(trim, name)}
+                                for name in order}
+        codes = {name: curve["code"] for name, curve in captured["response"].items()}
+        return (f"The solid curves are taken at the code picked for each corner ({code_words(codes)}), and the "
+                f"dashed ones at the reset code {reset} at {pick} for each corner's process. "
+                f"Source: {sources([('ac', run), ('trim', trim)], corners)}.")
 
     def noise():
         run = bench_folder(runs, "noise")
-        captured["noise"] = {name: read_noise(run, name) for name in order}
-        return f"Source: noise bench (.noise) of {run_words(characteristics.describe_run(run, corners))}."
+        captured["noise"] = {name: {"code": read_code(run, "noise", name), "density": read_noise(run, name)}
+                             for name in order}
+        codes = {name: curve["code"] for name, curve in captured["noise"].items()}
+        return (f"The curves are taken at the code picked for each corner ({code_words(codes)}). "
+                f"Source: {sources([('noise', run)], corners, ' (.noise)')}.")
 
     def thd():
         comment, entries = read_record(records / THD_RECORD, THD_COLUMNS, corners)
-        captured["thd"] = thd_series(entries)
-        return f"Source: Verilog-A model, record {THD_RECORD} ({comment})."
+        run = bench_folder(runs, "thd")
+        transistors = {name: read_thd(run, name) for name in order}
+        captured["thd"] = {"model": thd_series(entries), "transistors": transistors}
+        codes = {name: measured["code"] for name, measured in transistors.items()}
+        return (f"The curves come from the Verilog-A model. The open markers at 1, 2 and 4 kHz are taken on "
+                f"transistors at the code picked for each corner ({code_words(codes)}). Source: record "
+                f"{THD_RECORD} ({comment}), and {sources([('thd', run)], corners)}.")
 
     def cutoff():
         comment, entries = read_record(records / CUTOFF_RECORD, CUTOFF_COLUMNS, corners)
         captured["cutoff"] = cutoff_series(entries)
         return f"Source: Verilog-A model, record {CUTOFF_RECORD} ({comment})."
 
-    figure("frequency_response", "Output response at the three corners with the reset code", response,
+    figure("frequency_response", "Output response at the three corners, trimmed and at the reset code", response,
            lambda path: drawers["response"](captured["response"], corners, path))
-    figure("noise_density", "Input-referred noise density at the three corners with the reset code", noise,
+    figure("noise_density", "Input-referred noise density at the three corners with the picked code", noise,
            lambda path: drawers["noise"](captured["noise"], corners, path))
     figure("thd_amplitude", "THD against input amplitude at 1 kHz and against frequency at 150 mVpp", thd,
            lambda path: drawers["thd"](captured["thd"], corners, path))
@@ -329,7 +408,7 @@ def figures(runs, records, output, corners, drawers=DRAWERS):
 
 def main(arguments=None, drawers=DRAWERS):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="+", help="signoff run folders that hold the ac and noise benches")
+    parser.add_argument("runs", nargs="+", help="signoff run folders that hold the ac, noise, thd and trim benches")
     parser.add_argument("--config", default=characteristics.CONFIG)
     parser.add_argument("--records", default=str(RECORDS))
     parser.add_argument("--output", default=str(DOC))

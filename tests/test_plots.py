@@ -18,6 +18,10 @@ RUN = CASES / "datasheet_run"
 RECORDS = CASES / "datasheet_records"
 
 
+def butterworth_db(frequency, cutoff):
+    return -10 * math.log10(1 + (frequency / cutoff) ** 4)
+
+
 def fake_drawers(calls):
     def drawer(kind):
         def draw(data, corners, path):
@@ -46,7 +50,30 @@ class RunOutput(Scratch):
         self.assertAlmostEqual(gains[index], -3.0103, places=4)
         self.assertAlmostEqual(gains[-1], -55.9176, places=4)
         slow = dict(zip(*plots.read_response(RUN, "slow")))
-        self.assertAlmostEqual(slow[4000.0], -10 * math.log10(1 + (4000 / 3200) ** 4), places=6)
+        self.assertAlmostEqual(slow[4000.0], butterworth_db(4000, 3900), places=6)
+
+    def test_untrimmed_response(self):
+        slow = dict(zip(*plots.read_untrimmed(RUN, "slow")))
+        fast = dict(zip(*plots.read_untrimmed(RUN, "fast")))
+        self.assertEqual(len(slow), 14)
+        self.assertAlmostEqual(slow[4000.0], butterworth_db(4000, 3200), places=6)
+        self.assertAlmostEqual(fast[4000.0], butterworth_db(4000, 5200), places=6)
+
+    def test_missing_untrimmed_response(self):
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_untrimmed(RUN, "cold")
+        self.assertIn("trim/cold_temp_27_vdd_0.5/untrimmed_response.dat", str(caught.exception))
+
+    def test_codes_of_each_bench(self):
+        self.assertEqual([plots.read_code(RUN, "ac", name) for name in ("typical", "slow", "fast")], [14, 5, 29])
+        self.assertEqual([plots.read_code(RUN, "noise", name) for name in ("typical", "slow", "fast")], [13, 6, 28])
+        self.assertEqual(plots.read_reset_code(RUN, ["typical", "slow", "fast"]), 14)
+
+    def test_thd_of_transistors(self):
+        self.assertEqual(plots.read_thd(RUN, "fast"),
+                         {"code": 27, "points": [(1000.0, -41.3), (2000.0, -33.2), (4000.0, -25.2)]})
+        self.assertEqual(plots.read_thd(RUN, "slow"),
+                         {"code": 7, "points": [(1000.0, -46.3), (2000.0, -41.0), (4000.0, -35.7)]})
 
     def test_noise_in_microvolts(self):
         frequencies, densities = plots.read_noise(RUN, "slow")
@@ -84,6 +111,51 @@ class RunOutput(Scratch):
         (folder / "noise_density.dat").write_text(" 10 1e-6 10 1e-6\n 100 1e-6 101 1e-6\n")
         with self.assertRaises(plots.InputError):
             plots.read_noise(self.folder, "typical")
+
+    def copy_run(self):
+        shutil.copytree(RUN, self.folder / "run")
+        return self.folder / "run"
+
+    def test_thd_missing_corner(self):
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_thd(RUN, "cold")
+        self.assertIn("thd/cold/command.log", str(caught.exception))
+
+    def test_thd_missing_figure(self):
+        run = self.copy_run()
+        path = run / "spec" / "thd" / "slow" / "command.log"
+        path.write_text(path.read_text().replace("thd_4k_db", "thd_5k_db"))
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_thd(run, "slow")
+        self.assertIn(f"{path} has no 'thd_4k_db =' line", str(caught.exception))
+
+    def test_thd_garbled_figure(self):
+        run = self.copy_run()
+        path = run / "spec" / "thd" / "typical" / "command.log"
+        path.write_text(path.read_text().replace("thd_2k_db = -4.4", "thd_2k_db = -4,4"))
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_thd(run, "typical")
+        self.assertIn(f"{path}: thd_2k_db '-4,4", str(caught.exception))
+
+    def test_log_with_no_code(self):
+        run = self.copy_run()
+        path = run / "spec" / "ac" / "fast" / "command.log"
+        path.write_text(path.read_text().replace("code = 29\n", ""))
+        with self.assertRaises(plots.InputError) as caught:
+            plots.read_code(run, "ac", "fast")
+        self.assertIn(f"{path} has no 'code =' line", str(caught.exception))
+
+    def test_reset_codes_differ(self):
+        for corner in ("typical", "fast"):
+            with self.subTest(corner=corner):
+                run = self.copy_run()
+                path = run / "spec" / "trim" / f"{corner}_temp_27_vdd_0.5" / "command.log"
+                path.write_text(path.read_text().replace("reset_code = 14", "reset_code = 12"))
+                with self.assertRaises(plots.InputError) as caught:
+                    plots.read_reset_code(run, ["typical", "slow", "fast"])
+                self.assertIn("different reset codes", str(caught.exception))
+                self.assertIn(f"{corner} 12", str(caught.exception))
+                shutil.rmtree(run)
 
     def test_bench_folder(self):
         self.assertEqual(plots.bench_folder([self.folder, RUN], "ac"), RUN)
@@ -181,13 +253,61 @@ class Figures(Scratch):
         self.assertEqual(problems, [])
         self.assertEqual(sorted(calls), ["cutoff", "noise", "response", "thd"])
         self.assertEqual(list(calls["response"]), ["typical", "slow", "fast"])
+        slow = calls["response"]["slow"]
+        self.assertEqual((slow["code"], slow["reset_code"]), (5, 14))
+        self.assertAlmostEqual(dict(zip(*slow["trimmed"]))[4000.0], butterworth_db(4000, 3900), places=6)
+        self.assertAlmostEqual(dict(zip(*slow["untrimmed"]))[4000.0], butterworth_db(4000, 3200), places=6)
+        self.assertEqual([calls["noise"][name]["code"] for name in ("typical", "slow", "fast")], [13, 6, 28])
+        self.assertEqual(calls["thd"]["transistors"]["typical"],
+                         {"code": 12, "points": [(1000.0, -53.9), (2000.0, -44.0), (4000.0, -30.4)]})
+        self.assertEqual(calls["thd"]["model"][("slow", 1000.0)], [(50.0, -60.0), (100.0, -52.0), (150.0, -47.0)])
         for name in ("frequency_response", "noise_density", "thd_amplitude", "cutoff_codes"):
             self.assertTrue((self.folder / f"{name}.png").is_file(), name)
             self.assertIn(f".. figure:: {name}.png", lines)
         text = "\n".join(lines)
-        self.assertIn("ac bench of run datasheet_run", text)
         self.assertIn("with ccii extracted and bias from schematics", text)
-        self.assertIn("Verilog-A model, record thd_model.csv (stand-in for the model's THD record)", text)
+        response, noise, thd = (next(line for line in lines if line.startswith(f"   {words}"))
+                                for words in ("Output response", "Input-referred noise", "THD against"))
+        self.assertIn("code picked for each corner (typical 14, slow 5, fast 29)", response)
+        self.assertIn("dashed ones at the reset code 14 at 27 C and 0.5 V", response)
+        self.assertIn("Source: ac and trim benches of run datasheet_run", response)
+        self.assertIn("code picked for each corner (typical 13, slow 6, fast 28)", noise)
+        self.assertIn("Source: noise bench (.noise) of run datasheet_run", noise)
+        self.assertNotIn("reset code", noise)
+        self.assertIn("code picked for each corner (typical 12, slow 7, fast 27)", thd)
+        self.assertIn("record thd_model.csv (stand-in for the model's THD record), and thd bench of run "
+                      "datasheet_run", thd)
+
+    def test_benches_in_two_runs(self):
+        first, second = self.folder / "first", self.folder / "second"
+        shutil.copytree(RUN, first)
+        shutil.copytree(RUN, second)
+        shutil.rmtree(first / "spec" / "trim")
+        for bench in ("ac", "noise", "thd"):
+            shutil.rmtree(second / "spec" / bench)
+        calls = {}
+        lines, problems = plots.figures([first, second], RECORDS, self.folder, self.corners, fake_drawers(calls))
+        self.assertEqual(problems, [])
+        response = next(line for line in lines if line.startswith("   Output response"))
+        self.assertIn("Source: ac bench of run first (", response)
+        self.assertIn("and trim bench of run second (", response)
+
+    def test_missing_thd_corner_fails_plainly(self):
+        run = self.folder / "run"
+        shutil.copytree(RUN, run)
+        (run / "spec" / "thd" / "fast" / "command.log").unlink()
+        output = self.folder / "doc"
+        output.mkdir()
+        calls = {}
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            status = plots.main([str(run), "--config", CONFIG, "--records", str(RECORDS),
+                                 "--output", str(output)], fake_drawers(calls))
+        self.assertEqual(status, 1)
+        self.assertIn("thd/fast/command.log", errors.getvalue())
+        self.assertNotIn("thd", calls)
+        self.assertEqual(sorted(calls), ["cutoff", "noise", "response"])
+        self.assertIn("THD against input amplitude at 1 kHz and against frequency at 150 mVpp is not drawn",
+                      (output / "figures.rst").read_text())
 
     def test_missing_record_fails_plainly(self):
         records = self.folder / "records"
@@ -218,9 +338,8 @@ class Figures(Scratch):
     def test_missing_run_fails(self):
         calls = {}
         lines, problems = plots.figures([self.folder], RECORDS, self.folder, self.corners, fake_drawers(calls))
-        self.assertEqual(len(problems), 2)
-        self.assertNotIn("response", calls)
-        self.assertIn("thd", calls)
+        self.assertEqual(len(problems), 3)
+        self.assertEqual(sorted(calls), ["cutoff"])
 
 
 if __name__ == "__main__":
