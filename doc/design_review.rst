@@ -208,3 +208,92 @@ Findings on the revised plan
      - No target offset. The pick aims at 4 kHz.
      - trim bench, rows cutoff (-6.2 to +3.5 %) and cutoff_mismatch
        (-3.6 to +3.6 %, 16 samples).
+
+Findings on the plan for margins and drawn blocks
+-------------------------------------------------
+
+Once every block of the specification was built, the plan was revised again
+for the trimmed part, the margins beyond the three corners, the budgets, the
+remaining layout and a fourth-order channel. One reviewer read it with the
+specification and the project's files, by hand, and every finding below was
+fixed in the plan. No limit was eased. Three of the five findings have no
+run yet, as their rows say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and figure
+   * - R3-1
+     - A systematic budget of 4 % beside a mismatch sigma of 1.6 % adds up
+       to 8.8 % against the 7 % limit. The worst of 16 seeded samples sits
+       3.9 points under their mean, so a slow corner at the 4 % target
+       would read -7.9 %. The code step at slow (2.5 % at code 5) and the
+       model's error leave no room even once the cold loss at slow is gone.
+     - high
+     - Mismatch sigma of 1.0 % at every corner (3 sigma 3 %), bought with
+       channel length on the devices with the largest shares of the spread
+       (the Z copies M3 and M4, then the replica), not with width, which
+       adds well edge on node B. The systematic part (pick residual, model
+       error and drift over supply and temperature) stays within 4 %.
+     - trim bench, row cutoff_mismatch, now held at every corner at the
+       corner's own supply and temperature with the code picked for it. At
+       slow it misses and is on the pending list: a signoff sim of the trim
+       bench at slow (code 5, 16 samples at 0.45 V and 0 C) reads -10.29 to
+       -3.16 % with a sigma of 1.58 %. Typical reads -3.92 to +3.21 % in the
+       run behind the characteristics table. The drift is printed per corner
+       by the cutoff row. A sigma row of the project's own at every corner
+       is still to be added, so no run holds the 1.0 % target yet.
+   * - R3-2
+     - Every tighter target needed current while the supply target took
+       9.4 nA away. Noise at 190 uVrms needs about 25 nA more, class-A
+       headroom at 25 % needs 3 to 6 nA (300.4 nA in all), and the buffer's
+       phase margin already misses 60 deg at a held-out crossing.
+     - medium
+     - Targets that no free lever reaches go back near the specification's
+       figures. The supply current stays under 300 nA, and every change
+       names its cost in nA.
+     - top bench, row supply_current: 294.4 nA at typical in the run behind
+       the characteristics table. The noise, loop and swing rows at the
+       crossings (Crossings, made on revision 7f70632 with the noise bench
+       at the reset code) reach 219.1 uVrms at slow_hot_low, 58.72 deg of
+       buffer margin at slow_bcs and 21.86 % of class-A headroom at
+       fast_hot_low. The crossings have not been rerun at the picked codes.
+   * - R3-3
+     - In a fourth-order channel with one buffer at OUT, the second
+       section's R1 loads node B of the first (-13.7 dB at 4 kHz with ideal
+       conveyors). With a follower between the sections, a high-Q section
+       with C2 = 2 C1 drives CCII1's X to 25 nA against 28 nA sinks and
+       swings A2 by 148 mV, which leaves Z1's copy 40 to 62 mV.
+     - high
+     - A follower conveyor sits between the sections. In the high-Q section
+       the bank is joined with A and B swapped (C1 = 2 C2), so R2/R1 is
+       0.854 and the X current stays near 13 nA.
+     - No run yet, because the fourth-order channel is not built.
+   * - R3-4
+     - In a drawn macro the well estimates on B, X1 and X2 sit on no pin.
+       Left in the schematic they fail LVS. Taken out, they remove 110 fF
+       from node B (0.7 % of cutoff at slow) and the X loads that set the
+       follower lag.
+     - medium
+     - The macro's extracted netlist gets the capacitance of each
+       bulk-driven well, computed from its drawn area and perimeter, as the
+       kit's cparasitic devices, which netgen leaves out of LVS. The macro
+       signs off on that netlist.
+     - No run yet, because the macro is not drawn.
+   * - R3-5
+     - Every bench drives IN from VCM exactly. At fast THD worsens by about
+       0.16 dB for every mV that the driver's common mode sits under VCM,
+       so a driver 8 to 10 mV low fails the THD row, and at 70 C and 0.45 V
+       no range is left.
+     - medium
+     - An input common-mode range of at least plus or minus 20 mV about VCM,
+       with THD held at both of its ends at every corner, in rows of the
+       project's own. The datasheet does not state the range yet, because
+       no run supports it.
+     - No run yet, because the thd bench does not yet run at the ends of
+       the input common-mode range.
