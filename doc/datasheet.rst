@@ -157,8 +157,12 @@ conditions say otherwise.
 Electrical characteristics
 --------------------------
 
-The trim code is the reset code (14) in every row except the cutoff rows,
-which use the code picked for each corner as described under Trim. Input noise
+The part ships trimmed, so the rows of the filter's quality (passband, noise
+and THD) and the cutoff rows are measured at the code that the model picks for
+each corner, as described under Trim: 14 at typical, 5 at slow and 29 at fast.
+The function rows and the untrimmed cutoff describe the part before its first
+load and use the reset code 14. The table names the code of each such row as
+its bench printed it. Input noise
 at the slow corner misses the specification's 200 uVrms and stays on the
 project's pending list with its best figure. The stretch row at 0.4 V misses
 at the slow corner, where the code picked at 0.5 V leaves the cutoff far low.
@@ -216,7 +220,16 @@ One code is picked for each process corner, as follows.
 4. The code is held over the whole supply and temperature range and checked on
    transistors. The trim bench applies it at every supply (0.45, 0.5 and
    0.55 V) and temperature (0, 27 and 70 C) of the corner for the cutoff row,
-   and to 16 mismatch samples at the typical corner for the mismatch row.
+   and to 16 mismatch samples at each corner's own supply and temperature for
+   the mismatch row.
+
+The part's quality is measured at the picked code (typical 14, slow 5,
+fast 29). The ac, noise and thd benches share no results with the trim bench,
+so each runs the same pick for its corner and then its deck at that code, and
+prints the code that it used. Only the function rows of the whole-circuit
+bench and the untrimmed spread use the reset code, because they describe the
+part before its first load. The trim bench measures that spread at 27 C and
+0.5 V for each corner's process.
 
 The model is characterised afresh for each pick, from runs of the conveyor
 cells alone with their real loads at 27 C and 0.5 V. The records of the model
