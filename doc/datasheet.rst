@@ -162,13 +162,16 @@ and THD) and the cutoff rows are measured at the code that the model picks for
 each corner, as described under Trim: 14 at typical, 5 at slow and 29 at fast.
 The function rows and the untrimmed cutoff describe the part before its first
 load and use the reset code 14. The table names the code of each such row as
-its bench printed it. Input noise
-at the slow corner misses the specification's 200 uVrms and stays on the
-project's pending list with its best figure. The stretch row at 0.4 V misses
-at the slow corner, where the code picked at 0.5 V leaves the cutoff far low.
-The model row compares the Verilog-A model filter with the transistor filter
-at the same code. The logic and flow rows belong to the trim register and are
-taken once, with no analog corner.
+its bench printed it. Cutoff under mismatch at the slow corner misses the
+specification's 7 % and stays on the project's pending list with its worst
+sample (-10.29 %), because the slow corner's cutoff already falls to -6.43 %
+from its pick point to 0.45 V and 0 C before any mismatch. The stretch row at
+0.4 V misses at the slow corner, where the code picked at 0.5 V leaves the
+cutoff far low. The model row compares the Verilog-A model filter with the
+transistor filter at the same code. The logic and flow rows belong to the trim
+register and are taken once, with no analog corner. The table and the
+transistor curves come from ``signoff run signoff/ledgelowpass.toml`` on
+revision b57de91, which ended SIGNOFF OPEN.
 
 .. include:: characteristics.rst
 
@@ -176,13 +179,16 @@ Typical curves
 --------------
 
 The frequency response and the noise density come from the transistor run
-behind the table. The THD and cutoff curves come from the Verilog-A model,
+behind the table. The response of each corner at its picked code is drawn
+beside the untrimmed spread at the reset code, and the noise density is taken
+at the picked code. The THD and cutoff curves come from the Verilog-A model,
 with each corner's conveyors fitted at that corner's own supply and
-temperature. Note that above 1 kHz the model leaves out part of the buffer's
-distortion, so its THD curve against frequency reads low there. The thd bench
-deck rerun by hand at 4 kHz gave -30.4 dB at typical, -35.7 dB at slow and
--25.2 dB at fast on transistors, against -45.1, -45.9 and -41.0 dB on the
-model. The specification's THD row is held at 1 kHz only.
+temperature, and the THD panel against frequency marks the transistors of the
+same run at 1, 2 and 4 kHz. Note that above 1 kHz the model leaves out part of
+the buffer's distortion, so its THD curve against frequency reads low there.
+At 4 kHz the thd bench reads -30.4 dB at typical, -33.3 dB at slow and
+-28.1 dB at fast on transistors at the picked code, against -45.1, -45.9 and
+-41.0 dB on the model. The specification's THD row is held at 1 kHz only.
 
 .. include:: figures.rst
 
