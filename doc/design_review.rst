@@ -241,13 +241,14 @@ run yet, as their rows say.
        adds well edge on node B. The systematic part (pick residual, model
        error and drift over supply and temperature) stays within 4 %.
      - trim bench, row cutoff_mismatch, now held at every corner at the
-       corner's own supply and temperature with the code picked for it. At
-       slow it misses and is on the pending list: a signoff sim of the trim
-       bench at slow (code 5, 16 samples at 0.45 V and 0 C) reads -10.29 to
-       -3.16 % with a sigma of 1.58 %. Typical reads -3.92 to +3.21 % in the
-       run behind the characteristics table. The drift is printed per corner
-       by the cutoff row. A sigma row of the project's own at every corner
-       is still to be added, so no run holds the 1.0 % target yet.
+       corner's own supply and temperature with the code picked for it
+       (``signoff run signoff/ledgelowpass.toml`` on revision b57de91, 16
+       samples each). Typical reads -3.92 to +3.21 % (sigma 1.59 %) and fast
+       -1.53 to +4.63 % (sigma 1.43 %). Slow reads -10.29 to -3.16 %
+       (sigma 1.58 %, code 5), misses and is on the pending list. The cutoff
+       row prints the drift at every supply and temperature of each corner.
+       A sigma row of the project's own at every corner is still to be
+       added, so no run holds the 1.0 % target yet.
    * - R3-2
      - Every tighter target needed current while the supply target took
        9.4 nA away. Noise at 190 uVrms needs about 25 nA more, class-A
@@ -257,12 +258,14 @@ run yet, as their rows say.
      - Targets that no free lever reaches go back near the specification's
        figures. The supply current stays under 300 nA, and every change
        names its cost in nA.
-     - top bench, row supply_current: 294.4 nA at typical in the run behind
-       the characteristics table. The noise, loop and swing rows at the
-       crossings (Crossings, made on revision 7f70632 with the noise bench
-       at the reset code) reach 219.1 uVrms at slow_hot_low, 58.72 deg of
-       buffer margin at slow_bcs and 21.86 % of class-A headroom at
-       fast_hot_low. The crossings have not been rerun at the picked codes.
+     - top bench, row supply_current: 294.4 nA at typical in the same run
+       on revision b57de91, where noise at the picked code reads 191.4,
+       194.0 and 196.8 uVrms at the three corners. The noise, loop and
+       swing rows at the crossings (Crossings, made on revision 7f70632 with
+       the noise bench at the reset code) reach 219.1 uVrms at
+       slow_hot_low, 58.72 deg of buffer margin at slow_bcs and 21.86 % of
+       class-A headroom at fast_hot_low. The crossings have not been rerun
+       at the picked codes.
    * - R3-3
      - In a fourth-order channel with one buffer at OUT, the second
        section's R1 loads node B of the first (-13.7 dB at 4 kHz with ideal
