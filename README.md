@@ -1,43 +1,87 @@
 # ledgelowpass
 
-ledgelowpass is a second-order Butterworth low-pass hard macro with a 4 kHz
-cutoff for the baseband of an always-on wake-up receiver. It runs from 0.45 to
-0.55 V, draws about 295 nA and is built on IHP SG13G2. Two bulk-driven current
-conveyors (CCII+) with rppd resistors and trimmed cap_cmim banks form the
-filter, and a third conveyor buffers the output into 2 pF. A 5-bit code, held
-in a small serial register beside the macro (trim_reg), sets the cutoff in
-production. The code is picked on a Verilog-A model of the filter and checked
-on transistors.
+ledgelowpass is a second-order Butterworth low-pass analog hard macro with a
+4 kHz cutoff, built on IHP SG13G2 for the baseband of an always-on wake-up
+receiver. It runs from 0.45 to 0.55 V and draws about 295 nA. Two bulk-driven
+current conveyors (CCII+) with rppd resistors and trimmed cap_cmim banks form
+the filter, a third conveyor buffers the output into 2 pF, and a 5-bit code
+held in a serial register beside the macro (trim_reg) sets the cutoff in
+production.
+
+```
+              VDD   VCM   IBIAS                     TRIM[4:0]
+               |     |      |                           |
+          +----+-----+------+----+              +-------+-------+
+          |         bias         |  VBN to      |   trim_array  |
+          |  VCM, VBN            |  every       | C1 on A,      |
+          +----------------------+  conveyor    | C2 = 2 C1 on B|
+                                                +---+-------+---+
+  IN --[ R1 ]-- X1 [CCII1] Z1 --------------------- A       |
+                     Y1 <-------------------------------- B-+
+           A --[ R2 ]-- X2 [CCII2] Z2 ------------------- B
+                          Y2 = VCM
+                                         B --> Y3 [buffer] X3 = OUT (2 pF)
+                                                 Z3 joined to XD3
+```
 
 The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the design, the
-pins, the operating conditions, the electrical characteristics over the
-corners, the trim procedure and the register.
+pins, the operating conditions, the electrical characteristics, the trim
+procedure and the register.
 
-## Status
+## Results
 
-The filter conveyors (ccii) and the trim bank (trim_array) are drawn in Magic
-and every bench simulates their extraction. The buffer and the bias cell stay
-schematic, with estimated wire and well loads. trim_reg goes through the kit's
-stock OpenROAD flow, and its gate netlist drives TRIM in the whole-circuit
-bench from power-up.
+The part ships trimmed. The code is picked on a Verilog-A model of the filter
+at 27 C and 0.5 V for each corner's process (typical 14, slow 5, fast 29), and
+the cutoff, passband, noise and THD rows are taken at that code. The function
+rows, the untrimmed spread and the benches that hold TRIM at its power-up
+value use the reset code 14. The filter conveyors (ccii) and the trim bank
+(trim_array) are simulated from their extracted layouts, and the buffer and
+the bias cell from their schematics.
 
-Every row of the specification is measured in CI. The figures here and in the
-datasheet come from `signoff run signoff/ledgelowpass.toml` on this revision.
-One binding row is missed
-and stands in [signoff/pending](signoff/pending) with its best figure: input
-noise at the slow corner, 201.5 uVrms against 200 uVrms (noise bench,
-extracted conveyors and bank, reset code). Eight recorded attempts and the
-analysis are in [doc/failures.rst](doc/failures.rst). The stretch row at
-0.4 V misses at the slow corner (-22.2 %), where the code picked at
-0.5 V leaves the cutoff low.
+Every figure below comes from `signoff run signoff/ledgelowpass.toml` on
+revision b57de91, which ended SIGNOFF OPEN. The worst figure is the one
+nearest its limit over every corner, supply, temperature and sample of the
+row, and for the reported row the one furthest from 0 %. The corners are
+typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
+70 C).
 
-| document | content |
-|---|---|
-| [doc/datasheet.rst](doc/datasheet.rst) | the datasheet, with the generated characteristics table and curves |
-| [doc/records.rst](doc/records.rst) | records too long for CI, on the model: cutoff at every code, THD against amplitude and frequency |
-| [doc/crossings.rst](doc/crossings.rst) | each short bench at the crossings of the specification's ranges, outside CI |
-| [doc/design_review.rst](doc/design_review.rst) | the review of the plan, with the run that covers each finding |
-| [doc/failures.rst](doc/failures.rst) | design failures with their causes and fixes, and the open ones |
+| row | limit | worst | where | code | bench of run b57de91 |
+|---|---|---|---|---|---|
+| cutoff | -7 to 7 % | -6.43 % | slow, 0.45 V, 0 C | 5, picked | trim |
+| cutoff_mismatch | -7 to 7 % | **-10.29 %**, pending | slow, 0.45 V, 0 C, sample 4 of 16 | 5, picked | trim |
+| cutoff_0v4 (stretch) | -10 to 10 % | **-22.19 %**, stretch | slow, 0.4 V, 27 C | 5, picked | trim |
+| passband | -0.5 to 0.2 dB | -0.393 dB | fast | 29, picked | ac |
+| supply_current | at most 300 nA | 294.4 nA | typical | 14, reset | top |
+| noise | at most 200 uVrms | 196.8 uVrms | fast | 29, picked | noise |
+| thd | at most -40 dB | -41.29 dB | fast | 29, picked | thd |
+| pm_ccii1 | at least 55 deg | 96.9 deg | slow | 14, reset | loop |
+| pm_ccii2 | at least 55 deg | 98.1 deg | slow | 14, reset | loop |
+| pm_buffer | at least 55 deg | 61.9 deg | typical | 14, reset | loop |
+| model_agreement | -3 to 3 % | 0.267 % | typical | 14, picked at the corner's own point | model |
+| function_typical | at least 22.9 dB | 24.58 dB | typical | 14, reset | top |
+| function | at least 18 dB | 22.30 dB | fast | 14, reset | top |
+| logic_bench | at most 0 failures | 0 | RTL and gate netlist | loads of 0, 31, the reset code and random codes | logic |
+| logic_reset | at most 0 unknowns | 0 | RTL and gate netlist | reset code | logic |
+| flow_routed | at most 0 violations | 0 | routed trim_reg | none | flow |
+| flow_slack_slow | at least 0 ns | 1.060 ns | slow flow corner, 5 % derate | none | flow |
+| flow_slack_fast | at least 0 ns | 0.160 ns | fast flow corner, 5 % derate | none | flow |
+| untrimmed_cutoff (stretch) | reported | 29.65 % (-19.51 % at slow) | fast, 0.5 V, 27 C | 14, reset | trim |
+
+Cutoff under mismatch misses at slow and stands on the pending list
+([signoff/pending](signoff/pending)) with its worst sample. The slow corner's
+cutoff already falls to -6.43 % from its pick point to 0.45 V and 0 C before
+mismatch, and the samples spread with a sigma of 1.58 %. The stretch row at
+0.4 V misses at slow, where the code picked at 0.5 V leaves the cutoff low.
+
+## Running
+
+    .ci/top     # builds the netlists and runs the top bench at typical, printing its figures
+    .ci/run     # builds, runs the unit tests, then signoff run on each configuration in signoff/
+
+Both install the packages that they use (make, patch, python3, git and
+Icarus Verilog from the distribution, numpy and klayout for Python) when they
+are missing. Once that is done, `make top` and `make test` do the same two
+jobs, and `make test` is what CI runs.
 
 ## Sign-off
 
@@ -62,91 +106,54 @@ conveyor, moves the model's fitted Z gain and pick, caught by the typical
 function row), ccii_y_well_on_vdd (drawn conveyor, LVS), tie_row_far (drawn
 bank, the rule script) and trim_reg_latch_shifts (RTL, the logic bench).
 
-## Running
+## Reference
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45,
 Magic, KLayout and its Python module, OpenVAF, Icarus Verilog, Yosys with
-read_slang, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME`, and the
-`signoff` command. Python scripts import numpy (the model's fits) and the
-klayout module. Two commands do all the set-up on a fresh machine:
+read_slang, OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` with its
+ihp-sg13g2 platform, and the `signoff` command. Python scripts import numpy
+and the klayout module.
 
-    .ci/top     # builds the netlists and runs the top bench at typical, printing its figures
-    .ci/run     # builds, runs the unit tests, then signoff run on each configuration in signoff/
+| target | what it does |
+|---|---|
+| `make netlist` | xschem cells (cells/*.sch) to SPICE under build/, the reset code as build/trim_reset.inc and trim_reg's gate netlist as build/trim_reg.spice |
+| `make layout` | the Magic scripts of the drawn cells, .mag and GDS under build/layout |
+| `make rules` | layout/rules.py on every GDS: N+ within 20 um of a substrate tie (LU.b) and the space beside wide lines |
+| `make snapshot` | the pictures doc/ccii.png and doc/trim_array.png |
+| `make logic` | the logic bench in Icarus on the RTL and on the gate netlist |
+| `make flow` | the kit's stock OpenROAD flow on trim_reg in build/flow, with its violations and slack |
+| `make characteristics` | doc/characteristics.rst from the run folders in `RUN` (build/signoff/ledgelowpass by default) |
+| `make datasheet` | the table and the curves (doc/figures.rst and its PNG files), with matplotlib in a virtual environment of its own (build/plotenv) |
+| `make records` | the model's records in doc/records, outside CI |
+| `make crossings` | each short bench at the crossings of the specification's ranges, written to doc/crossings.rst, outside CI |
 
-Both install the packages that they use (make, patch, python3, git and
-Icarus Verilog from the distribution, numpy and klayout for Python) when they
-are missing. Once that is done, `make top` and `make test` do
-the same two jobs, and `make test` is what CI runs.
+The schematics (cells/*.sch), spice/lpf_core.spice and
+spice/ledgelowpass.spice are kept by hand. The reset code is defined once, as
+RESET_CODE in rtl/trim_reg.sv, and every bench reads it from there. The top
+bench drives TRIM from trim_reg's gate netlist at VDDD from power-up, and the
+other benches drive TRIM from kit inverters. The ac, noise and thd benches run
+the production pick through benches/trimmed.py and then their decks at the
+picked code, and print the code in their logs. `make datasheet` fails, naming
+the file, while a model record, a bench's log or one of its lines is missing.
 
-`make netlist` turns the xschem cells into SPICE under build/. The
-schematics are typed out by scripts beside them: cells/ccii.py writes ccii
-and ccii_buffer, cells/bias.py writes bias and cells/trim_array.py writes
-trim_array, with cells/schematic.py drawing the symbols and wires.
-spice/lpf_core.spice is typed out by spice/lpf_core.py, and
-spice/ledgelowpass.spice is hand-written.
-
-`make layout` runs layout/ccii.tcl and layout/trim_array.tcl in Magic and
-writes their .mag and GDS files under build/layout. `make rules` measures two
-of the kit's rules on every written GDS with layout/rules.py: every N+ area
-outside a well within 20 um of a substrate tie (LU.b), and the space beside a
-wide line on Metal1 to Metal5 and TopMetal2. `make snapshot` draws the
-pictures doc/ccii.png and doc/trim_array.png.
-
-### Trim register
-
-The reset code is defined once, as RESET_CODE in rtl/trim_reg.sv. `make
-netlist` derives from the same RTL what the SPICE benches use:
-build/trim_reset.inc (the reset code as `.param reset_code`, written by
-benches/trim_reset.py) and build/trim_reg.spice (the gate netlist, synthesised
-by Yosys with synth/trim_reg.tcl to the kit's sg13g2 cells and written as a
-subcircuit by synth/gate_spice.py). benches/trim.py reads the reset code from
-the RTL too. The top bench runs the gate netlist at VDDD from power-up, while
-the other benches drive TRIM from kit inverters.
-
-`make logic` runs the logic bench in Icarus (benches/logic.py) on the RTL and
-on the gate netlist (build/trim_reg.v with the kit's Verilog cell models): a
-self-checking bench around the model's cutoff against code, which is generated
-from doc/records/cutoff_codes_model.csv into build/logic, and a reset test
-that counts unknown and floating outputs. The bench fails while that record is
-missing. `make flow` runs the kit's stock OpenROAD flow on trim_reg in
-build/flow (flow/flow.py, with flow/trim_reg for its configuration and
-constraints) and prints the routing and DRC violations and the worst slack at
-the slow and fast corners with a 5 % derate. Its DRC leaves out the kit
-deck's global density rules, which hold for a whole chip after its fill.
-These targets need Icarus Verilog, Yosys with read_slang, OpenROAD, KLayout
-and OpenROAD-flow-scripts at `$FLOW_HOME` with its ihp-sg13g2 platform, which
-.ci/setup checks.
-
-### Datasheet, records and crossings
-
-[doc/datasheet.rst](doc/datasheet.rst) is the datasheet. Its electrical
-characteristics (doc/characteristics.rst) are written by doc/characteristics.py
-from the spec tables that a signoff run leaves in its folder, and its curves
-(doc/figures.rst and the PNG files beside it in doc/) by doc/plots.py from the
-same run and from the model's records in doc/records. After a run, `make
-characteristics` renews the table and `make datasheet` renews the table and
-the curves. Both read build/signoff/ledgelowpass unless RUN names other run
-folders, for example `make datasheet RUN=build/signoff/datasheet`.
-
-The plot script imports matplotlib. `make datasheet` installs the Python
-package matplotlib into a virtual environment of its own (build/plotenv), so
-nothing else needs it. The target fails, naming the file, while a model record
-(doc/records/thd_model.csv or doc/records/cutoff_codes_model.csv) is missing.
-
-`make records` writes the model's records in doc/records (records/records.py,
-outside CI), and `make crossings` runs each short bench at the crossings and
-writes doc/crossings.rst.
+| document | content |
+|---|---|
+| [doc/datasheet.rst](doc/datasheet.rst) | the datasheet, with the generated characteristics table and curves |
+| [doc/records.rst](doc/records.rst) | records too long for CI, on the model: cutoff at every code, THD against amplitude and frequency |
+| [doc/crossings.rst](doc/crossings.rst) | each short bench at the crossings of the specification's ranges, outside CI |
+| [doc/design_review.rst](doc/design_review.rst) | the reviews of the plan, with the run that covers each finding |
+| [doc/failures.rst](doc/failures.rst) | design failures with their causes and fixes, and the open ones |
 
 | folder | content |
 |---|---|
-| cells | leaf cells as xschem schematics, with the scripts that type them out |
+| cells | leaf cells as xschem schematics |
 | spice | lpf_core and ledgelowpass, the SPICE levels above the cells |
 | layout | Magic scripts of the drawn cells, the rule script and the picture script |
-| model | the Verilog-A conveyor model |
+| model | the Verilog-A conveyor model and the model filter's script (filter_model.py) |
 | rtl | trim_reg in SystemVerilog |
 | synth | the Yosys script and the writer of the gate netlist as SPICE |
 | flow | the stock OpenROAD flow's configuration for trim_reg and the script that runs it |
-| benches | ngspice testbenches, the trim, model and logic bench scripts and the Icarus benches |
+| benches | ngspice testbenches, the trim, trimmed, model and logic bench scripts and the Icarus benches |
 | signoff | the sign-off configurations, the locked limits and the pending list |
 | records | the configuration and script of the model's records, outside CI |
 | crossings | the crossing corners and the script that runs them, outside CI |
