@@ -296,7 +296,7 @@ def draw_thd(data, corners, path):
     left.set_xlabel("input amplitude (mVpp)")
     left.set_ylabel("THD, harmonics 2 to 9 (dB)")
     left.axvline(FULL_SCALE_MVPP, color="grey", linestyle=":", linewidth=0.8)
-    right.set_xlabel("input frequency at 150 mVpp (Hz)")
+    right.set_xlabel(f"input frequency at {FULL_SCALE_MVPP:g} mVpp (Hz)")
     for plot in (left, right):
         plot.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
         plot.grid(True, which="both", linewidth=0.3)
