@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trimmed
 import trim
-from test_trim import CASES, STAND_IN, STAND_IN_BANK, stand_in_model
+from test_trim import CASES, STAND_IN, STAND_IN_BANK, figures, stand_in_model
 
 DECK = Path("tests/cases/trimmed_ac.sp")
 
@@ -36,15 +36,6 @@ def wrapped(arguments, pick=stand_in_pick, section="tt", netlist=STAND_IN):
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
             status = trimmed.main(arguments, environ, pick)
         return status, output.getvalue(), errors.getvalue()
-
-
-def values(output):
-    found = {}
-    for line in output.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name] = float(value)
-    return found
 
 
 class Names(unittest.TestCase):
@@ -100,21 +91,21 @@ class WholeRun(unittest.TestCase):
         # the stand-in reads 4400 Hz at reset code 12 and the pick gives 17
         status, output, errors = wrapped([str(DECK)])
         self.assertEqual(status, 0, errors)
-        found = values(output)
+        found = figures(output)
         self.assertEqual((found["code"], found["reset_code"], found["deck_code"]), (17, 12, 17))
         self.assertAlmostEqual(found["fc_hz"], 4400 * 46 / 51, delta=10)
 
     def test_other_code(self):
         status, output, errors = wrapped([str(DECK)], pick=fixed_pick(3))
         self.assertEqual(status, 0, errors)
-        found = values(output)
+        found = figures(output)
         self.assertEqual(found["deck_code"], 3)
         self.assertAlmostEqual(found["fc_hz"], 4400 * 46 / 37, delta=10)
 
     def test_variants(self):
         status, output, errors = wrapped([str(DECK), "2k:tone=2k", "4k:tone=4k"], pick=fixed_pick(12))
         self.assertEqual(status, 0, errors)
-        found = values(output)
+        found = figures(output)
         self.assertEqual((found["tone_hz"], found["tone_2k_hz"], found["tone_4k_hz"]), (1000, 2000, 4000))
         self.assertEqual(found["deck_2k_code"], 12)
 

@@ -81,7 +81,9 @@ mismatch, and the samples spread with a sigma of 1.58 %. The stretch row at
 Both install the packages that they use (make, patch, python3, git and
 Icarus Verilog from the distribution, numpy and klayout for Python) when they
 are missing. Once that is done, `make top` and `make test` do the same two
-jobs, and `make test` is what CI runs.
+jobs. CI runs `.ci/run`, which starts from `make clean` and runs `.ci/top`
+before `make test`, so a green CI means that both commands work on a fresh
+clone.
 
 ## Sign-off
 
