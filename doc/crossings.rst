@@ -34,12 +34,14 @@ the buffer and the bias cell from their schematics.
      - Fast transistors with worst-case passives
 
 Each bench runs at the crossing's own supply and temperature, except where its rows
-sweep them: the trim bench picks its code at 27 C and 0.5 V for the crossing's process
-and passives and then sweeps the cutoff rows, and the bias bench sweeps the VCM row.
+sweep them: the trim bench sweeps the cutoff rows and the bias bench sweeps the VCM row.
+The trim, ac, noise and thd benches pick their code on the model at 27 C and 0.5 V for
+the crossing's process and passives, as production would, and run at it. The top bench
+keeps the reset code.
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 7f70632 by ``make crossings``, which runs
+The figures were made on revision 27e4574 by ``make crossings``, which runs
 
 ::
 
@@ -62,13 +64,13 @@ Slow and cold (slow)
      - Result
    * - ac
      - passband
-     - -0.2763 dB
+     - -0.276 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -45.99 dB
+     - -46.35 dB
      - at the crossing
      - at most -40
      - met
@@ -158,12 +160,12 @@ Slow and cold (slow)
      - met
    * - noise
      - noise
-     - 201.5 uVrms
+     - 194 uVrms
      - at the crossing
      - at most 200
-     - **missed**
+     - met
 
-Missed here: cutoff_0v4 at -22.19 % (stretch), noise at 201.5 uVrms. The trim bench picked code 5.
+Missed here: cutoff_0v4 at -22.19 % (stretch). Codes picked at 27 C and 0.5 V for this process and passives: 5 (ac), 5 (thd), 5 (trim), 5 (noise).
 
 Fast and hot at low supply (fast_hot_low)
 -----------------------------------------
@@ -180,13 +182,13 @@ Fast and hot at low supply (fast_hot_low)
      - Result
    * - ac
      - passband
-     - -0.3794 dB
+     - -0.3764 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.29 dB
+     - -39.62 dB
      - at the crossing
      - at most -40
      - **missed**
@@ -276,12 +278,12 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - noise
      - noise
-     - 194.9 uVrms
+     - 202 uVrms
      - at the crossing
      - at most 200
-     - met
+     - **missed**
 
-Missed here: thd at -39.29 dB. The trim bench picked code 29.
+Missed here: thd at -39.62 dB, noise at 202 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 29 (ac), 29 (thd), 29 (trim), 29 (noise).
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------
@@ -298,13 +300,13 @@ Slow and hot at low supply (slow_hot_low)
      - Result
    * - ac
      - passband
-     - -0.44 dB
+     - -0.4399 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.27 dB
+     - -38.57 dB
      - at the crossing
      - at most -40
      - **missed**
@@ -394,12 +396,12 @@ Slow and hot at low supply (slow_hot_low)
      - met
    * - noise
      - noise
-     - 219.1 uVrms
+     - 210.5 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -39.27 dB, cutoff_0v4 at -22.19 % (stretch), noise at 219.1 uVrms. The trim bench picked code 5.
+Missed here: thd at -38.57 dB, cutoff_0v4 at -22.19 % (stretch), noise at 210.5 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 5 (ac), 5 (thd), 5 (trim), 5 (noise).
 
 Slow transistors with best-case passives (slow_bcs)
 ---------------------------------------------------
@@ -416,13 +418,13 @@ Slow transistors with best-case passives (slow_bcs)
      - Result
    * - ac
      - passband
-     - -0.2188 dB
+     - -0.219 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -45.98 dB
+     - -45.3 dB
      - at the crossing
      - at most -40
      - met
@@ -512,12 +514,12 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - noise
      - noise
-     - 174.6 uVrms
+     - 179.8 uVrms
      - at the crossing
      - at most 200
      - met
 
-Missed here: cutoff_0v4 at -24.1 % (stretch). The trim bench picked code 27.
+Missed here: cutoff_0v4 at -24.1 % (stretch). Codes picked at 27 C and 0.5 V for this process and passives: 27 (ac), 27 (thd), 27 (trim), 27 (noise).
 
 Fast transistors with worst-case passives (fast_wcs)
 ----------------------------------------------------
@@ -534,13 +536,13 @@ Fast transistors with worst-case passives (fast_wcs)
      - Result
    * - ac
      - passband
-     - -0.4807 dB
+     - -0.4848 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.88 dB
+     - -39.89 dB
      - at the crossing
      - at most -40
      - **missed**
@@ -630,9 +632,9 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - noise
      - noise
-     - 218.6 uVrms
+     - 210.8 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -39.88 dB, noise at 218.6 uVrms. The trim bench picked code 6.
+Missed here: thd at -39.89 dB, noise at 210.8 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 6 (ac), 6 (thd), 6 (trim), 6 (noise).

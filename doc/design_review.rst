@@ -264,11 +264,10 @@ run yet, as their rows say.
      - top bench, row supply_current: 294.4 nA at typical in the same run
        on revision b57de91, where noise at the picked code reads 191.4,
        194.0 and 196.8 uVrms at the three corners. The noise, loop and
-       swing rows at the crossings (Crossings, made on revision 7f70632 with
-       the noise bench at the reset code) reach 219.1 uVrms at
-       slow_hot_low, 58.72 deg of buffer margin at slow_bcs and 21.86 % of
-       class-A headroom at fast_hot_low. The crossings have not been rerun
-       at the picked codes.
+       swing rows at the crossings (Crossings, made on revision 27e4574 at
+       the code picked for each crossing) reach 210.8 uVrms at fast_wcs and
+       210.5 uVrms at slow_hot_low, 58.72 deg of buffer margin at slow_bcs
+       and 21.86 % of class-A headroom at fast_hot_low.
    * - R3-3
      - In a fourth-order channel with one buffer at OUT, the second
        section's R1 loads node B of the first (-13.7 dB at 4 kHz with ideal

@@ -353,17 +353,23 @@ fix needs both a smaller sigma, bought with area where the device groups'
 shares point, and the cause of the cold, low-supply loss at slow. No
 attempt is recorded yet, and the row stands in signoff/pending.
 
-Open: distortion at the hot crossings
--------------------------------------
+Open: distortion and noise at the hot crossings
+-----------------------------------------------
 
-The crossings (doc/crossings.rst, ``make crossings``) miss the THD limit by
-up to 0.7 dB where 70 C meets a low supply or worst-case passives: -39.3 dB
-at ff, 70 C and 0.45 V, -39.3 dB at ss, 70 C and 0.45 V, and -39.9 dB at ff
-with wcs passives. At 0.45 V the raised VCM leaves CCII2's Z copy about
+The crossings (doc/crossings.rst, ``make crossings`` on revision 27e4574,
+with the ac, noise and thd benches at the code picked for each crossing's
+process and passives) miss the THD limit by up to 1.4 dB where 70 C meets a
+low supply or worst-case passives: -39.62 dB at ff, 70 C and 0.45 V (code 29),
+-38.57 dB at ss, 70 C and 0.45 V (code 5), and -39.89 dB at ff with wcs
+passives (code 6). At 0.45 V the raised VCM leaves CCII2's Z copy about
 100 mV, so its copy error adds to the well leakage, and wcs resistors raise
-R1 and with it the leakage's effect. Noise misses at ss, 70 C and 0.45 V
-(219.1 uVrms) and at ff with wcs passives (218.6 uVrms). These cases are
-listed and not mended in this revision.
+R1 and with it the leakage's effect. Noise misses at the same three
+crossings: 202.0, 210.5 and 210.8 uVrms, against 219.1 and 218.6 uVrms at
+the reset code where process and passives cross. Picking the code for the
+crossing's passives (6 rather than 29 at ff with wcs passives) brings the
+cutoff back to 4 kHz, which takes the rise of the input-referred density
+out of the band, but not the extra thermal noise of the larger resistors.
+These cases are listed and not mended in this revision.
 
 Distortion missing from the model
 ---------------------------------

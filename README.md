@@ -72,6 +72,11 @@ Cutoff under mismatch misses at slow and stands on the pending list
 cutoff already falls to -6.43 % from its pick point to 0.45 V and 0 C before
 mismatch, and the samples spread with a sigma of 1.58 %. The stretch row at
 0.4 V misses at slow, where the code picked at 0.5 V leaves the cutoff low.
+Outside CI, `make crossings` (doc/crossings.rst, revision 27e4574) runs each
+short bench where 70 C meets 0.45 V or worst-case passives meet ff. THD
+misses there by up to 1.4 dB (-38.57 dB at ss, 70 C and 0.45 V) and noise
+reaches 210.8 uVrms, both at the picked codes. These cases are listed in
+doc/failures.rst and not yet mended.
 
 ## Running
 
