@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Run a bench deck at the code that the production pick gives for the run's process and passives.
-
-usage: trimmed.py DECK [SUFFIX:NAME=VALUE[,NAME=VALUE ...] ...]
-
-Each SUFFIX:... runs the deck once more with those parameters and prints its
-figures with the suffix before their unit (thd_db at 2k:freq=2k is thd_2k_db).
-"""
+"""Run a bench deck at the code that the production pick gives for the run's process and passives."""
 
 import os
 import re
@@ -83,6 +77,7 @@ def run_deck(text, folder, name):
 
 
 def main(arguments=sys.argv[1:], environ=os.environ, pick=trim.production_pick):
+    # each SUFFIX:NAME=VALUE runs the deck once more with those parameters, its figures suffixed
     try:
         if not arguments:
             raise MeasurementError("usage: trimmed.py DECK [SUFFIX:NAME=VALUE[,NAME=VALUE ...] ...]")

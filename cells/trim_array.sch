@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {trim bank, three equal sub-banks of cap_cmim units on one trim code} -100 -560 0 0 0.4 0.4 {}
-T {unit 8.87 um square, fixed part 30 units,
+T {unit 8.87 um square (0.11 % mismatch each), fixed part 30 units,
 so codes 0 to 31 give 30 to 61 units a sub-bank,
 a range that covers the measured spread of the cutoff before trim} -100 -480 0 0 0.2 0.2 {}
 T {thick-oxide switches, because the lv device leaks
 below 0.4 Gohm when off at ff and 70 C} -100 -380 0 0 0.2 0.2 {}
-T {drawn by layout/trim_array.tcl, whose extraction gives the wire loads;
-the dummy ring has both plates on VSS and is left out here} -100 -300 0 0 0.2 0.2 {}
+T {drawn by layout/trim_array.tcl, whose extraction gives the wire loads.
+The dummy ring has both plates on VSS and is left out here.} -100 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -100 0 0 1 {name=p1 lab=A}
 C {iopin.sym} -100 300 0 1 {name=p2 lab=B}
 C {ipin.sym} 3700 970 0 0 {name=p3 lab=TRIM4}
@@ -29,17 +29,17 @@ N 2900 0 2900 50 {}
 N 3800 0 3800 50 {}
 N 5300 0 5300 50 {}
 C {sg13g2_pr/cap_cmim.sym} 200 80 0 0 {name=C1_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {1 unit, bit 0; 8.87 um, 0.11 % mismatch} 215 120 0 0 0.2 0.2 {}
+T {binary weight of bit 0} 215 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 80 0 0 {name=C1_1[1:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {2 units, bit 1; 8.87 um, 0.11 % mismatch} 1115 120 0 0 0.2 0.2 {}
+T {binary weight of bit 1} 1115 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 80 0 0 {name=C1_2[3:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {4 units, bit 2; 8.87 um, 0.11 % mismatch} 2015 120 0 0 0.2 0.2 {}
+T {binary weight of bit 2} 2015 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2900 80 0 0 {name=C1_3[7:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {8 units, bit 3; 8.87 um, 0.11 % mismatch} 2915 120 0 0 0.2 0.2 {}
+T {binary weight of bit 3} 2915 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3800 80 0 0 {name=C1_4[15:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {16 units, bit 4; 8.87 um, 0.11 % mismatch} 3815 120 0 0 0.2 0.2 {}
+T {binary weight of bit 4} 3815 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5300 80 0 0 {name=C1_F[29:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {30 units, so codes 0 to 31 give 30 to 61} 5315 120 0 0 0.2 0.2 {}
+T {fixed part, 30 to 61 units over the codes} 5315 120 0 0 0.2 0.2 {}
 N 200 110 200 820 {}
 N 1100 110 1100 820 {}
 N 2000 110 2000 820 {}
@@ -56,17 +56,17 @@ N 3200 300 3200 350 {}
 N 4100 300 4100 350 {}
 N 5000 300 5000 350 {}
 C {sg13g2_pr/cap_cmim.sym} 500 380 0 0 {name=C2_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {1 unit, bit 0; 8.87 um, 0.11 % mismatch} 515 420 0 0 0.2 0.2 {}
+T {binary weight of bit 0} 515 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 380 0 0 {name=C2_1[1:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {2 units, bit 1; 8.87 um, 0.11 % mismatch} 1415 420 0 0 0.2 0.2 {}
+T {binary weight of bit 1} 1415 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 380 0 0 {name=C2_2[3:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {4 units, bit 2; 8.87 um, 0.11 % mismatch} 2315 420 0 0 0.2 0.2 {}
+T {binary weight of bit 2} 2315 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 380 0 0 {name=C2_3[7:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {8 units, bit 3; 8.87 um, 0.11 % mismatch} 3215 420 0 0 0.2 0.2 {}
+T {binary weight of bit 3} 3215 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4100 380 0 0 {name=C2_4[15:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {16 units, bit 4; 8.87 um, 0.11 % mismatch} 4115 420 0 0 0.2 0.2 {}
+T {binary weight of bit 4} 4115 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5000 380 0 0 {name=C2_F[29:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {30 units, so codes 0 to 31 give 30 to 61} 5015 420 0 0 0.2 0.2 {}
+T {fixed part, 30 to 61 units over the codes} 5015 420 0 0 0.2 0.2 {}
 N 500 410 500 820 {}
 N 1400 410 1400 820 {}
 N 2300 410 2300 820 {}
@@ -82,17 +82,17 @@ N 3500 600 3500 650 {}
 N 4400 600 4400 650 {}
 N 4700 600 4700 650 {}
 C {sg13g2_pr/cap_cmim.sym} 800 680 0 0 {name=C3_0 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {1 unit, bit 0; 8.87 um, 0.11 % mismatch} 815 720 0 0 0.2 0.2 {}
+T {binary weight of bit 0} 815 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 680 0 0 {name=C3_1[1:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {2 units, bit 1; 8.87 um, 0.11 % mismatch} 1715 720 0 0 0.2 0.2 {}
+T {binary weight of bit 1} 1715 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 680 0 0 {name=C3_2[3:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {4 units, bit 2; 8.87 um, 0.11 % mismatch} 2615 720 0 0 0.2 0.2 {}
+T {binary weight of bit 2} 2615 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 680 0 0 {name=C3_3[7:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {8 units, bit 3; 8.87 um, 0.11 % mismatch} 3515 720 0 0 0.2 0.2 {}
+T {binary weight of bit 3} 3515 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4400 680 0 0 {name=C3_4[15:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {16 units, bit 4; 8.87 um, 0.11 % mismatch} 4415 720 0 0 0.2 0.2 {}
+T {binary weight of bit 4} 4415 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4700 680 0 0 {name=C3_F[29:0] model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
-T {30 units, so codes 0 to 31 give 30 to 61} 4715 720 0 0 0.2 0.2 {}
+T {fixed part, 30 to 61 units over the codes} 4715 720 0 0 0.2 0.2 {}
 N 800 710 800 820 {}
 N 1700 710 1700 820 {}
 N 2600 710 2600 820 {}
