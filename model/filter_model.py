@@ -268,18 +268,28 @@ def scan_exponential(voltage, current, slopes, with_line):
     return best[2], best[1]
 
 
+def fit_exponential(voltage, current, slopes, with_line, least, name, no_growth):
+    """Saturation current and slope of an exponential fit, with its input and its result checked.
+
+    A garbled or short input, a current that does not grow, or a slope at an end of the
+    search fails; no_growth says what a current that does not grow means for the node.
+    """
+    voltage = numpy.asarray(voltage, float)
+    current = numpy.asarray(current, float)
+    if len(voltage) < least or len(voltage) != len(current) or not numpy.all(numpy.isfinite(current)):
+        raise MeasurementError(f"a {name} fit needs at least {least} finite points")
+    saturation, slope = scan_exponential(voltage, current, slopes, with_line)
+    if not saturation > 0:
+        raise MeasurementError(no_growth)
+    if math.isclose(slope, slopes[0]) or math.isclose(slope, slopes[-1]):
+        raise MeasurementError(f"the {name} slope sits at the end of its search, {slope:.4g} V")
+    return saturation, slope
+
+
 def fit_well(forward_v, current_a):
     """Saturation current and slope (volts per e-fold) of c + I0 exp(v/slope), by a scan of the slope."""
-    forward_v = numpy.asarray(forward_v, float)
-    current_a = numpy.asarray(current_a, float)
-    if len(forward_v) < 3 or len(forward_v) != len(current_a):
-        raise MeasurementError("a well fit needs at least three points")
-    saturation, slope = scan_exponential(forward_v, current_a, numpy.geomspace(0.01, 0.3, 600), False)
-    if not saturation > 0:
-        raise MeasurementError("the well current does not grow with forward bias")
-    if math.isclose(slope, 0.01) or math.isclose(slope, 0.3):
-        raise MeasurementError(f"the well slope sits at the end of its search, {slope:.4g} V")
-    return saturation, slope
+    return fit_exponential(forward_v, current_a, numpy.geomspace(0.01, 0.3, 600), False, 3, "well",
+                           "the well current does not grow with forward bias")
 
 
 def fit_cubic(offset_v, value):
@@ -296,17 +306,8 @@ def fit_cubic(offset_v, value):
 
 def fit_headroom(below_supply_v, current_a):
     """Current I0 and slope of c + g v + I0 exp(v/slope), v the node's voltage less the supply."""
-    below_supply_v = numpy.asarray(below_supply_v, float)
-    current_a = numpy.asarray(current_a, float)
-    if len(below_supply_v) < 6 or len(below_supply_v) != len(current_a) \
-            or not numpy.all(numpy.isfinite(current_a)):
-        raise MeasurementError("a headroom fit needs at least six finite points")
-    saturation, slope = scan_exponential(below_supply_v, current_a, numpy.geomspace(0.004, 0.2, 600), True)
-    if not saturation > 0:
-        raise MeasurementError("the Z current does not rise toward the supply")
-    if math.isclose(slope, 0.004) or math.isclose(slope, 0.2):
-        raise MeasurementError(f"the headroom slope sits at the end of its search, {slope:.4g} V")
-    return saturation, slope
+    return fit_exponential(below_supply_v, current_a, numpy.geomspace(0.004, 0.2, 600), True, 6, "headroom",
+                           "the Z current does not rise toward the supply")
 
 
 def fit_pole(frequency_hz, ratio, magnitude_only=False):

@@ -15,9 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import filter_model
 import model
 from filter_model import MeasurementError
-
-CASES = Path(__file__).resolve().parent / "cases"
-STAND_IN = CASES / "trimmed_lowpass.spice"
+from test_trim import CASES, STAND_IN_BANK, figures, stand_in_environ
 FREQUENCY = numpy.geomspace(100, 100e3, 61)
 
 CONVEYOR = {
@@ -102,6 +100,12 @@ class WellFit(unittest.TestCase):
     def test_two_points_fail(self):
         with self.assertRaises(MeasurementError):
             filter_model.fit_well(self.forward[:2], [1e-12, 2e-12])
+
+    def test_garbled_current_fails(self):
+        current = 2e-15 * numpy.exp(self.forward / 0.05)
+        current[3] = numpy.nan
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_well(self.forward, current)
 
 
 class LargeSignalFits(unittest.TestCase):
@@ -394,20 +398,12 @@ def stand_in_model(ratio):
 
 def model_run(build, section="tt"):
     with tempfile.TemporaryDirectory() as folder:
-        header = Path(folder) / "header.spice"
-        header.write_text(f".lib {CASES / 'stand_in_corners.lib'} {section}\n.temp 27\n.param vdd=0.5\n"
-                          ".param vddd=1.2\n.param f46={f46_nominal*vdd/0.5}\n")
-        environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN), "SIGNOFF_DIR": folder}
+        environ = stand_in_environ(folder, section)
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
             status = model.main(environ, reset_file=CASES / "trim_reg_reset_12.sv", levels=[], build=build,
-                                bank=CASES / "stand_in_bank.spice")
-        values = {}
-        for line in output.getvalue().splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                values[name] = float(value)
-        return status, values, errors.getvalue()
+                                bank=STAND_IN_BANK)
+        return status, figures(output.getvalue()), errors.getvalue()
 
 
 class ModelBench(unittest.TestCase):

@@ -116,31 +116,32 @@ class RunOutput(Scratch):
         shutil.copytree(RUN, self.folder / "run")
         return self.folder / "run"
 
+    def garbled_log(self, bench, corner, old, new):
+        """A copy of the run with old replaced by new in one bench's command log, and that log's path."""
+        run = self.copy_run()
+        path = run / "spec" / bench / corner / "command.log"
+        path.write_text(path.read_text().replace(old, new))
+        return run, path
+
     def test_thd_missing_corner(self):
         with self.assertRaises(plots.InputError) as caught:
             plots.read_thd(RUN, "cold")
         self.assertIn("thd/cold/command.log", str(caught.exception))
 
     def test_thd_missing_figure(self):
-        run = self.copy_run()
-        path = run / "spec" / "thd" / "slow" / "command.log"
-        path.write_text(path.read_text().replace("thd_4k_db", "thd_5k_db"))
+        run, path = self.garbled_log("thd", "slow", "thd_4k_db", "thd_5k_db")
         with self.assertRaises(plots.InputError) as caught:
             plots.read_thd(run, "slow")
         self.assertIn(f"{path} has no 'thd_4k_db =' line", str(caught.exception))
 
     def test_thd_garbled_figure(self):
-        run = self.copy_run()
-        path = run / "spec" / "thd" / "typical" / "command.log"
-        path.write_text(path.read_text().replace("thd_2k_db = -4.4", "thd_2k_db = -4,4"))
+        run, path = self.garbled_log("thd", "typical", "thd_2k_db = -4.4", "thd_2k_db = -4,4")
         with self.assertRaises(plots.InputError) as caught:
             plots.read_thd(run, "typical")
         self.assertIn(f"{path}: thd_2k_db '-4,4", str(caught.exception))
 
     def test_log_with_no_code(self):
-        run = self.copy_run()
-        path = run / "spec" / "ac" / "fast" / "command.log"
-        path.write_text(path.read_text().replace("code = 29\n", ""))
+        run, path = self.garbled_log("ac", "fast", "code = 29\n", "")
         with self.assertRaises(plots.InputError) as caught:
             plots.read_code(run, "ac", "fast")
         self.assertIn(f"{path} has no 'code =' line", str(caught.exception))
@@ -148,9 +149,7 @@ class RunOutput(Scratch):
     def test_reset_codes_differ(self):
         for corner in ("typical", "fast"):
             with self.subTest(corner=corner):
-                run = self.copy_run()
-                path = run / "spec" / "trim" / f"{corner}_temp_27_vdd_0.5" / "command.log"
-                path.write_text(path.read_text().replace("reset_code = 14", "reset_code = 12"))
+                run, _ = self.garbled_log("trim", f"{corner}_temp_27_vdd_0.5", "reset_code = 14", "reset_code = 12")
                 with self.assertRaises(plots.InputError) as caught:
                     plots.read_reset_code(run, ["typical", "slow", "fast"])
                 self.assertIn("different reset codes", str(caught.exception))
@@ -292,18 +291,23 @@ class Figures(Scratch):
         self.assertIn("Source: ac bench of run first (", response)
         self.assertIn("and trim bench of run second (", response)
 
-    def test_missing_thd_corner_fails_plainly(self):
-        run = self.folder / "run"
-        shutil.copytree(RUN, run)
-        (run / "spec" / "thd" / "fast" / "command.log").unlink()
+    def draw(self, run, records):
+        """Run the plots script with stand-in drawers; its status, error text, drawers called and output folder."""
         output = self.folder / "doc"
         output.mkdir()
         calls = {}
         with contextlib.redirect_stderr(io.StringIO()) as errors:
-            status = plots.main([str(run), "--config", CONFIG, "--records", str(RECORDS),
+            status = plots.main([str(run), "--config", CONFIG, "--records", str(records),
                                  "--output", str(output)], fake_drawers(calls))
+        return status, errors.getvalue(), calls, output
+
+    def test_missing_thd_corner_fails_plainly(self):
+        run = self.folder / "run"
+        shutil.copytree(RUN, run)
+        (run / "spec" / "thd" / "fast" / "command.log").unlink()
+        status, errors, calls, output = self.draw(run, RECORDS)
         self.assertEqual(status, 1)
-        self.assertIn("thd/fast/command.log", errors.getvalue())
+        self.assertIn("thd/fast/command.log", errors)
         self.assertNotIn("thd", calls)
         self.assertEqual(sorted(calls), ["cutoff", "noise", "response"])
         self.assertIn("THD against input amplitude at 1 kHz and against frequency at 150 mVpp is not drawn",
@@ -313,14 +317,9 @@ class Figures(Scratch):
         records = self.folder / "records"
         records.mkdir()
         shutil.copy(RECORDS / "cutoff_codes_model.csv", records)
-        output = self.folder / "doc"
-        output.mkdir()
-        calls = {}
-        with contextlib.redirect_stderr(io.StringIO()) as errors:
-            status = plots.main([str(RUN), "--config", CONFIG, "--records", str(records),
-                                 "--output", str(output)], fake_drawers(calls))
+        status, errors, calls, output = self.draw(RUN, records)
         self.assertEqual(status, 1)
-        self.assertIn("thd_model.csv is missing", errors.getvalue())
+        self.assertIn("thd_model.csv is missing", errors)
         self.assertNotIn("thd", calls)
         self.assertFalse((output / "thd_amplitude.png").exists())
         self.assertTrue((output / "cutoff_codes.png").is_file())
@@ -329,10 +328,7 @@ class Figures(Scratch):
         self.assertIn("generated by doc/plots.py", text.splitlines()[0])
 
     def test_all_present_passes(self):
-        output = self.folder / "doc"
-        output.mkdir()
-        status = plots.main([str(RUN), "--config", CONFIG, "--records", str(RECORDS),
-                             "--output", str(output)], fake_drawers({}))
+        status, _, _, output = self.draw(RUN, RECORDS)
         self.assertEqual(status, 0)
 
     def test_missing_run_fails(self):

@@ -56,21 +56,25 @@ def stand_in_model(ratio=1.0, headers=None):
     return build
 
 
+def stand_in_environ(folder, section="tt", vdd=0.5, temp=27, extra=""):
+    """The sign-off environment of a stand-in run in folder: its header at the section, supply and temperature."""
+    header = Path(folder) / "header.spice"
+    header.write_text(
+        f"* stand-in {section}\n"
+        f".lib {CASES / 'stand_in_corners.lib'} {section}\n"
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        ".param vddd=1.2\n"
+        ".param f46={f46_nominal*vdd/0.5}\n"
+        f"{extra}")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN), "SIGNOFF_DIR": str(folder)}
+
+
 def whole_run(section, vdd=0.5, temp=27, extra="", build=None):
     """Run the trim script on the trimmed stand-in and return its exit status, output and folder listing."""
     build = build or stand_in_model()
     with tempfile.TemporaryDirectory() as folder:
-        header = Path(folder) / "header.spice"
-        header.write_text(
-            f"* stand-in {section}\n"
-            f".lib {CASES / 'stand_in_corners.lib'} {section}\n"
-            f".temp {temp}\n"
-            f".param vdd={vdd}\n"
-            ".param vddd=1.2\n"
-            ".param f46={f46_nominal*vdd/0.5}\n"
-            f"{extra}")
-        environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN),
-                   "SIGNOFF_DIR": folder}
+        environ = stand_in_environ(folder, section, vdd, temp, extra)
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
             status = trim.main(environ, levels=[], reset_file=CASES / "trim_reg_reset_12.sv", bank=STAND_IN_BANK,

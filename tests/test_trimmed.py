@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trimmed
 import trim
-from test_trim import CASES, STAND_IN, STAND_IN_BANK, figures, stand_in_model
+from test_trim import CASES, STAND_IN, STAND_IN_BANK, figures, stand_in_environ, stand_in_model
 
 DECK = Path("tests/cases/trimmed_ac.sp")
 
@@ -28,10 +28,8 @@ def fixed_pick(code):
 
 def wrapped(arguments, pick=stand_in_pick, section="tt", netlist=STAND_IN):
     with tempfile.TemporaryDirectory() as folder:
-        header = Path(folder) / "header.spice"
-        header.write_text(f"* stand-in {section}\n.lib {CASES / 'stand_in_corners.lib'} {section}\n.temp 27\n"
-                          ".param vdd=0.5\n.param vddd=1.2\n.param f46={f46_nominal*vdd/0.5}\n")
-        environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": folder}
+        environ = stand_in_environ(folder, section)
+        environ["SIGNOFF_NETLIST"] = str(netlist)
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
             status = trimmed.main(arguments, environ, pick)
