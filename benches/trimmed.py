@@ -3,12 +3,13 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import trim
 from trim import ROOT, MeasurementError
+
+import filter_model  # importing trim puts model/ on the path
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*error\b", re.I)
@@ -61,16 +62,13 @@ def figures(output):
 
 
 def run_deck(text, folder, name):
+    """Figures of one ngspice run, which fails on an error line in its log (stdout and stderr) or no figure."""
+    output = filter_model.run_deck(text, folder, name)
     path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {result.returncode} on {path}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR.match(line)]
+    errors = [line for line in (Path(folder) / f"{name}.log").read_text().splitlines() if ERROR.match(line)]
     if errors:
         raise MeasurementError(f"ngspice reported an error on {path}: {errors[0].strip()}")
-    found = figures(result.stdout)
+    found = figures(output)
     if not found:
         raise MeasurementError(f"{path} printed no figure")
     return found
