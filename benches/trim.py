@@ -147,7 +147,12 @@ def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, bank=BAN
     code, reset_code, cutoffs, fixed_units = production_pick(header, netlists, folder, levels, reset_file,
                                                              bank, build)
 
-    cutoff = simulate(deck(header, netlists, code, levels), folder, f"code_{code}")
+    # at the pick point the untrimmed spread is taken too, with its response written for the datasheet;
+    # where the pick keeps the reset code, the one run serves both
+    text = Path(header).read_text()
+    at_pick_point = pick_header(text) == text
+    response = UNTRIMMED_RESPONSE if at_pick_point and code == reset_code else None
+    cutoff = simulate(deck(header, netlists, code, levels, response=response), folder, f"code_{code}")
     law = law_cutoff(cutoffs[reset_code], reset_code, code, fixed_units)
     result = {
         "code": code,
@@ -161,10 +166,10 @@ def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, bank=BAN
     }
 
     # the spread before trim, on transistors, where the run is the pick point
-    text = Path(header).read_text()
-    if pick_header(text) == text:
-        untrimmed = simulate(deck(header, netlists, reset_code, levels, response=UNTRIMMED_RESPONSE), folder,
-                             f"untrimmed_code_{reset_code}")
+    if at_pick_point:
+        untrimmed = cutoff if response else simulate(
+            deck(header, netlists, reset_code, levels, response=UNTRIMMED_RESPONSE), folder,
+            f"untrimmed_code_{reset_code}")
         result["fc_untrimmed_khz"] = untrimmed / 1000
         result["fc_untrimmed_error_pct"] = error_pct(untrimmed)
     return result

@@ -70,15 +70,16 @@ def stand_in_environ(folder, section="tt", vdd=0.5, temp=27, extra=""):
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(STAND_IN), "SIGNOFF_DIR": str(folder)}
 
 
-def whole_run(section, vdd=0.5, temp=27, extra="", build=None):
+def whole_run(section, vdd=0.5, temp=27, extra="", build=None, reset_code=12):
     """Run the trim script on the trimmed stand-in and return its exit status, output and folder listing."""
     build = build or stand_in_model()
     with tempfile.TemporaryDirectory() as folder:
         environ = stand_in_environ(folder, section, vdd, temp, extra)
+        reset_file = Path(folder) / "trim_reg.sv"
+        reset_file.write_text((CASES / "trim_reg_reset_12.sv").read_text().replace("5'd12", f"5'd{reset_code}"))
         output, errors = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = trim.main(environ, levels=[], reset_file=CASES / "trim_reg_reset_12.sv", bank=STAND_IN_BANK,
-                               build=build)
+            status = trim.main(environ, levels=[], reset_file=reset_file, bank=STAND_IN_BANK, build=build)
         files = sorted(path.name for path in Path(folder).iterdir())
         return status, output.getvalue(), errors.getvalue(), files
 
@@ -364,6 +365,20 @@ class WholeRun(unittest.TestCase):
         self.assertIn("transistors", output)
         self.assertIn("code_17.sp", files)
         self.assertIn("untrimmed_code_12.sp", files)
+        self.assertIn("untrimmed_response.dat", files)
+
+    def test_pick_keeps_the_reset_code(self):
+        # with reset code 17 the stand-in at tt reads 3969 Hz there and 4048 Hz at 16, so the pick keeps 17
+        # and the one run at it gives the trimmed and the untrimmed cutoff and writes the response
+        status, output, errors, files = whole_run("tt", reset_code=17)
+        self.assertEqual(status, 0, errors)
+        values = figures(output)
+        self.assertEqual(values["code"], 17)
+        self.assertEqual(values["reset_code"], 17)
+        self.assertAlmostEqual(values["fc_error_pct"], 100 * (4400 * 46 / 51 / 4000 - 1), delta=0.1)
+        self.assertEqual(values["fc_untrimmed_error_pct"], values["fc_error_pct"])
+        self.assertIn("code_17.sp", files)
+        self.assertNotIn("untrimmed_code_17.sp", files)
         self.assertIn("untrimmed_response.dat", files)
 
     def test_pick_at_half_volt_applied_at_low_supply(self):
