@@ -11,6 +11,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+# the trim bench's last code and pick point, which name the folders and codes read here
+from trim import LAST_CODE, PICK_TEMP, PICK_VDD
+
 CONFIG = "signoff/ledgelowpass.toml"
 OUTPUT = ROOT / "doc" / "characteristics.rst"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -18,14 +23,11 @@ MODEL_BENCHES = {"model"}
 # benches with no analog corner, which signoff marks as configured
 COMMAND_SOURCES = {"logic": "RTL and gate netlist", "flow": "routed layout"}
 NOT_RUN = "not run"
-LAST_CODE = 31
 LOG = "command.log"
 
 # figures taken at the code that the model picks for the corner, and at the reset code
 PICKED = {"ac.gain_db", "noise.in_uvrms", "thd.thd_db", "trim.fc_error_pct"}
 RESET = {"top.rejection_db", "trim.fc_untrimmed_error_pct"}
-PICK_TEMP = 27.0
-PICK_VDD = 0.5
 PICK_POINT = f"temp={PICK_TEMP:g} vdd={PICK_VDD:g}"
 
 # the run folder, not this word, tells which cells were extracted

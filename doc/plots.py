@@ -9,8 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import characteristics
+from trim import LAST_CODE, TARGET_HZ, UNTRIMMED_RESPONSE
 
 DOC = ROOT / "doc"
 RECORDS = DOC / "records"
@@ -19,12 +21,9 @@ THD_COLUMNS = ["corner", "amplitude_mvpp", "frequency_hz", "thd_db"]
 CUTOFF_RECORD = "cutoff_codes_model.csv"
 CUTOFF_COLUMNS = ["corner", "code", "fc_hz"]
 RESPONSE_FILE = "ac_response.dat"
-UNTRIMMED_FILE = "untrimmed_response.dat"
 NOISE_FILE = "noise_density.dat"
 LOG = characteristics.LOG
 THD_FIGURES = {1000.0: "thd_db", 2000.0: "thd_2k_db", 4000.0: "thd_4k_db"}
-LAST_CODE = 31
-TARGET_HZ = 4000.0
 CUTOFF_TOLERANCE = 0.07
 THD_LIMIT_DB = -40.0
 FULL_SCALE_MVPP = 150.0
@@ -94,7 +93,7 @@ def pick_folder(run, corner):
 
 def read_untrimmed(run, corner):
     """Frequency and output gain in dB at the reset code, from the trim bench at one corner's pick point."""
-    rows = read_columns(pick_folder(run, corner) / UNTRIMMED_FILE, 2)
+    rows = read_columns(pick_folder(run, corner) / UNTRIMMED_RESPONSE, 2)
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
