@@ -154,6 +154,15 @@ def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, bank=BAN
     response = UNTRIMMED_RESPONSE if at_pick_point and code == reset_code else None
     cutoff = simulate(deck(header, netlists, code, levels, response=response), folder, f"code_{code}")
     law = law_cutoff(cutoffs[reset_code], reset_code, code, fixed_units)
+
+    # drift from the pick point at the same code, on the same mismatch draw
+    if at_pick_point:
+        reference = cutoff
+    else:
+        point_path = folder / "pick_point_header.spice"
+        point_path.write_text(pick_header(text, mismatch_free=False))
+        reference = simulate(deck(point_path, netlists, code, levels), folder, f"pick_point_code_{code}")
+
     result = {
         "code": code,
         "reset_code": reset_code,
@@ -163,6 +172,7 @@ def run(header, netlists, folder, levels=LEVELS, reset_file=RESET_FILE, bank=BAN
         "pick_law_error_pct": 100.0 * (cutoffs[code] / law - 1.0),
         "fc_khz": cutoff / 1000,
         "fc_error_pct": error_pct(cutoff),
+        "fc_drift_pct": 100.0 * (cutoff / reference - 1.0),
     }
 
     # the spread before trim, on transistors, where the run is the pick point

@@ -48,8 +48,9 @@ def simulate(text, folder, name):
     return parse_cutoff(run_deck(text, folder, name))
 
 
-def pick_header(text):
-    """The run's header moved to the pick point, with every mismatch section swapped for its mismatch-free twin."""
+def pick_header(text, mismatch_free=True):
+    """The run's header moved to the pick point, with every mismatch section swapped for its mismatch-free
+    twin unless the run's own draw is kept."""
     lines = []
     temps = supplies = libraries = 0
     for line in text.splitlines():
@@ -60,7 +61,7 @@ def pick_header(text):
                 raise MeasurementError(f"unexpected library line in the header: {line}")
             libraries += 1
             section = words[2]
-            if section.endswith("_mismatch"):
+            if mismatch_free and section.endswith("_mismatch"):
                 section = section[: -len("_mismatch")]
             line = f"{words[0]} {words[1]} {section}"
         elif keyword == ".temp":

@@ -326,6 +326,14 @@ class PickHeader(unittest.TestCase):
         text = (CASES / "typical_header.spice").read_text()
         self.assertEqual(trim.pick_header(text), text)
 
+    def test_sample_keeps_mismatch_when_asked(self):
+        text = (CASES / "sample_header.spice").read_text().replace(".temp 27", ".temp 70")
+        moved = trim.pick_header(text.replace("vdd=0.5", "vdd=0.45"), mismatch_free=False)
+        self.assertIn("cornerMOSlv.lib mos_tt_mismatch\n", moved)
+        self.assertIn("cornerRES.lib res_typ_mismatch\n", moved)
+        self.assertIn("\n.temp 27\n", moved)
+        self.assertIn("\n.param vdd=0.5\n", moved)
+
     def test_shared_param_line(self):
         moved = trim.pick_header(".lib models.lib tt\n.temp 70\n.param vddd=1.2 vdd=0.45\n")
         self.assertIn(".param vddd=1.2 vdd=0.5", moved)
@@ -366,6 +374,8 @@ class WholeRun(unittest.TestCase):
         self.assertIn("code_17.sp", files)
         self.assertIn("untrimmed_code_12.sp", files)
         self.assertIn("untrimmed_response.dat", files)
+        self.assertEqual(values["fc_drift_pct"], 0.0)
+        self.assertNotIn("pick_point_code_17.sp", files)
 
     def test_pick_keeps_the_reset_code(self):
         # with reset code 17 the stand-in at tt reads 3969 Hz there and 4048 Hz at 16, so the pick keeps 17
@@ -391,6 +401,20 @@ class WholeRun(unittest.TestCase):
         self.assertNotIn("fc_untrimmed_error_pct", values)
         self.assertIn("code_17.sp", files)
         self.assertNotIn("untrimmed_response.dat", files)
+        # the stand-in's cutoff scales with the supply, so 0.45 V drifts 10 % under 0.5 V
+        self.assertAlmostEqual(values["fc_drift_pct"], -10.0, delta=0.1)
+        self.assertIn("pick_point_code_17.sp", files)
+
+    def test_drift_rises_with_supply(self):
+        status, output, errors, files = whole_run("tt", vdd=0.55)
+        self.assertEqual(status, 0, errors)
+        self.assertAlmostEqual(figures(output)["fc_drift_pct"], 10.0, delta=0.1)
+
+    def test_drift_keeps_the_mismatch_draw(self):
+        # without its draw the pick point would read 4400 Hz at 46 units and the drift -5.9 %
+        status, output, errors, files = whole_run("tt_mismatch", vdd=0.45)
+        self.assertEqual(status, 0, errors)
+        self.assertAlmostEqual(figures(output)["fc_drift_pct"], -10.0, delta=0.1)
 
     def test_model_high_picks_more_units(self):
         # the model reads 4620 Hz at code 12 and picks 19 (+0.25 %, code 20 -1.6 %); the transistors
