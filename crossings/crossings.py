@@ -80,6 +80,38 @@ def parse_run(output, corner):
     return rows, failures
 
 
+POINT = re.compile(r"^trim \S+ temp=(\S+) vdd=(\S+): (.*)$")
+
+
+def cutoff_points(output):
+    """Cutoff error and drift of every supply and temperature that the trim bench ran, in its order."""
+    points = []
+    for line in output.splitlines():
+        found = POINT.match(line)
+        if not found:
+            continue
+        figures = dict(item.split("=", 1) for item in found.group(3).split(", ") if "=" in item)
+        # a run that failed prints its error on this line, and its row reports it
+        if "fc_error_pct" not in figures:
+            continue
+        try:
+            points.append({"temp": float(found.group(1)), "vdd": float(found.group(2)),
+                           "code": int(figures["code"]), "error": float(figures["fc_error_pct"]),
+                           "drift": float(figures["fc_drift_pct"])})
+        except (KeyError, ValueError):
+            raise ValueError(f"unreadable trim line: {line}")
+    return sorted(points, key=lambda point: (point["vdd"], point["temp"]))
+
+
+def cutoff_table(points):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Supply", "     - Temperature", "     - Code",
+             "     - Cutoff against 4 kHz", "     - Drift from 27 C and 0.5 V"]
+    for point in points:
+        lines += [f"   * - {point['vdd']:g} V", f"     - {point['temp']:g} C", f"     - {point['code']}",
+                  f"     - {point['error']:+.2f} %", f"     - {point['drift']:+.2f} %"]
+    return lines
+
+
 def trim_codes(output, bench="trim"):
     return sorted({int(code) for code in re.findall(rf"^{bench} .*?: .*?\bcode=(\d+)\b", output, re.M)})
 
@@ -90,7 +122,13 @@ def run_one(corner, bench, runner=subprocess.run):
     rows, failures = parse_run(output, corner)
     if result.returncode not in (0, 1):
         failures.append(f"signoff sim exited with {result.returncode}")
-    return {"rows": rows, "failures": failures, "codes": trim_codes(output, bench) if bench in PICKING else []}
+    run = {"rows": rows, "failures": failures, "codes": trim_codes(output, bench) if bench in PICKING else []}
+    if bench == "trim":
+        try:
+            run["points"] = cutoff_points(output)
+        except ValueError as error:
+            failures.append(str(error))
+    return run
 
 
 def run_all(runner=subprocess.run, crossings=CROSSINGS, benches=BENCHES):
@@ -219,6 +257,11 @@ def document(results, corners, config_rows, revision_text, crossings=CROSSINGS, 
         lines += ["", heading, "-" * len(heading), ""]
         lines += table(results, corner, config_rows, benches)
         lines += ["", summary(results, corner, config_rows, benches)]
+        points = results.get((corner, "trim"), {}).get("points")
+        if points:
+            lines += ["", "The trim bench's cutoff at every supply and temperature, with the code picked for the",
+                      "crossing's process and passives:", ""]
+            lines += cutoff_table(points)
     return "\n".join(lines) + "\n"
 
 

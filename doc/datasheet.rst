@@ -165,7 +165,9 @@ load and use the reset code 14. The table names the code of each such row as
 its bench printed it. Cutoff under mismatch at the slow corner misses the
 specification's 7 % and stays on the project's pending list with its worst
 sample (-10.29 %), because the slow corner's cutoff already falls to -6.43 %
-from its pick point to 0.45 V and 0 C before any mismatch. The stretch row at
+from its pick point to 0.45 V and 0 C before any mismatch. The spread of the
+trimmed cutoff, 1.42 to 1.59 % (one sigma, trim bench on revision 5bca6bf),
+is above the 1.0 % that the design aims at, and that row is pending too. The stretch row at
 0.4 V misses at the slow corner, where the code picked at 0.5 V leaves the
 cutoff far low. The model row compares the Verilog-A model filter with the
 transistor filter at the same code. The logic and flow rows belong to the trim

@@ -243,15 +243,15 @@ run yet, as their rows say.
        (the Z copies M3 and M4, then the replica), not with width, which
        adds well edge on node B. The systematic part (pick residual, model
        error and drift over supply and temperature) stays within 4 %.
-     - trim bench, row cutoff_mismatch, now held at every corner at the
-       corner's own supply and temperature with the code picked for it
-       (``signoff run signoff/ledgelowpass.toml`` on revision b57de91, 16
-       samples each). Typical reads -3.92 to +3.21 % (sigma 1.59 %) and fast
-       -1.53 to +4.63 % (sigma 1.43 %). Slow reads -10.29 to -3.16 %
-       (sigma 1.58 %, code 5), misses and is on the pending list. The cutoff
-       row prints the drift at every supply and temperature of each corner.
-       A sigma row of the project's own at every corner is still to be
-       added, so no run holds the 1.0 % target yet.
+     - trim bench: rows cutoff_mismatch and cutoff_sigma at every corner
+       at the corner's own supply and temperature (16 samples), row cutoff
+       at every supply and temperature, and the drift from the pick point
+       (fc_drift_pct) printed for every run. On revision 5bca6bf sigma reads
+       1.59, 1.58 and 1.42 % at typical, slow and fast, and slow misses
+       cutoff_mismatch at -10.29 %. Both rows are on the pending list. The
+       shares, the causes of the drift and four sizing attempts are in the
+       failures record. The attempts that met the mismatch row cost thd at
+       fast, so the item is open.
    * - R3-2
      - Every tighter target needed current while the supply target took
        9.4 nA away. Noise at 190 uVrms needs about 25 nA more, class-A

@@ -338,20 +338,160 @@ Fast keeps 3.2 uVrms of margin, just inside the plan's 197 uVrms target.
 Meeting the row at the reset code as well would cost about 8 nA of pair
 current, which the 300 nA limit does not leave.
 
-Open: cutoff under mismatch at the slow corner
-----------------------------------------------
+Open: cutoff under mismatch and over the operating range
+--------------------------------------------------------
 
-The cutoff_mismatch row runs its 16 seeded samples at each corner's own
-supply and temperature. At slow (0.45 V, 0 C, code 5) they read -10.29 to
--3.16 % (sigma 1.58 %), so six samples miss the 7 % limit, while typical
-reads -3.92 to +3.21 % and fast -1.53 to +4.63 % (trim bench, sign-off run
-of revision b57de91). Two terms add up. The mismatch-free cutoff at that
-point is already -6.43 %, because the slow corner loses about 5 points from
-its pick point (27 C, 0.5 V) to 0.45 V and 0 C, and sigma of 1.6 % at every
-corner puts the worst of 16 samples about 3.9 points under the mean. The
-fix needs both a smaller sigma, bought with area where the device groups'
-shares point, and the cause of the cold, low-supply loss at slow. No
-attempt is recorded yet, and the row stands in signoff/pending.
+A trimmed part must hold 7 % at every supply and temperature under
+mismatch. The plan splits this into a sigma of at most 1.0 % and a
+systematic error (pick residual, model error and drift from the pick point)
+within 4 %. The trim bench prints the drift as fc_drift_pct, the cutoff
+against the same code and mismatch draw at 27 C and 0.5 V. On revision
+5bca6bf (``signoff sim signoff/ledgelowpass.toml trim --corner
+typical,slow,fast --samples 16``, extracted conveyors and bank) it reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Drift over 0.45 to 0.55 V, 0 to 70 C
+     - Cutoff under mismatch
+     - Sigma
+   * - typical
+     - 14
+     - -1.32 to +2.95 %
+     - -3.92 to +3.21 %
+     - 1.59 %
+   * - slow
+     - 5
+     - -5.09 to +3.28 %
+     - -10.29 to -3.16 %
+     - 1.58 %
+   * - fast
+     - 29
+     - -1.20 to +2.24 %
+     - -1.53 to +4.63 %
+     - 1.42 %
+
+Six slow samples miss the cutoff_mismatch row, and no corner meets the
+cutoff_sigma row. Both stand in signoff/pending.
+
+**Shares of the spread.** Each device group was given its mismatch alone
+(mm_ok=0 on every other kit device) in scratch copies of revision 6ea1f04,
+on the schematic at slow (code 7), 16 samples each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma
+   * - all devices
+     - 1.70 %
+   * - Z copies M3 and M4
+     - 1.14 %
+   * - replica M5 and its sink M10 (M5 alone 0.56 %)
+     - 0.58 %
+   * - pair M1 and M2
+     - 0.20 %
+   * - bias cell
+     - 0.13 %
+   * - buffer
+     - 0.13 %
+   * - mirror M6 and M7
+     - 0.12 %
+   * - sinks M8 and M9
+     - 0.07 %
+   * - resistors
+     - 0.02 %
+   * - bank
+     - 0.01 %
+
+The groups add in quadrature (1.47 % against 1.48 % over 64 samples), so
+the Z copies carry three quarters of the variance and the replica a fifth.
+With only their own mismatch, the Z copies at 15 um by 15 um read 0.76 % and
+the replica at 2 um by 8 um 0.28 %, as the square root of the area predicts.
+One of the 64 samples (seed 39) found a second operating point in the trim
+bench's ac run, with VCM at 0.12 V and the cutoff at 144 Hz. It lies outside
+the 16 seeded samples of the rows and is listed here, not mended.
+
+**Loss at low supply.** At ss, 0 C and 0.45 V, N1 of CCII1 sits at 119 mV,
+because M3 needs 331 mV of source-to-gate voltage there. The mirror output
+M7 then leaves saturation (its top device has 73 mV against 94 mV, four
+thermal voltages), the follower gain falls from 0.993 to 0.973 and the X
+resistance rises from 29 to 136 kohm. A floating 50 mV source between N1
+and the gates of M3 and M4 in CCII1 alone (scratch deck) took the cutoff at
+that point from -4.32 to +0.38 % and at 0.4 V from -20.4 to -1.8 %. The
+same shift in CCII2, the buffer or VBP changed nothing, so the loss follows
+N1 of CCII1 alone.
+
+**Rise with temperature.** One group at a time was heated from 0 C (trise)
+or cooled from 70 C in scratch decks on the schematic, and the mean of the
+two taken. The well currents were moved with twin junction devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Typical, 0.5 V
+     - Slow, 0.45 V
+   * - rppd temperature coefficient
+     - -1.53
+     - -1.49
+   * - wells on X1, copied to node A by Z1
+     - +1.20
+     - +0.80
+   * - wells on node B
+     - +0.43
+     - +0.26
+   * - conveyor channels
+     - +3.25
+     - +6.96
+   * - measured, 0 to 70 C
+     - +3.33
+     - +6.46
+
+Moving one fitted parameter group of the model at a time splits the
+channels into follower lag (the X1 pole and the X impedances, about +5.2
+points) and the Z copy's AC term (-1.3 points). The lag grows because the
+pair and class-A currents are fixed while gm falls about 20 % from 0 to
+70 C. At slow a further 3 points is the low-supply loss above going away as
+the part warms.
+
+**Attempts.** Each was made in a scratch copy with the cell redrawn through
+layout/ccii.tcl (ccii.toml passed DRC and LVS every time) and run with the
+trim bench (16 samples) and, where named, the ac, noise, thd, loop, swing
+and top benches at the three corners.
+
+1. Z copies 15 um by 15 um, replica 2 um by 8 um. Sigma 0.94 % at slow, but
+   the larger gate area deepened the cold loss, so slow read -8.49 to
+   -5.04 % under mismatch and -23.1 % at 0.4 V.
+2. Z copies 20 um by 10 um (W/L 2, N1 about 21 mV higher), replica 2 um by
+   8 um, C1 10 um. The cold loss fell to 2.7 points and cutoff_mismatch was
+   met at every corner (-6.43 % worst at slow). Sigma read 1.01, 0.98 and
+   0.92 % at typical, slow and fast, cutoff_0v4 -10.95 % at slow, and the
+   rise from 0 to 70 C grew to 5.3 to 5.8 points. With C1 at 6 um it was
+   about the same.
+3. Z copies 22 um by 11 um, otherwise as 2. Sigma 1.10 % at typical and
+   1.24 % at slow, fast picked code 31, the end of the range, thd read
+   -38.8 dB and class-A headroom 19.3 % at fast, and the supply current
+   297.0 nA.
+4. Z copies 20 um by 10 um, replica 3 um by 12 um, C1 10 um, and R1 and R2
+   one unit longer to bring fast back into the trim range. Sigma read 0.96,
+   1.05 and 0.87 %, cutoff_mismatch -3.83 to +3.89 % and cutoff_0v4 -9.07 %
+   at worst, but thd missed at fast (-39.09 dB), slow picked code 2 and the
+   supply current rose to 298.95 nA.
+
+None was kept. The Z copies need about 2.5 times their area for sigma near
+0.8 %, and W/L of 2 for the headroom at slow. Every such device adds width
+to the X well, whose forward-biased source junctions leak into X1 at 70 C.
+The leak is copied to node A and is exponential in the signal, which costs
+thd at fast. It also adds to the rise with temperature. A further scratch
+run with the Z copies (20 um by 10 um) in a well of their own on VCM took
+their leakage off X1. However, their gate-to-well capacitance then no
+longer compensated the follower, and the phase margin of CCII1 fell to
+39 to 51 deg. That design needs a larger C1, a VCM pin on the conveyor,
+its model refitted with that pin and the layout's third well, and it is
+the next attempt.
 
 Open: distortion and noise at the hot crossings
 -----------------------------------------------

@@ -74,6 +74,40 @@ class ParseRun(unittest.TestCase):
         self.assertEqual(crossings.trim_codes(THD_MISSED), [])
 
 
+class CutoffPoints(unittest.TestCase):
+    def test_points_by_supply_then_temperature(self):
+        points = crossings.cutoff_points(TRIM_MET)
+        self.assertEqual([(point["vdd"], point["temp"]) for point in points], [(0.5, 27), (0.55, 70)])
+        self.assertEqual(points[1]["code"], 23)
+        self.assertAlmostEqual(points[1]["error"], 4.996)
+        self.assertAlmostEqual(points[1]["drift"], 5.23)
+        self.assertEqual(points[0]["drift"], 0.0)
+
+    def test_order_of_output_does_not_matter(self):
+        lines = TRIM_MET.splitlines()
+        swapped = "\n".join([lines[1], lines[0], *lines[2:]])
+        self.assertEqual(crossings.cutoff_points(swapped), crossings.cutoff_points(TRIM_MET))
+
+    def test_failed_point_left_out(self):
+        output = ("trim slow temp=0 vdd=0.45: the command of bench trim exited with 1: trim: picked code 31\n"
+                  + TRIM_MET)
+        self.assertEqual(len(crossings.cutoff_points(output)), 2)
+
+    def test_missing_drift(self):
+        with self.assertRaises(ValueError):
+            crossings.cutoff_points(TRIM_MET.replace(", fc_drift_pct=5.23", ""))
+
+    def test_garbled_drift(self):
+        with self.assertRaises(ValueError):
+            crossings.cutoff_points(TRIM_MET.replace("fc_drift_pct=5.23", "fc_drift_pct=5.2x"))
+
+    def test_garbled_drift_is_a_failed_run(self):
+        output = TRIM_MET.replace("fc_drift_pct=5.23", "fc_drift_pct=nan%")
+        results = crossings.run_all(fake_runner({("slow", "trim"): (output, 0)}), [("slow", "Slow and cold")],
+                                    ["trim"])
+        self.assertIn("unreadable trim line", results[("slow", "trim")]["failures"][-1])
+
+
 class WholeDocument(unittest.TestCase):
     def setUp(self):
         self.corners, self.rows = crossings.read_config(crossings.CONFIG)
@@ -107,6 +141,10 @@ class WholeDocument(unittest.TestCase):
         self.assertIn("crossings/crossings.py", self.text)
         self.assertIn("signoff sim crossings/ledgelowpass.toml BENCH --corner CROSSING", self.text)
         self.assertIn("abc1234", self.text)
+
+    def test_cutoff_table(self):
+        self.assertIn("   * - 0.55 V\n     - 70 C\n     - 23\n     - +5.00 %\n     - +5.23 %\n", self.text)
+        self.assertEqual(self.text.count("Drift from 27 C and 0.5 V"), 1)
 
     def test_stretch_and_code(self):
         self.assertIn("met (stretch)", self.text)

@@ -70,7 +70,11 @@ typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 Cutoff under mismatch misses at slow and stands on the pending list
 ([signoff/pending](signoff/pending)) with its worst sample. The slow corner's
 cutoff already falls to -6.43 % from its pick point to 0.45 V and 0 C before
-mismatch, and the samples spread with a sigma of 1.58 %. The stretch row at
+mismatch, because the mirror output of the first conveyor leaves saturation
+there, and the samples spread with a sigma of 1.58 %. The project's own
+cutoff_sigma row (at most 1.0 % at every corner, added after run b57de91)
+reads 1.42 to 1.59 % and is pending too. doc/failures.rst gives the shares
+of the spread, the causes of the drift and the attempts so far. The stretch row at
 0.4 V misses at slow, where the code picked at 0.5 V leaves the cutoff low.
 Outside CI, `make crossings` (doc/crossings.rst, revision 27e4574) runs each
 short bench where 70 C meets 0.45 V or worst-case passives meet ff. THD
