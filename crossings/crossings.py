@@ -84,7 +84,7 @@ POINT = re.compile(r"^trim \S+ temp=(\S+) vdd=(\S+): (.*)$")
 
 
 def cutoff_points(output):
-    """Cutoff error and drift of every supply and temperature that the trim bench ran, in its order."""
+    """Cutoff error and drift of every supply and temperature that the trim bench ran, by supply, then temperature."""
     points = []
     for line in output.splitlines():
         found = POINT.match(line)

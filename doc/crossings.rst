@@ -41,7 +41,7 @@ keeps the reset code.
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 27e4574 by ``make crossings``, which runs
+The figures were made on revision ab3c9f7 by ``make crossings``, which runs
 
 ::
 
@@ -167,6 +167,68 @@ Slow and cold (slow)
 
 Missed here: cutoff_0v4 at -22.19 % (stretch). Codes picked at 27 C and 0.5 V for this process and passives: 5 (ac), 5 (thd), 5 (trim), 5 (noise).
 
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 5
+     - -22.19 %
+     - -21.07 %
+   * - 0.45 V
+     - 0 C
+     - 5
+     - -6.43 %
+     - -5.09 %
+   * - 0.45 V
+     - 27 C
+     - 5
+     - -4.06 %
+     - -2.69 %
+   * - 0.45 V
+     - 70 C
+     - 5
+     - +0.07 %
+     - +1.51 %
+   * - 0.5 V
+     - 0 C
+     - 5
+     - -2.40 %
+     - -1.00 %
+   * - 0.5 V
+     - 27 C
+     - 5
+     - -1.41 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 5
+     - +1.45 %
+     - +2.90 %
+   * - 0.55 V
+     - 0 C
+     - 5
+     - -2.77 %
+     - -1.37 %
+   * - 0.55 V
+     - 27 C
+     - 5
+     - -1.80 %
+     - -0.39 %
+   * - 0.55 V
+     - 70 C
+     - 5
+     - +1.82 %
+     - +3.28 %
+
 Fast and hot at low supply (fast_hot_low)
 -----------------------------------------
 
@@ -284,6 +346,68 @@ Fast and hot at low supply (fast_hot_low)
      - **missed**
 
 Missed here: thd at -39.62 dB, noise at 202 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 29 (ac), 29 (thd), 29 (trim), 29 (noise).
+
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 29
+     - +0.63 %
+     - +0.61 %
+   * - 0.45 V
+     - 0 C
+     - 29
+     - -0.57 %
+     - -0.58 %
+   * - 0.45 V
+     - 27 C
+     - 29
+     - +0.31 %
+     - +0.30 %
+   * - 0.45 V
+     - 70 C
+     - 29
+     - +2.12 %
+     - +2.11 %
+   * - 0.5 V
+     - 0 C
+     - 29
+     - -0.89 %
+     - -0.91 %
+   * - 0.5 V
+     - 27 C
+     - 29
+     - +0.01 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 29
+     - +2.10 %
+     - +2.08 %
+   * - 0.55 V
+     - 0 C
+     - 29
+     - -1.19 %
+     - -1.20 %
+   * - 0.55 V
+     - 27 C
+     - 29
+     - -0.26 %
+     - -0.27 %
+   * - 0.55 V
+     - 70 C
+     - 29
+     - +2.25 %
+     - +2.24 %
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------
@@ -403,6 +527,68 @@ Slow and hot at low supply (slow_hot_low)
 
 Missed here: thd at -38.57 dB, cutoff_0v4 at -22.19 % (stretch), noise at 210.5 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 5 (ac), 5 (thd), 5 (trim), 5 (noise).
 
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 5
+     - -22.19 %
+     - -21.07 %
+   * - 0.45 V
+     - 0 C
+     - 5
+     - -6.43 %
+     - -5.09 %
+   * - 0.45 V
+     - 27 C
+     - 5
+     - -4.06 %
+     - -2.69 %
+   * - 0.45 V
+     - 70 C
+     - 5
+     - +0.07 %
+     - +1.51 %
+   * - 0.5 V
+     - 0 C
+     - 5
+     - -2.40 %
+     - -1.00 %
+   * - 0.5 V
+     - 27 C
+     - 5
+     - -1.41 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 5
+     - +1.45 %
+     - +2.90 %
+   * - 0.55 V
+     - 0 C
+     - 5
+     - -2.77 %
+     - -1.37 %
+   * - 0.55 V
+     - 27 C
+     - 5
+     - -1.80 %
+     - -0.39 %
+   * - 0.55 V
+     - 70 C
+     - 5
+     - +1.82 %
+     - +3.28 %
+
 Slow transistors with best-case passives (slow_bcs)
 ---------------------------------------------------
 
@@ -521,6 +707,68 @@ Slow transistors with best-case passives (slow_bcs)
 
 Missed here: cutoff_0v4 at -24.1 % (stretch). Codes picked at 27 C and 0.5 V for this process and passives: 27 (ac), 27 (thd), 27 (trim), 27 (noise).
 
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 27
+     - -24.10 %
+     - -23.34 %
+   * - 0.45 V
+     - 0 C
+     - 27
+     - -6.62 %
+     - -5.69 %
+   * - 0.45 V
+     - 27 C
+     - 27
+     - -4.09 %
+     - -3.14 %
+   * - 0.45 V
+     - 70 C
+     - 27
+     - +0.01 %
+     - +1.00 %
+   * - 0.5 V
+     - 0 C
+     - 27
+     - -1.99 %
+     - -1.01 %
+   * - 0.5 V
+     - 27 C
+     - 27
+     - -0.98 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 27
+     - +1.57 %
+     - +2.58 %
+   * - 0.55 V
+     - 0 C
+     - 27
+     - -2.27 %
+     - -1.30 %
+   * - 0.55 V
+     - 27 C
+     - 27
+     - -1.28 %
+     - -0.30 %
+   * - 0.55 V
+     - 70 C
+     - 27
+     - +1.88 %
+     - +2.89 %
+
 Fast transistors with worst-case passives (fast_wcs)
 ----------------------------------------------------
 
@@ -638,3 +886,65 @@ Fast transistors with worst-case passives (fast_wcs)
      - **missed**
 
 Missed here: thd at -39.89 dB, noise at 210.8 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 6 (ac), 6 (thd), 6 (trim), 6 (noise).
+
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 6
+     - +0.33 %
+     - +0.81 %
+   * - 0.45 V
+     - 0 C
+     - 6
+     - -0.97 %
+     - -0.50 %
+   * - 0.45 V
+     - 27 C
+     - 6
+     - -0.09 %
+     - +0.38 %
+   * - 0.45 V
+     - 70 C
+     - 6
+     - +1.98 %
+     - +2.46 %
+   * - 0.5 V
+     - 0 C
+     - 6
+     - -1.36 %
+     - -0.90 %
+   * - 0.5 V
+     - 27 C
+     - 6
+     - -0.47 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 6
+     - +1.95 %
+     - +2.43 %
+   * - 0.55 V
+     - 0 C
+     - 6
+     - -1.73 %
+     - -1.26 %
+   * - 0.55 V
+     - 27 C
+     - 6
+     - -0.82 %
+     - -0.35 %
+   * - 0.55 V
+     - 70 C
+     - 6
+     - +2.16 %
+     - +2.65 %

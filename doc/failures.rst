@@ -374,7 +374,10 @@ typical,slow,fast --samples 16``, extracted conveyors and bank) it reads:
      - 1.42 %
 
 Six slow samples miss the cutoff_mismatch row, and no corner meets the
-cutoff_sigma row. Both stand in signoff/pending.
+cutoff_sigma row. Both stand in signoff/pending. The crossings
+(doc/crossings.rst, revision ab3c9f7) show the same loss with best-case
+passives, where ss reads -6.62 % at 0 C and 0.45 V with code 27, while the
+fast crossings stay within -1.73 to +2.25 %.
 
 **Shares of the spread.** Each device group was given its mismatch alone
 (mm_ok=0 on every other kit device) in scratch copies of revision 6ea1f04,
