@@ -92,7 +92,7 @@ def cutoff_points(output):
             continue
         figures = dict(item.split("=", 1) for item in found.group(3).split(", ") if "=" in item)
         # a run that failed prints its error on this line, and its row reports it
-        if "fc_error_pct" not in figures:
+        if not figures:
             continue
         try:
             points.append({"temp": float(found.group(1)), "vdd": float(found.group(2)),

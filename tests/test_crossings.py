@@ -93,6 +93,10 @@ class CutoffPoints(unittest.TestCase):
                   + TRIM_MET)
         self.assertEqual(len(crossings.cutoff_points(output)), 2)
 
+    def test_missing_cutoff(self):
+        with self.assertRaises(ValueError):
+            crossings.cutoff_points(TRIM_MET.replace(", fc_error_pct=4.996", ""))
+
     def test_missing_drift(self):
         with self.assertRaises(ValueError):
             crossings.cutoff_points(TRIM_MET.replace(", fc_drift_pct=5.23", ""))
