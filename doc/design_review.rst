@@ -264,7 +264,8 @@ run yet, as their rows say.
      - top bench, row supply_current: 294.4 nA at typical in the same run
        on revision b57de91, where noise at the picked code reads 191.4,
        194.0 and 196.8 uVrms at the three corners. The noise, loop and
-       swing rows at the crossings (Crossings, made on revision 27e4574 at
+       swing rows at the crossings (Crossings, made on revision 27e4574 and
+       again on ab3c9f7 with the same figures, at
        the code picked for each crossing) reach 210.8 uVrms at fast_wcs and
        210.5 uVrms at slow_hot_low, 58.72 deg of buffer margin at slow_bcs
        and 21.86 % of class-A headroom at fast_hot_low.

@@ -499,7 +499,8 @@ the next attempt.
 Open: distortion and noise at the hot crossings
 -----------------------------------------------
 
-The crossings (doc/crossings.rst, ``make crossings`` on revision 27e4574,
+The crossings (doc/crossings.rst, ``make crossings`` on revision 27e4574 and
+again, with the same figures, on ab3c9f7,
 with the ac, noise and thd benches at the code picked for each crossing's
 process and passives) miss the THD limit by up to 1.4 dB where 70 C meets a
 low supply or worst-case passives: -39.62 dB at ff, 70 C and 0.45 V (code 29),

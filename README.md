@@ -76,7 +76,7 @@ cutoff_sigma row (at most 1.0 % at every corner, added after run b57de91)
 reads 1.42 to 1.59 % and is pending too. doc/failures.rst gives the shares
 of the spread, the causes of the drift and the attempts so far. The stretch row at
 0.4 V misses at slow, where the code picked at 0.5 V leaves the cutoff low.
-Outside CI, `make crossings` (doc/crossings.rst, revision 27e4574) runs each
+Outside CI, `make crossings` (doc/crossings.rst, revision ab3c9f7, the same figures as 27e4574) runs each
 short bench where 70 C meets 0.45 V or worst-case passives meet ff. THD
 misses there by up to 1.4 dB (-38.57 dB at ss, 70 C and 0.45 V) and noise
 reaches 210.8 uVrms, both at the picked codes. These cases are listed in
