@@ -19,8 +19,8 @@ bcm cm 0 v=v(vcm)
 xdut y x x z ibias vdd 0 ccii
 
 * well estimates, which the extraction leaves out
-cwelly y 0 50f
-cwellx x 0 75f
+cwelly y 0 70f
+cwellx x 0 80f
 
 * r1 from x to the common mode, 15 units of 341 kohm
 xr1_1 x r1_1 0 rppd w=0.5u l=663u b=0 m=1

@@ -25,7 +25,7 @@ xinvlatch latch latch_in vddd 0 sg13g2_inv_1
 
 * inverter inputs: five shifts MSB first, one edge with latch high, five read-back shifts
 * the clock is a pwl rather than a pulse train, because ngspice stepped over the later pulse edges,
-* and every edge is 4 ns, because ngspice stopped on sharper ones at ss and at ff with 0.45 V, and 10 ns raced the flops
+* and every edge is 4 ns, because ngspice stopped on sharper ones at ss and at ff with 0.45 V, and 6 ns raced the read-back at ff
 vrst rst_in 0 pwl(0 {vddd} {trelease} {vddd} {trelease+tedge} 0)
 vclk clk_in 0 pwl(0 {vddd}
 + {tload} {vddd} {tload+tedge} 0 {tload+tclk/2} 0 {tload+tclk/2+tedge} {vddd}
@@ -49,9 +49,10 @@ vsdi sdi_in 0 pwl(0 {vddd}
 vlatch latch_in 0 pwl(0 {vddd} {tload+4.5*tclk} {vddd} {tload+4.5*tclk+tedge} 0
 + {tload+5.5*tclk} 0 {tload+5.5*tclk+tedge} {vddd})
 
-* breakpoints every 0.1 us through the load and read-back, on a node of their own; ngspice
-* otherwise takes 0.5 us steps up to a clock edge and can fail to converge at it
-vpace pace 0 pwl(0 0 {tload-tclk/4} 0 {tload-tclk/4+50n} 1 {tload-tclk/4+100n} 0) r={tload-tclk/4}
+* breakpoints every 0.1 us from 100 us before the load to the end of the read-back, on a node
+* of their own; ngspice otherwise takes 0.5 us steps up to the load and can fail to converge at
+* one of its edges (it did at ss with the pacing started only 0.5 us before the load)
+vpace pace 0 pwl(0 0 {tload-100u} 0 {tload-100u+50n} 1 {tload-100u+100n} 0) r={tload-100u}
 rpace pace 0 1k
 
 * codes as voltages, for the measures
@@ -70,6 +71,10 @@ bq2 q2 0 v=v(out)*cos(2*pi*500*(time-tone))
 bq3 q3 0 v=v(out)*sin(2*pi*16k*(time-tone))
 bq4 q4 0 v=v(out)*cos(2*pi*16k*(time-tone))
 
+* a tenth of the sign-off's relative tolerance: with the sign-off's own, ngspice stopped at an edge of
+* the load at typical and at ss (first with the Z copies at 14 um by 7 um), whatever the edge time and
+* pacing, and a tighter tolerance makes it take the steps that the edges need
+.option reltol=1e-5
 .tran 0.5u {tload+11*tclk} 0 0.5u
 
 .control

@@ -71,10 +71,11 @@ N 280 0 280 60 {}
 N 280 0 -20 0 {}
 N -20 0 -20 60 {}
 T {class-a stage and z copy} 560 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=M3 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W/L of 1 keeps N1 above 100 mV at ss and 0 C,
-the well edge sets the leakage into X} 660 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=M3 l=7u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=7u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L of 2 holds N1 at 140 mV at ss, 0 C and 0.45 V, so M7 stays
+saturated; no more than 98 um2, since their gate-to-well
+capacitance on X is nonlinear and distorts at 70 C} 660 -300 0 0 0.2 0.2 {}
 N 620 -120 660 -120 {}
 C {lab_pin.sym} 660 -120 0 1 {name=l7 lab=X}
 N 920 -120 960 -120 {}
@@ -86,10 +87,13 @@ N 560 -120 580 -120 {}
 N 560 -40 860 -40 {}
 N 860 -40 860 -120 {}
 N 860 -120 880 -120 {}
-C {sg13g2_pr/cap_cmim.sym} 450 20 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 20 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 N 450 -40 450 -10 {}
 C {lab_pin.sym} 450 50 0 1 {name=l9 lab=X}
-T {0.3 pF, bottom plate on X} 470 60 0 0 0.2 0.2 {}
+T {0.05 pF, bottom plate
+on X, adds to the
+gate-to-well capacitance
+of M3 and M4} 470 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M8A l=10u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M8B l=10u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M8C l=10u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -179,11 +183,12 @@ N 920 -60 920 30 {}
 N 920 -60 1000 -60 {}
 C {lab_pin.sym} 1000 -60 0 1 {name=l15 lab=Z}
 T {pair bias} -460 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=12u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -380 -120 -340 -120 {}
 C {lab_pin.sym} -340 -120 0 1 {name=l16 lab=Y}
-T {a quarter of M1's W/L at 4.9 nA, well on Y,
-so the pair holds 17 nA as the input moves} -700 -300 0 0 0.2 0.2 {}
+T {W/L 0.27 at 4.9 nA sets 17 nA in the pair,
+well on Y, so it holds as the input moves;
+38 um2 keeps its mismatch out of the cutoff} -700 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M10A l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=M10B l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M10C l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -2,9 +2,9 @@
 set sizes {
     M1  10  10 1
     M2  10  10 1
-    M3  10  10 1
-    M4  10  10 1
-    M5  1   4  1
+    M3  14  7  1
+    M4  14  7  1
+    M5  3.2 12 1
     M6  1   10 4
     M7  1   10 4
     M8  3   10 8
@@ -12,7 +12,7 @@ set sizes {
     M10 0.8 41 4
 }
 # capacitors: name, side of the square (um)
-set caps {C8 26 C1 14}
+set caps {C8 26 C1 6}
 
 foreach {name w l count} $sizes {
     set W($name) $w
@@ -382,16 +382,20 @@ foreach {net x} [list XD $xd_x Z $z_x] {
     via $x [dict get $ch_p $net] 3 4
 }
 
-# pmos wells: Y holds M1 and M5, X holds M2, M3 and M4
-set h_pmos [expr {(max($W(M1), $W(M2), $W(M3), $W(M4), $W(M5)) + 0.55)}]
-set ring_h [expr {$h_pmos + 2 * $ring_clear + 0.3}]
+# pmos wells: Y holds M1 and M5, X holds M2, M3 and M4; each ring is as tall as its widest
+# device, so that the Y well on the filter's node B is no larger than it must be
+proc ring_height {names} {
+    global W ring_clear
+    set widest 0
+    foreach name $names { set widest [expr {max($widest, $W($name))}] }
+    return [expr {$widest + 0.55 + 2 * $ring_clear + 0.3}]
+}
 proc well_width {names} {
     global L pgap ring_clear
     set total [expr {-$pgap}]
     foreach name $names { set total [expr {$total + $L($name) + 0.68 + $pgap}] }
     return [expr {$total + 2 * $ring_clear + 0.3}]
 }
-set y_ring [expr {$ring_bottom + $ring_h / 2.0}]
 set well_groups {Y {M1 M5} X {M2 M3 M4}}
 
 # drain and gate columns of the pmos row when it starts at x0
@@ -430,7 +434,9 @@ set wells {}
 set x $x0
 foreach {well names} $well_groups {
     set ring_w [well_width $names]
+    set ring_h [ring_height $names]
     set centre [expr {$x + $ring_w / 2.0}]
+    set y_ring [expr {$ring_bottom + $ring_h / 2.0}]
     load ring_$well -silent
     box values 0 0 0 0
     sg13g2::guard_ring $ring_w $ring_h [dict merge $sg13g2::ruleset \
@@ -440,7 +446,7 @@ foreach {well names} $well_groups {
     getcell ring_$well child 0 0 parent ${centre}um ${y_ring}um
     rect nwell [expr {$centre - $ring_w / 2.0 - 0.46}] [expr {$y_ring - $ring_h / 2.0 - 0.46}] \
         [expr {$centre + $ring_w / 2.0 + 0.46}] [expr {$y_ring + $ring_h / 2.0 + 0.46}]
-    dict set wells $well [list $centre $ring_w]
+    dict set wells $well [list $centre $ring_w $y_ring $ring_h]
     set xd [expr {$x + 0.15 + $ring_clear}]
     foreach name $names {
         set w $W($name)
@@ -450,7 +456,9 @@ foreach {well names} $well_groups {
     }
     set x [expr {$centre + $ring_w / 2.0 + 0.46 + $well_gap + 0.46}]
 }
-set vdd_y [expr {$y_ring + $ring_h / 2.0 + 0.8}]
+set tallest 0
+foreach {well names} $well_groups { set tallest [expr {max($tallest, [ring_height $names])}] }
+set vdd_y [expr {$ring_bottom + $tallest + 0.8}]
 
 # pmos terminals: sources up to VDD, drains and gates down to the channel
 set pmos_nets {M1 {N1 VBP} M2 {N2 VBP} M3 {XD N1} M4 {Z N1} M5 {VBP VBP}}
@@ -464,7 +472,7 @@ foreach {name nets} $pmos_nets {
 }
 
 # C1 beside the X well, C8 over the right end of the nmos rows
-lassign [dict get $wells X] x_centre x_width
+lassign [dict get $wells X] x_centre x_width x_ring_y x_ring_h
 set x_ring_right [expr {$x_centre + $x_width / 2.0}]
 set plate(C1) [list [expr {$x_ring_right + 0.46 + 1.5}] $ring_bottom]
 set c8_left [expr {max($x_ring_right + 0.46 + 1.5 + $S(C1) + 1.2 + 4.0, $nmos_right + 0.75 - $S(C8) - 1.2)}]
@@ -501,7 +509,7 @@ foreach net {N1 VBP} {
 }
 
 # C1 bottom plate to the X ring, C8 bottom plate up to VDD
-set y_tab [expr {$ring_bottom + min($ring_h, $S(C1)) / 2.0}]
+set y_tab [expr {$ring_bottom + min($x_ring_h, $S(C1)) / 2.0}]
 hwire m5 $x_ring_right [expr {$cx(C1) - $S(C1) / 2.0}] $y_tab 0.8
 via $x_ring_right $y_tab 1 5
 vwire m2 $x_ring_right [expr {$y_tab - 0.4}] [expr {$y_tab + 0.4}]
@@ -537,9 +545,9 @@ proc pin {name layer x y index} {
     label $name c $layer
     port make $index
 }
-lassign [dict get $wells Y] y_centre y_width
-pin Y m1 [expr {$y_centre - $y_width / 2.0}] $y_ring 1
-pin X m1 $x_ring_right $y_ring 2
+lassign [dict get $wells Y] y_centre y_width y_ring_y
+pin Y m1 [expr {$y_centre - $y_width / 2.0}] $y_ring_y 1
+pin X m1 $x_ring_right $x_ring_y 2
 pin XD m3 $xd_x [dict get $ch_p XD] 3
 pin Z m3 $z_x [dict get $ch_p Z] 4
 pin VBN m3 [lindex $vbn_x 0] $vbn_y 5

@@ -7,11 +7,13 @@
 xccii1 Y1 X1 XD1 A VBN VDD VSS ccii
 xccii2 VCM X2 XD2 B VBN VDD VSS ccii
 
-* n-well to substrate of each conveyor's y and x wells, which the kit's extraction leaves out
-cwelly1 Y1 VSS 50f
-cwellx1 X1 VSS 75f
-cwelly2 VCM VSS 50f
-cwellx2 X2 VSS 75f
+* n-well to substrate of each conveyor's y and x wells, which the kit's extraction leaves out,
+* scaled by drawn area from the first estimates (50 fF for 250 um2 of Y well, 75 fF for 483 um2 of X well)
+* to the wells of 355 and 526 um2
+cwelly1 Y1 VSS 70f
+cwellx1 X1 VSS 80f
+cwelly2 VCM VSS 70f
+cwellx2 X2 VSS 80f
 
 * r1, 15 units of 341 kohm
 xr1_1 IN r1_1 VSS rppd w=0.5u l=663u b=0 m=1
