@@ -246,12 +246,15 @@ run yet, as their rows say.
      - trim bench: rows cutoff_mismatch and cutoff_sigma at every corner
        at the corner's own supply and temperature (16 samples), row cutoff
        at every supply and temperature, and the drift from the pick point
-       (fc_drift_pct) printed for every run. On revision 5bca6bf sigma reads
-       1.59, 1.58 and 1.42 % at typical, slow and fast, and slow misses
-       cutoff_mismatch at -10.29 %. Both rows are on the pending list. The
-       shares, the causes of the drift and four sizing attempts are in the
-       failures record. The attempts that met the mismatch row cost thd at
-       fast, so the item is open.
+       (fc_drift_pct) printed for every run. On revision d26829d (Z copies
+       14 um by 7 um, W/L 2) cutoff_mismatch is met at every corner (-6.66 %
+       worst, at slow) and the mismatch-free cutoff stays within -2.56 to
+       +2.57 % at every supply and temperature, but sigma reads 1.55, 1.66
+       and 1.37 % at typical, slow and fast, and cutoff_sigma is on the
+       pending list. The shares, the causes of the drift, six attempts and
+       why 1.0 % is out of reach in this topology (CCII1's Z copies cannot
+       grow without thd at fast) are in the failures record, so the item is
+       open.
    * - R3-2
      - Every tighter target needed current while the supply target took
        9.4 nA away. Noise at 190 uVrms needs about 25 nA more, class-A

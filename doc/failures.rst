@@ -279,6 +279,17 @@ breakpoint every 0.1 us from just before the load to the end of the run, so
 the steps are short only there. The run at typical takes about 3 minutes
 (top bench, clean and with the replica fault, and at ff with 0.45 V).
 
+With the Z copies at 14 um by 7 um the same stop came back at ss and at
+typical (and under the replica fault), on the latch and clock edges of the
+load, naming ibias, trim2, N1 of CCII1 or node A. Scratch runs of the deck
+at ss and at typical: 6 ns edges passed at ss but raced the read-back at ff
+(SDO's last bit read 0), 8 ns edges, 20 ns pacing, trtol=1, itl4=100, KLU,
+maxord=2, tighter pivoting, abstol=1e-15 and a 1e15 or 1e12 ohm shunt all
+still stopped. Pacing from 100 us before the load passed at ss with 6 ns
+edges, but with 4 ns edges it stopped at ss and at typical. The bench now paces from 100 us before the load and runs at a
+relative tolerance of 1e-5 (the sign-off's is 1e-4), which passed at all
+three corners with 4 ns edges. Each top run takes about 4 minutes.
+
 Noise at the slow corner
 ------------------------
 
@@ -338,8 +349,8 @@ Fast keeps 3.2 uVrms of margin, just inside the plan's 197 uVrms target.
 Meeting the row at the reset code as well would cost about 8 nA of pair
 current, which the 300 nA limit does not leave.
 
-Open: cutoff under mismatch and over the operating range
---------------------------------------------------------
+Open: spread of the trimmed cutoff under mismatch
+-------------------------------------------------
 
 A trimmed part must hold 7 % at every supply and temperature under
 mismatch. The plan splits this into a sigma of at most 1.0 % and a
@@ -347,7 +358,7 @@ systematic error (pick residual, model error and drift from the pick point)
 within 4 %. The trim bench prints the drift as fc_drift_pct, the cutoff
 against the same code and mismatch draw at 27 C and 0.5 V. On revision
 5bca6bf (``signoff sim signoff/ledgelowpass.toml trim --corner
-typical,slow,fast --samples 16``, extracted conveyors and bank) it reads:
+typical,slow,fast --samples 16``, extracted conveyors and bank) it read:
 
 .. list-table::
    :header-rows: 1
@@ -373,11 +384,12 @@ typical,slow,fast --samples 16``, extracted conveyors and bank) it reads:
      - -1.53 to +4.63 %
      - 1.42 %
 
-Six slow samples miss the cutoff_mismatch row, and no corner meets the
-cutoff_sigma row. Both stand in signoff/pending. The crossings
-(doc/crossings.rst, revision ab3c9f7) show the same loss with best-case
-passives, where ss reads -6.62 % at 0 C and 0.45 V with code 27, while the
-fast crossings stay within -1.73 to +2.25 %.
+Six slow samples missed the cutoff_mismatch row, and no corner met the
+cutoff_sigma row. The crossings (doc/crossings.rst, revision ab3c9f7)
+showed the same loss with best-case passives, where ss read -6.62 % at 0 C
+and 0.45 V with code 27, while the fast crossings stayed within -1.73 to
++2.25 %. After attempt 6 below, cutoff_mismatch is met at every corner and
+only cutoff_sigma stays on the pending list.
 
 **Shares of the spread.** Each device group was given its mismatch alone
 (mm_ok=0 on every other kit device) in scratch copies of revision 6ea1f04,
@@ -484,17 +496,87 @@ and top benches at the three corners.
    at worst, but thd missed at fast (-39.09 dB), slow picked code 2 and the
    supply current rose to 298.95 nA.
 
-None was kept. The Z copies need about 2.5 times their area for sigma near
-0.8 %, and W/L of 2 for the headroom at slow. Every such device adds width
-to the X well, whose forward-biased source junctions leak into X1 at 70 C.
-The leak is copied to node A and is exponential in the signal, which costs
-thd at fast. It also adds to the rise with temperature. A further scratch
-run with the Z copies (20 um by 10 um) in a well of their own on VCM took
-their leakage off X1. However, their gate-to-well capacitance then no
-longer compensated the follower, and the phase margin of CCII1 fell to
-39 to 51 deg. That design needs a larger C1, a VCM pin on the conveyor,
-its model refitted with that pin and the layout's third well, and it is
-the next attempt.
+5. The Z copies in a well of their own on VCM, the lever named after
+   attempt 4. In a scratch copy the conveyor got a VCM pin for the well of
+   M3 and M4 (24 um by 12 um), the model a pin for that well's current, and
+   the replica 3 um by 12 um, all on the schematic. CCII1's phase margin
+   needs C1 of 20 um (69.6 deg at worst; 57.1 deg with 14 um, under the
+   plan's 58 deg), and thd at fast read -40.94 dB. But with M3's bulk off X the class-A stage loses its
+   local feedback: the fitted X impedance of CCII at typical rises from a
+   zero at 164 Hz instead of 429 Hz, about 0.74 Mohm at 4 kHz against
+   0.30 Mohm, so the untrimmed cutoff at typical moved +13 %, the drift
+   reached +6.1 % at 70 C, the model missed the transistors by 7.5 % at
+   slow, the class-A headroom fell to 16.1 % at fast, and fast ran out of
+   trim range (code 31). Not kept.
+6. Kept: Z copies 14 um by 7 um (W/L 2 at about their old area), the
+   replica 3.2 um by 12 um, C1 6 um, and each well ring drawn to the height
+   of its own widest device, so that the Y well on node B stays short. N1 of
+   CCII1 now sits at 140 mV at ss, 0 C and 0.45 V (119 mV before), so M7
+   stays saturated. The replica was first 3 um by 12 um, which took the
+   pair from 16.8 to 18.0 nA and the supply to 298.9 nA, because its channel
+   length then came near the pair's; at 3.2 um the pair carries 17.0 nA
+   and the supply reads 294.8 nA.
+
+**Distortion from the class-A well.** The reading after attempt 4 blamed
+the forward-biased source junctions of M3 and M4. Runs that change one
+thing each do not bear it out. With the Z copies 20 um by 10 um, the
+replica 3 um by 12 um and C1 10 um (schematic, thd bench at fast, -39.41 dB
+as drawn), M3 and M4 with half their source junction (one shared strip,
+as and ps set in the netlist) read -39.41 dB, with no source junction
+-39.45 dB and with no drain junction -39.41 dB. With their wells on an
+ideal copy of X (a voltage source, which keeps the bulk drive and takes
+every bulk current off X) the figure was -41.88 dB; in CCII1 alone
+-41.60 dB, in CCII2 alone -39.62 dB. So the distortion is the charge that
+M3 and M4 draw from their well through the gate and channel (mainly the
+gate-to-well capacitance, nonlinear in weak inversion), taken from X1,
+which swings with node B; Z1 copies M3's current with that charge in it to
+node A. X2 sits at VCM and adds nothing. It grows with the area of M3 and M4
+(thd at fast, schematic, replica 3 um by 12 um, C1 6 um):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Z copies
+     - Area
+     - thd at fast
+     - cutoff_sigma, 16 samples
+   * - 14 um by 7 um
+     - 98 um2
+     - -40.79 dB
+     - 1.43 to 1.65 %
+   * - 16 um by 8 um
+     - 128 um2
+     - -40.47 dB
+     - 1.27 to 1.46 %
+   * - 18 um by 9 um
+     - 162 um2
+     - -39.89 dB
+     - 1.15 to 1.31 %
+   * - 20 um by 10 um (C1 10 um)
+     - 200 um2
+     - -39.41 dB
+     - 0.96 to 1.05 % (attempt 4, with R1 and R2 one unit longer)
+
+**Why sigma stays above 1.0 %.** In this filter the natural frequency and
+the Q of the pole pair both go as the square root of the product of the two
+filter conveyors' copy ratios Z/X, and a Butterworth response's -3 dB point
+moves with Q as with the natural frequency, so the cutoff moves one to one
+with each copy ratio. The kit's PMOS threshold mismatch is 2.2 mV over the
+square root of the area in um2, and in weak inversion a threshold step
+dV gives a current step dV/(n UT), with n UT about 32 mV at ss and 0 C.
+For 98 um2 devices that is 0.31 mV between M3 and M4, about 1.0 % per
+conveyor and 1.4 % for the two. With M3 and M4 mismatch-free, the rest of
+the circuit gave 0.36 % (the 16 um by 8 um variant, 16 samples at slow). Sigma of 1.0 % therefore needs about 220 um2 in the
+Z copies of both conveyors. CCII2's could grow freely, since X2 is quiet,
+but CCII1's alone would leave 1.0 %, and at that area its gate-to-well
+capacitance takes thd at fast past -40 dB (the table above). A well driven
+by a copy of X1 that takes the charge elsewhere would remove the conflict,
+as the ideal source showed, but needs a buffer for that well in each
+conveyor, and the supply current leaves 5 nA to the 300 nA limit.
+cutoff_sigma stays on the pending list with its best figure on the drawn
+design. The 64-sample runs of the 16 um by 8 um variant read 1.10 and
+1.27 % at slow (two draws, C1 0 and 6 um), so the 16-sample figures scatter
+by about a fifth about the true spread.
 
 Open: distortion and noise at the hot crossings
 -----------------------------------------------
