@@ -64,6 +64,11 @@ def read_config(path, root=ROOT):
 
 def parse_where(where, corners):
     words = where.split()
+    # a statistic over the samples of a corner reads "typical, sigma of 16 samples"
+    if words and words[0].endswith(",") and words[0][:-1] in corners:
+        if len(words) != 5 or words[1:3] != ["sigma", "of"] or words[4] != "samples" or not words[3].isdigit():
+            raise InputError(f"unread sigma in '{where}'")
+        return words[0][:-1], {"sigma_of": float(words[3])}
     if not words or words[0] not in corners:
         raise InputError(f"unknown corner in '{where}'")
     point = {}
@@ -227,6 +232,8 @@ def source(row, run, netlist):
 def describe_point(entry):
     words = [entry["corner"]]
     point = dict(entry["point"])
+    if "sigma_of" in point:
+        words.append(f"sigma of {point.pop('sigma_of'):g} samples")
     if "temp" in point:
         words.append(f"{point.pop('temp'):g} C")
     if "vdd" in point:
@@ -309,8 +316,14 @@ def picked_codes(row, run, entries, corners):
     bench = row["figure"].split(".")[0]
     found = {}
     for entry in entries:
-        path = point_folder(run["path"], bench, entry["where"]) / LOG
-        found.setdefault(entry["corner"], {}).setdefault(read_code(path), path)
+        if "sigma_of" in entry["point"]:
+            # a sigma is taken over the corner's samples, so each sample's log holds the code
+            wheres = [f"{entry['corner']} sample {k}" for k in range(1, int(entry["point"]["sigma_of"]) + 1)]
+        else:
+            wheres = [entry["where"]]
+        for where in wheres:
+            path = point_folder(run["path"], bench, where) / LOG
+            found.setdefault(entry["corner"], {}).setdefault(read_code(path), path)
     for name, codes in found.items():
         if len(codes) > 1:
             listed = ", ".join(f"{code} in {path}" for code, path in sorted(codes.items()))

@@ -49,8 +49,8 @@ class StandInRun(unittest.TestCase):
     def test_locked_rows_first(self):
         names = [row["name"] for row in self.rows]
         self.assertEqual(names, ["cutoff", "cutoff_mismatch", "passband", "supply_current", "noise", "thd",
-                                 "model_agreement", "function", "untrimmed_cutoff", "vcm", "headroom"])
-        self.assertEqual([row["own"] for row in self.rows], [False] * 9 + [True] * 2)
+                                 "model_agreement", "function", "untrimmed_cutoff", "vcm", "headroom", "spread"])
+        self.assertEqual([row["own"] for row in self.rows], [False] * 9 + [True] * 3)
 
     def test_swept_row(self):
         cells = self.cells("cutoff")
@@ -80,6 +80,15 @@ class StandInRun(unittest.TestCase):
         self.assertEqual(cells["Conditions"], "every corner, 3 mismatch samples at each, "
                                               "picked code (typical 14, slow 5, fast 29)")
         self.assertEqual(cells["Status"], "met")
+
+    def test_sigma_of_the_samples(self):
+        cells = self.cells("spread")
+        self.assertEqual(cells["Typical"], "1.700 (sigma of 3 samples)")
+        self.assertEqual(cells["Minimum"], "1.500 (fast, sigma of 3 samples)")
+        self.assertEqual(cells["Maximum"], "2.500 (slow, sigma of 3 samples)")
+        self.assertEqual(cells["Conditions"], "every corner, 3 mismatch samples at each, "
+                                              "picked code (typical 14, slow 5, fast 29)")
+        self.assertEqual(cells["Status"], "missed")
 
     def test_samples_at_typical_only(self):
         rows = [dict(row) for row in self.rows]
@@ -276,6 +285,16 @@ class BadInputs(unittest.TestCase):
         self.edit("values.csv", "typical sample 2", "typical sample two")
         self.assertFails("unread sample")
 
+    def test_unread_sigma(self):
+        self.edit("values.csv", "typical, sigma of 3 samples", "typical, sigma of three samples")
+        self.assertFails("unread sigma")
+        self.edit("values.csv", "typical, sigma of three samples", "typical, spread of 3 samples")
+        self.assertFails("unread sigma")
+
+    def test_sigma_over_a_sample_with_no_log(self):
+        self.edit("values.csv", "slow, sigma of 3 samples", "slow, sigma of 4 samples")
+        self.assertFails("slow_sample_4")
+
     def test_unread_condition(self):
         self.edit("values.csv", "typical temp=0 vdd=0.45", "typical temp=0 vdd")
         self.assertFails("unread condition")
@@ -389,7 +408,7 @@ class BadInputs(unittest.TestCase):
         shutil.rmtree(self.folder / "spec" / "trim")
         path = self.folder / "spec" / "values.csv"
         path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
-                                if not line.startswith(("cutoff", "untrimmed_cutoff"))))
+                                if not line.startswith(("cutoff", "untrimmed_cutoff", "spread"))))
         cells = dict(zip(*[table_rows(self.document())[name] for name in ("Parameter", "function")]))
         self.assertEqual(cells["Conditions"], "every corner, reset code")
 

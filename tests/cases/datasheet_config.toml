@@ -15,3 +15,13 @@ min = 20
 unit = "%"
 stretch = true
 about = "least class-A current"
+
+[[spec]]
+name = "spread"
+figure = "trim.fc_error_pct"
+max = 1
+unit = "%"
+samples = 3
+statistic = "sigma"
+corners = ["typical", "slow", "fast"]
+about = "spread of the trimmed cutoff"

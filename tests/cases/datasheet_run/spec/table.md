@@ -10,3 +10,4 @@
 | cutoff before trim | none | 29.5 | % | fast temp=27 vdd=0.5 | -19.5 | 29.5 | measured on the schematic (stretch) |
 | VCM against its design value | at least -15, at most 15 | 6 | mV | slow | -4 | 6 | met on the schematic |
 | least class-A current | at least 20 | 21 | % | fast | 21 | 21 | met on the schematic (stretch) |
+| spread of the trimmed cutoff | at most 1 | 2.5 | % | slow, sigma of 3 samples | 1.5 | 2.5 | missed on the schematic |
