@@ -7,8 +7,9 @@ module trim_reg (
     output logic [4:0] TRIM
 );
 
-  // benches/trim.py and the make rule for the SPICE benches read this line
-  localparam logic [4:0] RESET_CODE = 5'd14;
+  // the code that centres the typical corner at 27 C and 0.5 V; benches/trim.py and the make rule
+  // for the SPICE benches read this line
+  localparam logic [4:0] RESET_CODE = 5'd11;
 
   logic [4:0] shift;
 
