@@ -49,8 +49,8 @@ third conveyor (the buffer) in unity gain copies node B onto OUT and drives
 Each conveyor is a non-tailed PMOS pair driven at its n-wells (M1 at Y, M2 at
 X) with an NMOS mirror as its load. A class-A PMOS (M3) in the X well drives X,
 and a copy of it (M4) in the same well delivers the Z current. The pair's gate
-bias comes from a quarter-size replica of M1 whose well also sits on Y, so the
-pair current holds as the input common mode moves. The bias cell derives VBN
+bias comes from a replica of M1 with about a quarter of its W/L, whose well
+also sits on Y, so the pair current holds as the input common mode moves. The bias cell derives VBN
 for every current sink from the 10 nA reference on IBIAS, and VCM from two
 PMOS diodes of unequal size. VCM sits 40.7 mV above VDD/2 at the typical
 corner (bias bench of the datasheet run, extracted conveyors and bank).
@@ -59,7 +59,9 @@ Every bulk-driven well sits near VCM while the sources sit at VDD, so the
 source junctions are forward-biased by about half the supply and leak into the
 wells. This leakage grows steeply with temperature and sets the distortion at
 the fast corner. The raised VCM and the narrow devices in the wells that follow
-node B keep it small.
+node B keep it small. In CCII1's X well, which follows node B too, the charge
+that M3 and M4 draw through their gate-to-well capacitance adds distortion as
+well, and it bounds their area (98 um2 each).
 
 Every transistor of the macro is an sg13_lv device except the trim switches.
 These are thick-oxide sg13_hv_nmos devices, because a thin-oxide switch leaks
@@ -159,21 +161,21 @@ Electrical characteristics
 
 The part ships trimmed, so the rows of the filter's quality (passband, noise
 and THD) and the cutoff rows are measured at the code that the model picks for
-each corner, as described under Trim: 14 at typical, 5 at slow and 29 at fast.
+each corner, as described under Trim: 11 at typical, 3 at slow and 23 at fast.
 The function rows and the untrimmed cutoff describe the part before its first
-load and use the reset code 14. The table names the code of each such row as
-its bench printed it. Cutoff under mismatch at the slow corner misses the
-specification's 7 % and stays on the project's pending list with its worst
-sample (-10.29 %), because the slow corner's cutoff already falls to -6.43 %
-from its pick point to 0.45 V and 0 C before any mismatch. The spread of the
-trimmed cutoff, 1.42 to 1.59 % (one sigma, trim bench on revision 5bca6bf),
-is above the 1.0 % that the design aims at, and that row is pending too. The stretch row at
-0.4 V misses at the slow corner, where the code picked at 0.5 V leaves the
-cutoff far low. The model row compares the Verilog-A model filter with the
-transistor filter at the same code. The logic and flow rows belong to the trim
-register and are taken once, with no analog corner. The table and the
-transistor curves come from ``signoff run signoff/ledgelowpass.toml`` on
-revision b57de91, which ended SIGNOFF OPEN.
+load and use the reset code 11. The table names the code of each such row as
+its bench printed it. Cutoff under mismatch holds the specification's 7 % at
+every corner, at worst -6.66 % at the slow corner (0.45 V, 0 C, sample 15 of
+16), and without mismatch the trimmed cutoff stays within -2.56 to +2.57 % at
+every supply and temperature. The spread of the trimmed cutoff, 1.37 to
+1.66 % (one sigma of the 16 samples), is above the 1.0 % that the design aims
+at, and that row stays on the project's pending list. The stretch row at
+0.4 V reads -9.79 % at the slow corner, inside its 10 %. The model row
+compares the Verilog-A model filter with the transistor filter at the same
+code. The logic and flow rows belong to the trim register and are taken once,
+with no analog corner. The table and the transistor curves come from
+``signoff run signoff/ledgelowpass.toml`` on revision f6be0ff, which ended
+SIGNOFF OPEN.
 
 .. include:: characteristics.rst
 
@@ -231,8 +233,8 @@ One code is picked for each process corner, as follows.
    and to 16 mismatch samples at each corner's own supply and temperature for
    the mismatch row.
 
-The part's quality is measured at the picked code (typical 14, slow 5,
-fast 29). The ac, noise and thd benches share no results with the trim bench,
+The part's quality is measured at the picked code (typical 11, slow 3,
+fast 23). The ac, noise and thd benches share no results with the trim bench,
 so each runs the same pick for its corner and then its deck at that code, and
 prints the code that it used. Only the function rows of the whole-circuit
 bench and the untrimmed spread use the reset code, because they describe the
@@ -280,8 +282,8 @@ benches read from it.
 
 A load takes six rising CLK edges. The first five, with LATCH low, shift the
 code in from SDI with its most significant bit first. The sixth, with LATCH
-high, copies the five bits to TRIM without shifting. For code 14 (binary
-01110) SDI carries 0, 1, 1, 1 and 0 on the first five edges.
+high, copies the five bits to TRIM without shifting. For code 11 (binary
+01011) SDI carries 0, 1, 0, 1 and 1 on the first five edges.
 
 RST_N must be held low until both VDD and VDDD are up. TRIM then holds the
 reset code, which centres the typical corner, until the first load.

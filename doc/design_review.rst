@@ -264,9 +264,9 @@ run yet, as their rows say.
      - Targets that no free lever reaches go back near the specification's
        figures. The supply current stays under 300 nA, and every change
        names its cost in nA.
-     - top bench, row supply_current: 294.4 nA at typical in the same run
-       on revision b57de91, where noise at the picked code reads 191.4,
-       194.0 and 196.8 uVrms at the three corners. The noise, loop and
+     - top bench, row supply_current: 294.8 nA at typical in the run on
+       revision f6be0ff, where noise at the picked code reads 191.5, 195.4
+       and 193.9 uVrms at the three corners. The noise, loop and
        swing rows at the crossings (Crossings, made on revision 27e4574 and
        again on ab3c9f7 with the same figures, at
        the code picked for each crossing) reach 210.8 uVrms at fast_wcs and

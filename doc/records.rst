@@ -26,7 +26,7 @@ committed run).
        1 kHz and from 100 Hz to 4 kHz at 150 mVpp
 
 The THD sweeps run at the production code, which the model picks at 27 C and
-0.5 V for the corner's process (14, 5 and 29 at typical, slow and fast).
+0.5 V for the corner's process (11, 3 and 23 at typical, slow and fast).
 
 Cutoff against code
 -------------------
@@ -39,23 +39,24 @@ are from the committed run of ``make records`` on the model.
 
    * - Corner
      - Code 0
-     - Code 14
+     - Code 11 (reset)
      - Code 31
    * - typical
-     - 5.77 kHz
-     - 4.01 kHz
-     - 3.02 kHz
+     - 5.26 kHz
+     - 4.00 kHz
+     - 2.88 kHz
    * - slow
-     - 4.34 kHz
-     - 3.07 kHz
-     - 2.33 kHz
+     - 4.24 kHz
+     - 3.24 kHz
+     - 2.34 kHz
    * - fast
-     - 7.67 kHz
-     - 5.33 kHz
-     - 3.98 kHz
+     - 6.75 kHz
+     - 5.09 kHz
+     - 3.65 kHz
 
-At its own supply and temperature the fast corner comes closest to 4 kHz at
-code 31. The production pick at 27 C and 0.5 V gives code 29 there.
+At their own supply and temperature the slow corner comes closest to 4 kHz
+at code 2 and the fast corner at code 24. The production pick at 27 C and
+0.5 V gives codes 3 and 23 there.
 
 Distortion
 ----------
@@ -93,29 +94,30 @@ conveyor alone with its real load.
      - DC sweep of every pin together
 
 For 150 mVpp at 1 kHz the model agrees with the transistors within about
-2 dB at every corner. The transistor figures come from the thd bench
-(``signoff sim signoff/ledgelowpass.toml thd``, extracted conveyors and bank,
-schematic buffer and bias), which runs at the reset code. The model figures
-come from the committed run of ``make records``.
+3 dB at every corner. The transistor figures come from the thd bench of the
+sign-off run on revision f6be0ff (``signoff run signoff/ledgelowpass.toml``,
+extracted conveyors and bank, schematic buffer and bias), at the production
+code. The model figures come from the committed run of ``make records``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model, production code
-     - Transistors, reset code 14
+     - Transistors, production code
    * - typical
-     - -53.9 dB (code 14)
-     - -53.9 dB
+     - -54.9 dB (code 11)
+     - -57.7 dB
    * - slow
-     - -46.9 dB (code 5)
-     - -46.0 dB
+     - -48.6 dB (code 3)
+     - -48.4 dB
    * - fast
-     - -43.6 dB (code 29)
-     - -41.6 dB
+     - -43.2 dB (code 23)
+     - -41.0 dB
 
 With one group of terms taken out at a time (the tone deck of ``make
-records`` rerun by hand at the reset code), the model's THD falls most at
+records`` rerun by hand at the reset code, with the conveyors drawn before
+the Z copies went to W/L 2), the model's THD fell most at
 fast without the well currents (6.2 dB), at slow without the follower
 curvature or the class-A terms (3.9 and 4.0 dB), and at typical without the
 capacitance slopes, the class-A terms or the headroom terms (3.7, 2.3 and
@@ -132,26 +134,25 @@ rank the terms and do not add up.
      - 150 mVpp at 100 Hz
      - 150 mVpp at 4 kHz
    * - typical
-     - -64.8 dB
-     - -53.9 dB
-     - -32.1 dB
-     - -56.8 dB
-     - -45.1 dB
-   * - slow
+     - -65.9 dB
+     - -54.9 dB
+     - -32.9 dB
      - -57.9 dB
-     - -46.9 dB
-     - -25.8 dB
-     - -48.7 dB
-     - -45.9 dB
+     - -47.8 dB
+   * - slow
+     - -62.4 dB
+     - -48.6 dB
+     - -26.5 dB
+     - -47.2 dB
+     - -48.4 dB
    * - fast
-     - -53.0 dB
-     - -43.6 dB
-     - -32.3 dB
-     - -44.9 dB
-     - -41.0 dB
+     - -52.8 dB
+     - -43.2 dB
+     - -33.2 dB
+     - -44.3 dB
+     - -41.6 dB
 
-The model passes -40 dB up to 200 mVpp at typical and fast and up to
-150 mVpp at slow. Above 150 mVpp the input is beyond the specified full
+The model passes -40 dB up to 200 mVpp at every corner. Above 150 mVpp the input is beyond the specified full
 scale. The distortion rises with amplitude far faster than the square law
 beyond 150 mVpp, because the headroom terms grow exponentially.
 

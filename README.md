@@ -31,56 +31,56 @@ procedure and the register.
 ## Results
 
 The part ships trimmed. The code is picked on a Verilog-A model of the filter
-at 27 C and 0.5 V for each corner's process (typical 14, slow 5, fast 29), and
+at 27 C and 0.5 V for each corner's process (typical 11, slow 3, fast 23), and
 the cutoff, passband, noise and THD rows are taken at that code. The function
 rows, the untrimmed spread and the benches that hold TRIM at its power-up
-value use the reset code 14. The filter conveyors (ccii) and the trim bank
+value use the reset code 11. The filter conveyors (ccii) and the trim bank
 (trim_array) are simulated from their extracted layouts, and the buffer and
 the bias cell from their schematics.
 
 Every figure below comes from `signoff run signoff/ledgelowpass.toml` on
-revision b57de91, which ended SIGNOFF OPEN. The worst figure is the one
+revision f6be0ff, which ended SIGNOFF OPEN. The worst figure is the one
 nearest its limit over every corner, supply, temperature and sample of the
 row, and for the reported row the one furthest from 0 %. The corners are
 typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 70 C).
 
-| row | limit | worst | where | code | bench of run b57de91 |
+| row | limit | worst | where | code | bench of run f6be0ff |
 |---|---|---|---|---|---|
-| cutoff | -7 to 7 % | -6.43 % | slow, 0.45 V, 0 C | 5, picked | trim |
-| cutoff_mismatch | -7 to 7 % | **-10.29 %**, pending | slow, 0.45 V, 0 C, sample 4 of 16 | 5, picked | trim |
-| cutoff_0v4 (stretch) | -10 to 10 % | **-22.19 %**, stretch | slow, 0.4 V, 27 C | 5, picked | trim |
-| passband | -0.5 to 0.2 dB | -0.393 dB | fast | 29, picked | ac |
-| supply_current | at most 300 nA | 294.4 nA | typical | 14, reset | top |
-| noise | at most 200 uVrms | 196.8 uVrms | fast | 29, picked | noise |
-| thd | at most -40 dB | -41.29 dB | fast | 29, picked | thd |
-| pm_ccii1 | at least 55 deg | 96.9 deg | slow | 14, reset | loop |
-| pm_ccii2 | at least 55 deg | 98.1 deg | slow | 14, reset | loop |
-| pm_buffer | at least 55 deg | 61.9 deg | typical | 14, reset | loop |
-| model_agreement | -3 to 3 % | 0.267 % | typical | 14, picked at the corner's own point | model |
-| function_typical | at least 22.9 dB | 24.58 dB | typical | 14, reset | top |
-| function | at least 18 dB | 22.30 dB | fast | 14, reset | top |
+| cutoff | -7 to 7 % | 2.57 % | typical, 0.55 V, 70 C | 11, picked | trim |
+| cutoff_mismatch | -7 to 7 % | -6.66 % | slow, 0.45 V, 0 C, sample 15 of 16 | 3, picked | trim |
+| cutoff_sigma (own row) | at most 1.0 % | **1.66 %**, pending | slow, 16 samples | 3, picked | trim |
+| cutoff_0v4 (stretch) | -10 to 10 % | -9.79 % | slow, 0.4 V, 27 C | 3, picked | trim |
+| passband | -0.5 to 0.2 dB | -0.398 dB | fast | 23, picked | ac |
+| supply_current | at most 300 nA | 294.8 nA | typical | 11, reset | top |
+| noise | at most 200 uVrms | 195.4 uVrms | slow | 3, picked | noise |
+| thd | at most -40 dB | -40.99 dB | fast | 23, picked | thd |
+| pm_ccii1 | at least 55 deg | 95.9 deg | slow | 11, reset | loop |
+| pm_ccii2 | at least 55 deg | 97.1 deg | slow | 11, reset | loop |
+| pm_buffer | at least 55 deg | 61.9 deg | typical | 11, reset | loop |
+| model_agreement | -3 to 3 % | 0.237 % | slow | 2, picked at the corner's own point | model |
+| function_typical | at least 22.9 dB | 23.24 dB | typical | 11, reset | top |
+| function | at least 18 dB | 20.31 dB | fast | 11, reset | top |
 | logic_bench | at most 0 failures | 0 | RTL and gate netlist | loads of 0, 31, the reset code and random codes | logic |
 | logic_reset | at most 0 unknowns | 0 | RTL and gate netlist | reset code | logic |
 | flow_routed | at most 0 violations | 0 | routed trim_reg | none | flow |
-| flow_slack_slow | at least 0 ns | 1.060 ns | slow flow corner, 5 % derate | none | flow |
-| flow_slack_fast | at least 0 ns | 0.160 ns | fast flow corner, 5 % derate | none | flow |
-| untrimmed_cutoff (stretch) | reported | 29.65 % (-19.51 % at slow) | fast, 0.5 V, 27 C | 14, reset | trim |
+| flow_slack_slow | at least 0 ns | 1.075 ns | slow flow corner, 5 % derate | none | flow |
+| flow_slack_fast | at least 0 ns | 0.167 ns | fast flow corner, 5 % derate | none | flow |
+| untrimmed_cutoff (stretch) | reported | 24.41 % (-17.89 % at slow) | fast, 0.5 V, 27 C | 11, reset | trim |
 
-Cutoff under mismatch misses at slow and stands on the pending list
-([signoff/pending](signoff/pending)) with its worst sample. The slow corner's
-cutoff already falls to -6.43 % from its pick point to 0.45 V and 0 C before
-mismatch, because the mirror output of the first conveyor leaves saturation
-there, and the samples spread with a sigma of 1.58 %. The project's own
-cutoff_sigma row (at most 1.0 % at every corner, added after run b57de91)
-reads 1.42 to 1.59 % and is pending too. doc/failures.rst gives the shares
-of the spread, the causes of the drift and the attempts so far. The stretch row at
-0.4 V misses at slow, where the code picked at 0.5 V leaves the cutoff low.
-Outside CI, `make crossings` (doc/crossings.rst, revision ab3c9f7, the same figures as 27e4574) runs each
-short bench where 70 C meets 0.45 V or worst-case passives meet ff. THD
-misses there by up to 1.4 dB (-38.57 dB at ss, 70 C and 0.45 V) and noise
-reaches 210.8 uVrms, both at the picked codes. These cases are listed in
-doc/failures.rst and not yet mended.
+Cutoff under mismatch holds 7 % at every corner, and without mismatch the
+trimmed cutoff stays within -2.56 to +2.57 % at every supply and temperature.
+The samples spread with a sigma of 1.37 to 1.66 %, so the project's own
+cutoff_sigma row (at most 1.0 % at every corner) stands on the pending list
+([signoff/pending](signoff/pending)). Each filter conveyor's Z copy moves the
+cutoff one to one, and the area that would bring the spread to 1.0 % costs
+THD at the fast corner in the first conveyor; doc/failures.rst gives the
+shares of the spread, the causes of the drift, the attempts and that
+analysis. The typical function row holds 23.24 dB against its 22.9 dB with
+the reset code that centres the typical corner.
+Outside CI, `make crossings` (doc/crossings.rst) runs each short bench where
+70 C meets 0.45 V or worst-case passives meet ff; its misses are listed in
+doc/failures.rst.
 
 ## Running
 
