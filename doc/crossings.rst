@@ -41,7 +41,7 @@ keeps the reset code.
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision ab3c9f7 by ``make crossings``, which runs
+The figures were made on revision 93b328e by ``make crossings``, which runs
 
 ::
 
@@ -64,85 +64,85 @@ Slow and cold (slow)
      - Result
    * - ac
      - passband
-     - -0.276 dB
+     - -0.3821 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -46.35 dB
+     - -48.38 dB
      - at the crossing
      - at most -40
      - met
    * - swing
      - class_a_headroom
-     - 40.38 %
+     - 40.52 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 96.93 deg
+     - 95.86 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 98.11 deg
+     - 97.1 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 62.69 deg
+     - 62.6 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51413)
+     - temp=0 vdd=0.5 (9 values from -2.3637 to 0.55189)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -6.433 %
-     - temp=0 vdd=0.45 (9 values from -6.433 to 1.82)
+     - -2.564 %
+     - temp=0 vdd=0.45 (9 values from -2.564 to 1.919)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -22.19 %
+     - -9.792 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
-     - **missed** (stretch)
+     - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -19.51 %
+     - -17.89 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 301.3 nA
+     - 297.6 nA
      - at the crossing
      - at most 300
-     - **missed** (typical row only)
+     - met (typical row only)
    * - top
      - function_typical
-     - 27.83 dB
+     - 26.35 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 27.83 dB
+     - 26.35 dB
      - at the crossing
      - at least 18
      - met
    * - top
      - vcm_settled
-     - 1.447 mV
+     - 1.53 mV
      - at the crossing
      - at most 2
      - met
@@ -160,12 +160,12 @@ Slow and cold (slow)
      - met
    * - noise
      - noise
-     - 194 uVrms
+     - 195.4 uVrms
      - at the crossing
      - at most 200
      - met
 
-Missed here: cutoff_0v4 at -22.19 % (stretch). Codes picked at 27 C and 0.5 V for this process and passives: 5 (ac), 5 (thd), 5 (trim), 5 (noise).
+No row that holds at every corner is missed here. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -180,54 +180,54 @@ crossing's process and passives:
      - Drift from 27 C and 0.5 V
    * - 0.4 V
      - 27 C
-     - 5
-     - -22.19 %
-     - -21.07 %
+     - 3
+     - -9.79 %
+     - -8.79 %
    * - 0.45 V
      - 0 C
-     - 5
-     - -6.43 %
-     - -5.09 %
+     - 3
+     - -2.56 %
+     - -1.49 %
    * - 0.45 V
      - 27 C
-     - 5
-     - -4.06 %
-     - -2.69 %
+     - 3
+     - -1.50 %
+     - -0.41 %
    * - 0.45 V
      - 70 C
-     - 5
-     - +0.07 %
-     - +1.51 %
+     - 3
+     - +0.79 %
+     - +1.91 %
    * - 0.5 V
      - 0 C
-     - 5
-     - -2.40 %
-     - -1.00 %
+     - 3
+     - -1.48 %
+     - -0.39 %
    * - 0.5 V
      - 27 C
-     - 5
-     - -1.41 %
+     - 3
+     - -1.09 %
      - +0.00 %
    * - 0.5 V
      - 70 C
-     - 5
-     - +1.45 %
-     - +2.90 %
+     - 3
+     - +1.21 %
+     - +2.33 %
    * - 0.55 V
      - 0 C
-     - 5
-     - -2.77 %
-     - -1.37 %
+     - 3
+     - -1.70 %
+     - -0.61 %
    * - 0.55 V
      - 27 C
-     - 5
-     - -1.80 %
-     - -0.39 %
+     - 3
+     - -1.30 %
+     - -0.21 %
    * - 0.55 V
      - 70 C
-     - 5
-     - +1.82 %
-     - +3.28 %
+     - 3
+     - +1.92 %
+     - +3.05 %
 
 Fast and hot at low supply (fast_hot_low)
 -----------------------------------------
@@ -244,79 +244,79 @@ Fast and hot at low supply (fast_hot_low)
      - Result
    * - ac
      - passband
-     - -0.3764 dB
+     - -0.3744 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.62 dB
+     - -41.02 dB
      - at the crossing
      - at most -40
-     - **missed**
+     - met
    * - swing
      - class_a_headroom
-     - 21.86 %
+     - 25.26 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 106.3 deg
+     - 104.3 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 107.7 deg
+     - 105.1 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 64.58 deg
+     - 64.57 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - 12.03 mV
-     - temp=70 vdd=0.55 (9 values from -4.4676 to 12.027)
+     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.033)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 2.252 %
-     - temp=70 vdd=0.55 (9 values from -1.186 to 2.252)
+     - 1.761 %
+     - temp=70 vdd=0.55 (9 values from -0.3881 to 1.761)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.6256 %
+     - 0.7532 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - 29.65 %
+     - 24.41 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 289.5 nA
+     - 294.6 nA
      - at the crossing
      - at most 300
      - met (typical row only)
    * - top
      - function_typical
-     - 22.79 dB
+     - 20.64 dB
      - at the crossing
      - at least 22.9
      - **missed** (typical row only)
    * - top
      - function
-     - 22.79 dB
+     - 20.64 dB
      - at the crossing
      - at least 18
      - met
@@ -340,12 +340,12 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - noise
      - noise
-     - 202 uVrms
+     - 198.7 uVrms
      - at the crossing
      - at most 200
-     - **missed**
+     - met
 
-Missed here: thd at -39.62 dB, noise at 202 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 29 (ac), 29 (thd), 29 (trim), 29 (noise).
+No row that holds at every corner is missed here. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -360,54 +360,54 @@ crossing's process and passives:
      - Drift from 27 C and 0.5 V
    * - 0.4 V
      - 27 C
-     - 29
-     - +0.63 %
-     - +0.61 %
+     - 23
+     - +0.75 %
+     - +0.42 %
    * - 0.45 V
      - 0 C
-     - 29
-     - -0.57 %
-     - -0.58 %
+     - 23
+     - -0.06 %
+     - -0.40 %
    * - 0.45 V
      - 27 C
-     - 29
-     - +0.31 %
-     - +0.30 %
+     - 23
+     - +0.51 %
+     - +0.17 %
    * - 0.45 V
      - 70 C
-     - 29
-     - +2.12 %
-     - +2.11 %
+     - 23
+     - +1.54 %
+     - +1.20 %
    * - 0.5 V
      - 0 C
-     - 29
-     - -0.89 %
-     - -0.91 %
+     - 23
+     - -0.23 %
+     - -0.56 %
    * - 0.5 V
      - 27 C
-     - 29
-     - +0.01 %
+     - 23
+     - +0.33 %
      - +0.00 %
    * - 0.5 V
      - 70 C
-     - 29
-     - +2.10 %
-     - +2.08 %
+     - 23
+     - +1.56 %
+     - +1.23 %
    * - 0.55 V
      - 0 C
-     - 29
-     - -1.19 %
-     - -1.20 %
+     - 23
+     - -0.39 %
+     - -0.72 %
    * - 0.55 V
      - 27 C
-     - 29
-     - -0.26 %
-     - -0.27 %
+     - 23
+     - +0.19 %
+     - -0.15 %
    * - 0.55 V
      - 70 C
-     - 29
-     - +2.25 %
-     - +2.24 %
+     - 23
+     - +1.76 %
+     - +1.42 %
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------
@@ -424,79 +424,79 @@ Slow and hot at low supply (slow_hot_low)
      - Result
    * - ac
      - passband
-     - -0.4399 dB
+     - -0.4938 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -38.57 dB
+     - -39.75 dB
      - at the crossing
      - at most -40
      - **missed**
    * - swing
      - class_a_headroom
-     - 40.39 %
+     - 41.19 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 99.31 deg
+     - 98.77 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 100.7 deg
+     - 100.1 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 61.41 deg
+     - 61.39 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51413)
+     - temp=0 vdd=0.5 (9 values from -2.3637 to 0.55189)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -6.433 %
-     - temp=0 vdd=0.45 (9 values from -6.433 to 1.82)
+     - -2.564 %
+     - temp=0 vdd=0.45 (9 values from -2.564 to 1.919)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -22.19 %
+     - -9.792 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
-     - **missed** (stretch)
+     - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -19.51 %
+     - -17.89 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 301 nA
+     - 298.1 nA
      - at the crossing
      - at most 300
-     - **missed** (typical row only)
+     - met (typical row only)
    * - top
      - function_typical
-     - 27.85 dB
+     - 26.25 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 27.85 dB
+     - 26.25 dB
      - at the crossing
      - at least 18
      - met
@@ -520,12 +520,12 @@ Slow and hot at low supply (slow_hot_low)
      - met
    * - noise
      - noise
-     - 210.5 uVrms
+     - 212 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -38.57 dB, cutoff_0v4 at -22.19 % (stretch), noise at 210.5 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 5 (ac), 5 (thd), 5 (trim), 5 (noise).
+Missed here: thd at -39.75 dB, noise at 212 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -540,54 +540,54 @@ crossing's process and passives:
      - Drift from 27 C and 0.5 V
    * - 0.4 V
      - 27 C
-     - 5
-     - -22.19 %
-     - -21.07 %
+     - 3
+     - -9.79 %
+     - -8.79 %
    * - 0.45 V
      - 0 C
-     - 5
-     - -6.43 %
-     - -5.09 %
+     - 3
+     - -2.56 %
+     - -1.49 %
    * - 0.45 V
      - 27 C
-     - 5
-     - -4.06 %
-     - -2.69 %
+     - 3
+     - -1.50 %
+     - -0.41 %
    * - 0.45 V
      - 70 C
-     - 5
-     - +0.07 %
-     - +1.51 %
+     - 3
+     - +0.79 %
+     - +1.91 %
    * - 0.5 V
      - 0 C
-     - 5
-     - -2.40 %
-     - -1.00 %
+     - 3
+     - -1.48 %
+     - -0.39 %
    * - 0.5 V
      - 27 C
-     - 5
-     - -1.41 %
+     - 3
+     - -1.09 %
      - +0.00 %
    * - 0.5 V
      - 70 C
-     - 5
-     - +1.45 %
-     - +2.90 %
+     - 3
+     - +1.21 %
+     - +2.33 %
    * - 0.55 V
      - 0 C
-     - 5
-     - -2.77 %
-     - -1.37 %
+     - 3
+     - -1.70 %
+     - -0.61 %
    * - 0.55 V
      - 27 C
-     - 5
-     - -1.80 %
-     - -0.39 %
+     - 3
+     - -1.30 %
+     - -0.21 %
    * - 0.55 V
      - 70 C
-     - 5
-     - +1.82 %
-     - +3.28 %
+     - 3
+     - +1.92 %
+     - +3.05 %
 
 Slow transistors with best-case passives (slow_bcs)
 ---------------------------------------------------
@@ -604,85 +604,85 @@ Slow transistors with best-case passives (slow_bcs)
      - Result
    * - ac
      - passband
-     - -0.219 dB
+     - -0.3272 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -45.3 dB
+     - -48.14 dB
      - at the crossing
      - at most -40
      - met
    * - swing
      - class_a_headroom
-     - 25.57 %
+     - 26.29 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 98.47 deg
+     - 97.13 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 99.73 deg
+     - 98.22 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 58.72 deg
+     - 58.63 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3639 to 0.51412)
+     - temp=0 vdd=0.5 (9 values from -2.3635 to 0.55189)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -6.619 %
-     - temp=0 vdd=0.45 (9 values from -6.619 to 1.876)
+     - 2.722 %
+     - temp=70 vdd=0.55 (9 values from -1.859 to 2.722)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -24.1 %
+     - -9.904 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
-     - **missed** (stretch)
+     - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - 24.67 %
+     - 24.33 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 301.3 nA
+     - 297.6 nA
      - at the crossing
      - at most 300
-     - **missed** (typical row only)
+     - met (typical row only)
    * - top
      - function_typical
-     - 21.03 dB
+     - 19.5 dB
      - at the crossing
      - at least 22.9
      - **missed** (typical row only)
    * - top
      - function
-     - 21.03 dB
+     - 19.5 dB
      - at the crossing
      - at least 18
      - met
    * - top
      - vcm_settled
-     - 0.8344 mV
+     - 0.9052 mV
      - at the crossing
      - at most 2
      - met
@@ -700,12 +700,12 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - noise
      - noise
-     - 179.8 uVrms
+     - 180.8 uVrms
      - at the crossing
      - at most 200
      - met
 
-Missed here: cutoff_0v4 at -24.1 % (stretch). Codes picked at 27 C and 0.5 V for this process and passives: 27 (ac), 27 (thd), 27 (trim), 27 (noise).
+No row that holds at every corner is missed here. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -720,54 +720,54 @@ crossing's process and passives:
      - Drift from 27 C and 0.5 V
    * - 0.4 V
      - 27 C
-     - 27
-     - -24.10 %
-     - -23.34 %
+     - 23
+     - -9.90 %
+     - -9.87 %
    * - 0.45 V
      - 0 C
-     - 27
-     - -6.62 %
-     - -5.69 %
+     - 23
+     - -1.86 %
+     - -1.82 %
    * - 0.45 V
      - 27 C
-     - 27
-     - -4.09 %
-     - -3.14 %
+     - 23
+     - -0.57 %
+     - -0.54 %
    * - 0.45 V
      - 70 C
-     - 27
-     - +0.01 %
-     - +1.00 %
+     - 23
+     - +1.75 %
+     - +1.79 %
    * - 0.5 V
      - 0 C
-     - 27
-     - -1.99 %
-     - -1.01 %
+     - 23
+     - -0.57 %
+     - -0.53 %
    * - 0.5 V
      - 27 C
-     - 27
-     - -0.98 %
+     - 23
+     - -0.04 %
      - +0.00 %
    * - 0.5 V
      - 70 C
-     - 27
-     - +1.57 %
-     - +2.58 %
+     - 23
+     - +2.14 %
+     - +2.18 %
    * - 0.55 V
      - 0 C
-     - 27
-     - -2.27 %
-     - -1.30 %
+     - 23
+     - -0.75 %
+     - -0.71 %
    * - 0.55 V
      - 27 C
-     - 27
-     - -1.28 %
-     - -0.30 %
+     - 23
+     - -0.20 %
+     - -0.16 %
    * - 0.55 V
      - 70 C
-     - 27
-     - +1.88 %
-     - +2.89 %
+     - 23
+     - +2.72 %
+     - +2.76 %
 
 Fast transistors with worst-case passives (fast_wcs)
 ----------------------------------------------------
@@ -784,79 +784,79 @@ Fast transistors with worst-case passives (fast_wcs)
      - Result
    * - ac
      - passband
-     - -0.4848 dB
+     - -0.5008 dB
      - at the crossing
      - at least -0.5, at most 0.2
-     - met
+     - **missed**
    * - thd
      - thd
-     - -39.89 dB
+     - -39.3 dB
      - at the crossing
      - at most -40
      - **missed**
    * - swing
      - class_a_headroom
-     - 35.62 %
+     - 37.91 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 102.9 deg
+     - 101.6 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_ccii2
-     - 104.3 deg
+     - 102.8 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 67.13 deg
+     - 67.12 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
      - 12.03 mV
-     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.027)
+     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.033)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 2.162 %
-     - temp=70 vdd=0.55 (9 values from -1.731 to 2.162)
+     - 3.015 %
+     - temp=70 vdd=0.55 (9 values from 0.5609 to 3.015)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.3341 %
+     - 1.681 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -16.82 %
+     - -17.88 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 325.1 nA
+     - 330.1 nA
      - at the crossing
      - at most 300
      - **missed** (typical row only)
    * - top
      - function_typical
-     - 29.36 dB
+     - 27.49 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 29.36 dB
+     - 27.49 dB
      - at the crossing
      - at least 18
      - met
@@ -880,12 +880,12 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - noise
      - noise
-     - 210.8 uVrms
+     - 207.7 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -39.89 dB, noise at 210.8 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 6 (ac), 6 (thd), 6 (trim), 6 (noise).
+Missed here: passband at -0.5008 dB, thd at -39.3 dB, noise at 207.7 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 2 (ac), 2 (thd), 2 (trim), 2 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -900,51 +900,51 @@ crossing's process and passives:
      - Drift from 27 C and 0.5 V
    * - 0.4 V
      - 27 C
-     - 6
-     - +0.33 %
-     - +0.81 %
+     - 2
+     - +1.68 %
+     - +0.51 %
    * - 0.45 V
      - 0 C
-     - 6
-     - -0.97 %
-     - -0.50 %
+     - 2
+     - +0.96 %
+     - -0.21 %
    * - 0.45 V
      - 27 C
-     - 6
-     - -0.09 %
-     - +0.38 %
+     - 2
+     - +1.38 %
+     - +0.21 %
    * - 0.45 V
      - 70 C
-     - 6
-     - +1.98 %
-     - +2.46 %
+     - 2
+     - +2.54 %
+     - +1.36 %
    * - 0.5 V
      - 0 C
-     - 6
-     - -1.36 %
-     - -0.90 %
+     - 2
+     - +0.76 %
+     - -0.40 %
    * - 0.5 V
      - 27 C
-     - 6
-     - -0.47 %
+     - 2
+     - +1.17 %
      - +0.00 %
    * - 0.5 V
      - 70 C
-     - 6
-     - +1.95 %
-     - +2.43 %
+     - 2
+     - +2.67 %
+     - +1.48 %
    * - 0.55 V
      - 0 C
-     - 6
-     - -1.73 %
-     - -1.26 %
+     - 2
+     - +0.56 %
+     - -0.60 %
    * - 0.55 V
      - 27 C
-     - 6
-     - -0.82 %
-     - -0.35 %
+     - 2
+     - +0.99 %
+     - -0.18 %
    * - 0.55 V
      - 70 C
-     - 6
-     - +2.16 %
-     - +2.65 %
+     - 2
+     - +3.02 %
+     - +1.82 %

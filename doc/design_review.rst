@@ -267,11 +267,10 @@ run yet, as their rows say.
      - top bench, row supply_current: 294.8 nA at typical in the run on
        revision f6be0ff, where noise at the picked code reads 191.5, 195.4
        and 193.9 uVrms at the three corners. The noise, loop and
-       swing rows at the crossings (Crossings, made on revision 27e4574 and
-       again on ab3c9f7 with the same figures, at
-       the code picked for each crossing) reach 210.8 uVrms at fast_wcs and
-       210.5 uVrms at slow_hot_low, 58.72 deg of buffer margin at slow_bcs
-       and 21.86 % of class-A headroom at fast_hot_low.
+       swing rows at the crossings (Crossings, made on revision 93b328e at
+       the code picked for each crossing) reach 207.7 uVrms at fast_wcs and
+       212.0 uVrms at slow_hot_low, 58.63 deg of buffer margin at slow_bcs
+       and 25.26 % of class-A headroom at fast_hot_low.
    * - R3-3
      - In a fourth-order channel with one buffer at OUT, the second
        section's R1 loads node B of the first (-13.7 dB at 4 kHz with ideal

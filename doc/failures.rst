@@ -389,7 +389,36 @@ cutoff_sigma row. The crossings (doc/crossings.rst, revision ab3c9f7)
 showed the same loss with best-case passives, where ss read -6.62 % at 0 C
 and 0.45 V with code 27, while the fast crossings stayed within -1.73 to
 +2.25 %. After attempt 6 below, cutoff_mismatch is met at every corner and
-only cutoff_sigma stays on the pending list.
+only cutoff_sigma stays on the pending list. On revision f6be0ff (whole
+sign-off run) the trimmed cutoff reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Without mismatch, 0.45 to 0.55 V, 0 to 70 C
+     - Cutoff under mismatch
+     - Sigma
+   * - typical
+     - 11
+     - -0.90 to +2.57 %
+     - -4.06 to +1.54 %
+     - 1.55 %
+   * - slow
+     - 3
+     - -2.56 to +1.92 %
+     - -6.66 to -0.62 %
+     - 1.66 %
+   * - fast
+     - 23
+     - -0.39 to +1.76 %
+     - -1.71 to +3.23 %
+     - 1.37 %
+
+The crossings on revision 93b328e hold it within -2.56 to +3.02 % (ss with
+best-case passives -1.86 to +2.72 % with code 23), and cutoff_0v4 reads
+-9.79 % at slow, inside its 10 %.
 
 **Shares of the spread.** Each device group was given its mismatch alone
 (mm_ok=0 on every other kit device) in scratch copies of revision 6ea1f04,
@@ -581,21 +610,20 @@ by about a fifth about the true spread.
 Open: distortion and noise at the hot crossings
 -----------------------------------------------
 
-The crossings (doc/crossings.rst, ``make crossings`` on revision 27e4574 and
-again, with the same figures, on ab3c9f7,
+The crossings (doc/crossings.rst, ``make crossings`` on revision 93b328e,
 with the ac, noise and thd benches at the code picked for each crossing's
-process and passives) miss the THD limit by up to 1.4 dB where 70 C meets a
-low supply or worst-case passives: -39.62 dB at ff, 70 C and 0.45 V (code 29),
--38.57 dB at ss, 70 C and 0.45 V (code 5), and -39.89 dB at ff with wcs
-passives (code 6). At 0.45 V the raised VCM leaves CCII2's Z copy about
+process and passives) miss the THD limit by up to 0.7 dB where 70 C meets a
+low supply or worst-case passives: -39.75 dB at ss, 70 C and 0.45 V (code 3)
+and -39.30 dB at ff with wcs passives (code 2), while ff, 70 C and 0.45 V
+now holds -41.02 dB (code 23). Earlier runs (revisions 27e4574 and ab3c9f7,
+before the Z copies went to W/L 2) read -38.57, -39.89 and -39.62 dB at the
+same three crossings. At 0.45 V the raised VCM leaves CCII2's Z copy about
 100 mV, so its copy error adds to the well leakage, and wcs resistors raise
-R1 and with it the leakage's effect. Noise misses at the same three
-crossings: 202.0, 210.5 and 210.8 uVrms, against 219.1 and 218.6 uVrms at
-the reset code where process and passives cross. Picking the code for the
-crossing's passives (6 rather than 29 at ff with wcs passives) brings the
-cutoff back to 4 kHz, which takes the rise of the input-referred density
-out of the band, but not the extra thermal noise of the larger resistors.
-These cases are listed and not mended in this revision.
+R1 and with it the leakage's effect. Noise misses at ss, 70 C and 0.45 V
+(212.0 uVrms) and at ff with wcs passives (207.7 uVrms), and the passband at
+ff with wcs passives reads -0.5008 dB against -0.5 dB. The wcs passives take
+the code to 2, where the cutoff sits near 4 kHz but R1 and R2 carry their
+larger thermal noise. These cases are listed and not mended in this revision.
 
 Distortion missing from the model
 ---------------------------------

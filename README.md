@@ -78,9 +78,12 @@ THD at the fast corner in the first conveyor; doc/failures.rst gives the
 shares of the spread, the causes of the drift, the attempts and that
 analysis. The typical function row holds 23.24 dB against its 22.9 dB with
 the reset code that centres the typical corner.
-Outside CI, `make crossings` (doc/crossings.rst) runs each short bench where
-70 C meets 0.45 V or worst-case passives meet ff; its misses are listed in
-doc/failures.rst.
+Outside CI, `make crossings` (doc/crossings.rst, revision 93b328e) runs each
+short bench where 70 C meets 0.45 V or worst-case passives meet ff. The
+trimmed cutoff holds -2.56 to +3.02 % at every crossing. THD misses there by
+up to 0.7 dB (-39.30 dB at ff with wcs passives), noise reaches 212.0 uVrms
+and the passband -0.5008 dB, all at the picked codes. These cases are listed
+in doc/failures.rst and not yet mended.
 
 ## Running
 
