@@ -25,7 +25,7 @@ cload out 0 2p
 * sink reference: a copy of the filter conveyor whose y sits 200 mV under its held x,
 * so its class-A device is nearly off and x draws the sink current less that device's
 * rest and the x-well leakage; at fast this reads the headroom about 3 points low
-* (20.7 % against 23.5 % from the schematic's device currents)
+* (25.0 % against 28.0 % from the schematic's device currents, Z copies 14 um by 7 um)
 bysink ysink 0 v=v(vcm)-0.2
 bxsink xsource 0 v=v(vcm)
 bzsink zsink 0 v=v(vcm)
