@@ -12,7 +12,9 @@ cref ibias 0 1p
 * solver starts the filter nodes at vdd/2
 .nodeset v(vcm)={vdd/2} v(in)={vdd/2} v(out)={vdd/2}
 .nodeset v(xdut.a)={vdd/2} v(xdut.b)={vdd/2} v(xdut.x1)={vdd/2} v(xdut.x2)={vdd/2}
-bin src 0 v=v(vcm)+v(sig)
+* cm_offset moves the driver's common mode off vcm, within the stated input range
+.param cm_offset=0
+bin src 0 v=v(vcm)+cm_offset+v(sig)
 rsrc src in 10k
 
 xdut vdd 0 in out vcm ibias trim4 trim3 trim2 trim1 trim0 ledgelowpass
