@@ -17,6 +17,8 @@ CROSSINGS = [
     ("slow", "Slow and cold"),
     ("fast_hot_low", "Fast and hot at low supply"),
     ("slow_hot_low", "Slow and hot at low supply"),
+    ("slow_cold_high", "Slow and cold at high supply"),
+    ("fast_cold_high", "Fast and cold at high supply"),
     ("slow_bcs", "Slow transistors with best-case passives"),
     ("fast_wcs", "Fast transistors with worst-case passives"),
 ]
