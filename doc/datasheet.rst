@@ -89,7 +89,7 @@ Pins
      - Ground
    * - IN
      - input
-     - Signal input, DC-coupled and centred on VCM, 150 mVpp full scale
+     - Signal input, DC-coupled, common mode within 20 mV of VCM, 150 mVpp full scale
    * - OUT
      - output
      - Filtered output, follows IN in the passband, drives up to 2 pF
@@ -135,11 +135,16 @@ Operating conditions
      - 1.2
      - 1.32
      - V
-   * - Input amplitude about VCM
+   * - Input amplitude
      -
      -
      - 150
      - mVpp
+   * - Input common mode against VCM
+     - -20
+     - 0
+     - +20
+     - mV
    * - Source resistance at IN
      -
      - 10
