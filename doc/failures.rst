@@ -678,20 +678,55 @@ current, and the gain and conductance terms see the class-A current bounded
 by a tanh at the sink current. The trim bench picks 14, 5 and 29 again, and
 the model bench reads +0.27, +0.25 and -0.05 % at typical, slow and fast.
 
-Open: model distortion above 1 kHz
-----------------------------------
+Model distortion above 1 kHz
+----------------------------
 
-Above 1 kHz the distortion on transistors rises far faster than on the
-model. For 150 mVpp the thd bench deck rerun by hand (reset code 14) reads
--38.3 dB at 2 kHz and -30.4 dB at 4 kHz at typical, -35.7 dB at 4 kHz at
-slow and -25.2 dB at 4 kHz at fast, against -47.7, -45.1, -45.9 and
--41.0 dB on the model (``make records``, production codes). At 4 kHz and
-typical the output holds 1.56 mV of second harmonic against 0.45 mV at
-node B, so the buffer adds most of it. A deck of the buffer alone with its
-2 pF load and 52 mV at 4 kHz on Y, run by hand, gives 1.08 mV of second
-harmonic on transistors and 0.04 mV on the model. In that deck, taking out
-the capacitor on VBP (C8) lowers it to 0.74 mV and holding VBP with 1 uF
-raises it to 2.41 mV. A large part of it is therefore the pair current,
-which swings with Y once the replica no longer follows. The model has no
-such term, and the rest of the cause is not yet separated. This is listed
-and not mended.
+Above 1 kHz the distortion on transistors rose far faster than on the model.
+For 150 mVpp at the production codes the thd bench on revision 0c4e270 reads
+-40.2 and -31.0 dB at 2 and 4 kHz at typical, -48.3 and -33.2 dB at slow and
+-34.4 and -28.4 dB at fast, against -50.1, -47.8, -51.8, -48.4, -41.2 and
+-41.6 dB on the model (``make records``). At 4 kHz and typical, copies of
+the thd deck with B and OUT saved gave a second harmonic of -43.1 dBc at node
+B and -31.0 dBc at OUT on transistors, against -49.2 and -48.5 dBc on the
+model, so the buffer's term was missing and the filter conveyors' term was
+low.
+
+A deck of the buffer alone (75 mV on Y about VCM, 2 pF and the well
+estimates on X), run by hand at typical, separated three effects. Each comes
+from the replica bias and the non-tailed pair, and each applies to the
+filter conveyor too.
+
+1. VBP follows Y with a gain of -0.216 below a pole near 10 kHz, and the
+   hold cmim and the gate-to-well capacitances couple it to Y by about
+   +0.15 above. The pair current therefore swings with Y above a few kHz.
+   Pushing 1 nA into VBP (about 7 mV) shows that the follower's lag at low
+   frequency grows e-fold for every 39 mV that VBP rises, so the error that
+   carries the Miller and load currents is modulated. Holding VBP on its
+   low-frequency path with a 1 mS source on the node takes a part of
+   -52.4 dB out of the second harmonic at 1 kHz.
+2. With VBP held so, the pair still gives -53.6, -46.2 and -36.3 dB at 1, 2
+   and 4 kHz. The replica holds M1's current, so the error is carried by M2
+   alone and the pair's output current is exponential in it rather than odd.
+   Its well voltage per e-fold (0.18 V) is the gate slope of item 1 over the
+   replica's gain.
+3. The buffer's response has a second pole near 70 kHz, and at slow, with
+   more pair current, the two poles are complex. The one pole fitted to the
+   magnitude left the lag at 1 kHz 20 % short, and with it the modulated
+   error.
+
+The follower speed also moves with Y at rest, by about -0.7 per volt in the
+buffer. Every term is now in the model, fitted per corner from the conveyor
+alone with VBP probed and moved through its flattened node name, and the Y
+slope is taken after the part that the model's other terms already give. The
+buffer alone on the model reads -51.8, -41.5 and -30.6 dB at 1, 2 and 4 kHz
+against -52.3, -41.8 and -30.4 dB on transistors, with the phase of the
+second harmonic within 2 degrees. The model filter (``make records``) now
+reads -55.0, -39.3 and -30.9 dB at typical, -50.5, -45.2 and -32.9 dB at slow
+and -41.5, -34.6 and -28.5 dB at fast at 1, 2 and 4 kHz. The model bench
+reads +0.22, +0.23 and +0.11 % at typical, slow and fast.
+
+At slow and 2 kHz the model is 3.1 dB above the thd bench. Node B agrees in
+size and lags by about 25 degrees, and the filter conveyor run alone as
+CCII1 shows an error at twice the tone 2.8 dB low and 28 degrees late, with
+the missing part nearly in phase with the square of Y. This is listed and
+not mended.

@@ -63,7 +63,15 @@ Distortion
 
 Each model conveyor carries the large-signal terms found to set the
 distortion of the transistor cells, fitted at each corner from runs of the
-conveyor alone with its real load.
+conveyor alone with its real load. The replica bias VBP follows Y only up to
+its pole near 10 kHz, so above a few kHz the pair current swings with the
+signal and modulates the follower's lag, which carries the current of the
+Miller cmim and of the load. The terms of that mechanism are taken from the
+cell with VBP probed and moved through its flattened node name
+(``xcell.vbp``), so every conveyor must keep its replica node named VBP. The
+buffer's follower is fitted as second order (``x_pole`` for its lag at low
+frequency, ``x_resonance`` for its natural frequency), which gives both its
+gain and its phase from 1 to 10 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -92,28 +100,72 @@ conveyor alone with its real load.
    * - well junction currents
      - ``y_well_current``, ``x_well_current``, ``well_slope``
      - DC sweep of every pin together
+   * - replica bias VBP against Y
+     - ``vbp_rest``, ``replica_gain``, ``replica_pole``,
+       ``replica_feedthrough``, ``replica_conductance``
+     - VBP in the response to Y, and VBP moved by 1 nA pushed into and
+       out of it
+   * - pair current on the follower frequencies
+     - ``x_pole_vbp_slope``, ``x_resonance_vbp_slope``,
+       ``x_zero_vbp_slope``, ``x_impedance_pole_vbp_slope``
+     - responses to Y and to X with VBP moved
+   * - follower frequencies against Y
+     - ``x_pole_y_slope``, ``x_resonance_y_slope``
+     - response to Y with Y moved 50 mV down and up, less what the
+       model's other terms give there
+   * - curvature of the X-side pair device
+     - ``pair_voltage``
+     - ``x_pole_vbp_slope`` over ``replica_gain``
 
-For 150 mVpp at 1 kHz the model agrees with the transistors within about
-3 dB at every corner. The transistor figures come from the thd bench of the
-sign-off run on revision f6be0ff (``signoff run signoff/ledgelowpass.toml``,
-extracted conveyors and bank, schematic buffer and bias), at the production
-code. The model figures come from the committed run of ``make records``.
+For 150 mVpp the model agrees with the transistors within about 3 dB from
+1 to 4 kHz at every corner. The transistor figures come from the thd bench
+on revision 0c4e270 (``signoff sim``, extracted conveyors and bank,
+schematic buffer and bias) at the production code. The model figures come
+from the committed run of ``make records``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Model, production code
-     - Transistors, production code
-   * - typical
-     - -54.9 dB (code 11)
+   * - Corner (code)
+     - Model, 1 kHz
+     - Transistors, 1 kHz
+     - Model, 2 kHz
+     - Transistors, 2 kHz
+     - Model, 4 kHz
+     - Transistors, 4 kHz
+   * - typical (11)
+     - -55.0 dB
      - -57.7 dB
-   * - slow
-     - -48.6 dB (code 3)
+     - -39.3 dB
+     - -40.2 dB
+     - -30.9 dB
+     - -31.0 dB
+   * - slow (3)
+     - -50.5 dB
      - -48.4 dB
-   * - fast
-     - -43.2 dB (code 23)
+     - -45.2 dB
+     - -48.3 dB
+     - -32.9 dB
+     - -33.2 dB
+   * - fast (23)
+     - -41.5 dB
      - -41.0 dB
+     - -34.6 dB
+     - -34.4 dB
+     - -28.5 dB
+     - -28.4 dB
+
+The output's second harmonic is the sum of the one at node B and the
+buffer's own, which are of similar size at 1 and 2 kHz and partly cancel, so
+a few degrees of phase at either node move the figure at the output by
+several dB. At slow and 2 kHz, node B agrees within 0.4 dB but its second
+harmonic lags the transistors' by about 25 degrees, and the output reads
+3.1 dB high (thd deck copies with B and OUT saved, run by hand). Run alone
+as CCII1 (Y driven, X through R1 from the input, Z held), the filter
+conveyor's error at twice the tone is 2.8 dB low on the model and 28
+degrees late. The missing part is nearly in phase with the square of Y,
+which points to a curvature that the characterisation, with X open, does
+not see. It is not yet in the model.
 
 With one group of terms taken out at a time (the tone deck of ``make
 records`` rerun by hand at the reset code, with the conveyors drawn before
@@ -134,29 +186,30 @@ rank the terms and do not add up.
      - 150 mVpp at 100 Hz
      - 150 mVpp at 4 kHz
    * - typical
-     - -65.9 dB
-     - -54.9 dB
-     - -32.9 dB
-     - -57.9 dB
-     - -47.8 dB
+     - -63.1 dB
+     - -55.0 dB
+     - -33.7 dB
+     - -58.1 dB
+     - -30.9 dB
    * - slow
-     - -62.4 dB
-     - -48.6 dB
-     - -26.5 dB
+     - -62.5 dB
+     - -50.5 dB
+     - -26.9 dB
      - -47.2 dB
-     - -48.4 dB
+     - -32.9 dB
    * - fast
-     - -52.8 dB
-     - -43.2 dB
-     - -33.2 dB
+     - -50.9 dB
+     - -41.5 dB
+     - -33.3 dB
      - -44.3 dB
-     - -41.6 dB
+     - -28.5 dB
 
-The model passes -40 dB up to 200 mVpp at every corner. Above 150 mVpp the input is beyond the specified full
+At 1 kHz the model passes -40 dB up to 150 mVpp at every corner, and up to
+200 mVpp at typical and slow. Above 150 mVpp the input is beyond the specified full
 scale. The distortion rises with amplitude far faster than the square law
 beyond 150 mVpp, because the headroom terms grow exponentially.
 
-Above 1 kHz the record reads low. The output buffer's own distortion rises
-steeply with frequency on transistors and is missing from the model, so the
-4 kHz column understates the distortion by 10 to 16 dB (see the open model
-entry in the design failures).
+Above 1 kHz the distortion comes mostly from the pair current, which swings
+with Y once the replica no longer follows, so the record rises by 24 dB from
+1 to 4 kHz at typical and by 13 to 18 dB at fast and slow (see Model
+distortion above 1 kHz in the design failures).

@@ -24,7 +24,10 @@ SWEEP_SPAN = 0.1
 SWEEP_STEP = 0.005
 CAPACITANCE_OFFSET = 0.05
 CURRENT_OFFSET = 4e-9
+VBP_CURRENT = 1e-9
+VBP_LEAST_MOVE = 1e-3
 AC_BAND_HZ = (1e3, 10e3)
+REPLICA_BAND_HZ = (100, 10e3)
 
 
 class MeasurementError(RuntimeError):
@@ -149,7 +152,9 @@ def follower_deck(header, netlist, cell):
     has Z joined to XD and X, with its 2 pF load. For the large-signal fit the
     responses to Y and to X are run again with Y moved below and above VCM and
     with a steady current into X, and Y, and Z of the filter conveyor, are
-    swept about VCM one at a time.
+    swept about VCM one at a time. The replica bias VBP is read in the
+    response to Y, and both responses are run again with VBP moved below and
+    above rest by a steady current into it.
     """
     if cell == "ccii":
         cell_lines = ["xcell y x x z ibias vdd 0 ccii", "ez zb 0 vcm 0 1", "vz z zb dc 0 ac 0"]
@@ -166,15 +171,19 @@ def follower_deck(header, netlist, cell):
         "vy y yb dc 0 ac 0",
         "ix 0 x dc 0 ac 0",
         *cell_lines,
+        "* ngspice joins this node to the cell's internal VBP by its flattened name",
+        "ivbp 0 xcell.vbp dc 0",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "op",
         f"wrdata {cell}_rest.txt v(vdd) v(y) {reads}",
+        f"wrdata {cell}_vbp_rest.txt v(xcell.vbp)",
         "alter @vy[acmag]=1",
         "ac dec 20 100 100k",
         f"wrdata {cell}_ac_y.txt {reads} i(vy)",
+        f"wrdata {cell}_ac_vbp.txt v(xcell.vbp)",
         "alter @vy[acmag]=0",
         "alter @ix[acmag]=1",
         "ac dec 20 100 100k",
@@ -198,6 +207,15 @@ def follower_deck(header, netlist, cell):
             lines += [f"alter @{moved}[dc]={sign * offset:g}", "ac dec 20 100 100k",
                       f"wrdata {cell}_{name}_{side}.txt {reads}{extra}"]
         lines += [f"alter @{moved}[dc]=0", f"alter @{driven}[acmag]=0"]
+
+    # follower with VBP moved
+    for side, sign in (("low", -1), ("high", 1)):
+        lines += [f"alter @ivbp[dc]={sign * VBP_CURRENT:g}", "op", f"wrdata {cell}_vbp_{side}.txt v(xcell.vbp)",
+                  "alter @vy[acmag]=1", "ac dec 20 100 100k", f"wrdata {cell}_ac_y_vbp_{side}.txt {reads} i(vy)",
+                  "alter @vy[acmag]=0", "alter @ix[acmag]=1", "ac dec 20 100 100k",
+                  f"wrdata {cell}_ac_x_vbp_{side}.txt {reads}", "alter @ix[acmag]=0"]
+    lines.append("alter @ivbp[dc]=0")
+
     sweep = f"{-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}"
     lines += [f"dc vy {sweep}", f"wrdata {cell}_transfer.txt v(y) {reads}"]
     if cell == "ccii":
@@ -311,18 +329,13 @@ def fit_headroom(below_supply_v, current_a):
                            "the Z current does not rise toward the supply")
 
 
-def fit_pole(frequency_hz, ratio, magnitude_only=False):
-    """Frequency p of ratio = 1/(1 + j f/p), by a golden-section search on the squared error.
-
-    With magnitude_only the phase is not fitted, for a stage outside every loop.
-    """
+def fit_pole(frequency_hz, ratio):
+    """Frequency p of ratio = 1/(1 + j f/p), by a golden-section search on the squared error."""
     frequency_hz = numpy.asarray(frequency_hz, float)
     ratio = numpy.asarray(ratio)
 
     def error(log_pole):
         model = 1.0 / (1.0 + 1j * frequency_hz / math.exp(log_pole))
-        if magnitude_only:
-            return numpy.sum((numpy.abs(model) - numpy.abs(ratio)) ** 2)
         return numpy.sum(numpy.abs(model - ratio) ** 2)
 
     low, high = math.log(frequency_hz.min() / 100), math.log(frequency_hz.max() * 1000)
@@ -337,6 +350,24 @@ def fit_pole(frequency_hz, ratio, magnitude_only=False):
     if pole < frequency_hz.min() / 50 or pole > frequency_hz.max() * 500:
         raise MeasurementError(f"the fitted pole, {pole:.4g} Hz, is at the end of its search")
     return pole
+
+
+def fit_second_order(frequency_hz, ratio):
+    """Pole p and natural frequency f0 of ratio = 1/(1 + j f/p - (f/f0)^2), by least squares on 1/ratio - 1.
+
+    1/ratio - 1 = j f a - f^2 c is linear in a = 1/p and c = 1/f0^2.
+    """
+    frequency_hz = numpy.asarray(frequency_hz, float)
+    excess = 1.0 / numpy.asarray(ratio) - 1.0
+    if len(frequency_hz) < 3 or len(frequency_hz) != len(excess) or not numpy.all(numpy.isfinite(excess)):
+        raise MeasurementError("a second-order fit needs at least three finite points")
+    zeros = numpy.zeros_like(frequency_hz)
+    basis = numpy.column_stack([numpy.concatenate([zeros, frequency_hz]),
+                                numpy.concatenate([-frequency_hz ** 2, zeros])])
+    (lag, curvature), *_ = numpy.linalg.lstsq(basis, numpy.concatenate([excess.real, excess.imag]), rcond=None)
+    if not (lag > 0 and curvature > 0):
+        raise MeasurementError("the response is no second-order low-pass")
+    return 1.0 / lag, 1.0 / math.sqrt(curvature)
 
 
 def fit_zero_pole(frequency_hz, ratio):
@@ -392,24 +423,11 @@ def fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z=None, load_f=0.0):
     if not x_well > 0:
         raise MeasurementError("the X well current does not grow with forward bias")
 
-    frequency, (gain, *_) = ac_y
-    _, (impedance, *_) = ac_x
+    frequency, gain, impedance = without_load(ac_y, ac_x, load_f)
     chosen = band(frequency)
     low = 0
     s = 2j * math.pi * frequency
-    if load_f:
-        # take the load off, since the filter run has its own
-        impedance = 1.0 / (1.0 / impedance - s * load_f)
-        gain = gain * (1.0 + s * load_f * impedance)
-
-    params = {}
-    params["x_gain"] = float(gain[low].real)
-    if not 0.5 < params["x_gain"] < 1.5:
-        raise MeasurementError(f"{cell}: X does not follow Y (gain {params['x_gain']:.4g})")
-    params["x_pole"] = fit_pole(frequency[chosen], gain[chosen] / params["x_gain"], magnitude_only=ac_z is None)
-    params["x_resistance"] = float(impedance[low].real)
-    params["x_zero"], params["x_impedance_pole"] = fit_zero_pole(
-        frequency[chosen], impedance[chosen] / params["x_resistance"])
+    params = follower_frequencies(cell, frequency, gain, impedance, second_order=ac_z is None)
     x_well_rest = x_well * math.exp((supply - x_rest) / slope)
     params["x_offset"] = x_rest - params["x_gain"] * y_rest - params["x_resistance"] * x_well_rest
     params["x_rest"] = x_rest
@@ -444,6 +462,128 @@ def fit_conveyor(cell, rest, wells, ac_y, ac_x, ac_z=None, load_f=0.0):
     params["z_capacitance"] = fit_capacitance(z_frequency[band(z_frequency)], z_admittance[band(z_frequency)])
     params["z_rest"] = y_rest
     return params
+
+
+def without_load(ac_y, ac_x, load_f):
+    """Frequency, follower gain and X impedance with the load across X taken off, since the filter run has its own."""
+    frequency, (gain, *_) = ac_y
+    _, (impedance, *_) = ac_x
+    if load_f:
+        s = 2j * math.pi * frequency
+        impedance = 1.0 / (1.0 / impedance - s * load_f)
+        gain = gain * (1.0 + s * load_f * impedance)
+    return frequency, gain, impedance
+
+
+def follower_frequencies(cell, frequency, gain, impedance, second_order):
+    """Follower gain, pole and natural frequency, and X resistance with its zero and pole.
+
+    The buffer drives its load outside every loop, and a second-order response
+    gives both its gain and its phase in the band; one pole does for the
+    filter conveyor.
+    """
+    chosen = band(frequency)
+    params = {"x_gain": float(gain[0].real)}
+    if not 0.5 < params["x_gain"] < 1.5:
+        raise MeasurementError(f"{cell}: X does not follow Y (gain {params['x_gain']:.4g})")
+    if second_order:
+        params["x_pole"], params["x_resonance"] = fit_second_order(frequency[chosen],
+                                                                   gain[chosen] / params["x_gain"])
+    else:
+        params["x_pole"] = fit_pole(frequency[chosen], gain[chosen] / params["x_gain"])
+    params["x_resistance"] = float(impedance[0].real)
+    params["x_zero"], params["x_impedance_pole"] = fit_zero_pole(
+        frequency[chosen], impedance[chosen] / params["x_resistance"])
+    return params
+
+
+def fit_replica(frequency_hz, response):
+    """Gain a, pole p and feedthrough k of VBP against Y, H = (a + j k f/p)/(1 + j f/p), between 100 Hz and 10 kHz.
+
+    H = a + j f c1 - j f H c2 with c1 = k/p and c2 = 1/p is linear in a, c1 and c2,
+    so they come from one least-squares solve over the real and imaginary parts.
+    """
+    frequency_hz = numpy.asarray(frequency_hz, float)
+    response = numpy.asarray(response, complex)
+    if len(frequency_hz) != len(response) or not numpy.all(numpy.isfinite(response)):
+        raise MeasurementError("the VBP response is garbled")
+    chosen = band(frequency_hz, *REPLICA_BAND_HZ)
+    f, h = frequency_hz[chosen], response[chosen]
+    basis = numpy.column_stack([numpy.ones_like(h), 1j * f, -1j * f * h])
+    solution, *_ = numpy.linalg.lstsq(numpy.vstack([basis.real, basis.imag]),
+                                      numpy.concatenate([h.real, h.imag]), rcond=None)
+    gain, lead, inverse_pole = (float(value) for value in solution)
+    if not inverse_pole > 0:
+        raise MeasurementError("VBP does not lag Y")
+    pole = 1.0 / inverse_pole
+    if pole < f.min() / 50 or pole > f.max() * 500:
+        raise MeasurementError(f"the replica pole, {pole:.4g} Hz, is outside the range it can be fitted in")
+    return gain, pole, lead * pole
+
+
+def fit_replica_conductance(vbp_low, vbp_high, current_a):
+    """Conductance of VBP to its rest, from the VBP moved by -current_a and +current_a."""
+    move = vbp_high - vbp_low
+    if not current_a > 0 or not move > 2 * VBP_LEAST_MOVE:
+        raise MeasurementError(f"VBP moves {move:.4g} V for {2 * current_a:.4g} A into it")
+    return 2 * current_a / move
+
+
+def frequency_slopes(cell, moved_v, y_runs, x_runs, load_f, second_order):
+    """Relative change per volt of each follower frequency, from runs at the two values in moved_v.
+
+    y_runs and x_runs hold the responses to Y and to a current into X at each,
+    read as ac_y and ac_x in fit_conveyor.
+    """
+    if len(moved_v) != 2 or len(y_runs) != 2 or len(x_runs) != 2:
+        raise MeasurementError(f"{cell}: a frequency slope needs two runs, one each side of rest")
+    move = moved_v[1] - moved_v[0]
+    if not move > 0:
+        raise MeasurementError(f"{cell}: the second run is not above the first")
+    low, high = (follower_frequencies(cell, *without_load(ac_y, ac_x, load_f), second_order)
+                 for ac_y, ac_x in zip(y_runs, x_runs))
+    names = ("x_pole", "x_resonance", "x_zero", "x_impedance_pole")
+    return {name: math.log(high[name] / low[name]) / move for name in names if name in low}
+
+
+def fit_pair_slopes(cell, vbp_moved, y_runs, x_runs, load_f, second_order):
+    """Relative change per volt of VBP of the follower pole and natural frequency, the X zero and the X impedance pole.
+
+    Less pair current must lower the pole and the X zero and pole; the
+    buffer's natural frequency may move either way.
+    """
+    slopes = frequency_slopes(cell, vbp_moved, y_runs, x_runs, load_f, second_order)
+    for name, slope in slopes.items():
+        if name != "x_resonance" and not slope < 0:
+            raise MeasurementError(f"{cell}: {name} does not fall as VBP rises")
+    return {f"{name}_vbp_slope": slope for name, slope in slopes.items()}
+
+
+def fit_pair_voltage(params):
+    """Well voltage per e-fold of the X-side pair current.
+
+    The follower's lag at low frequency, 1/x_pole, grows as the pair current
+    falls, so its growth per volt of VBP gives the gate voltage per e-fold of
+    that current. The replica's gain from well to gate turns it into the well
+    voltage.
+    """
+    try:
+        growth, gain = -params["x_pole_vbp_slope"], -params["replica_gain"]
+    except KeyError as error:
+        raise MeasurementError(f"the pair voltage needs {error}") from error
+    if not (growth > 0 and gain > 0):
+        raise MeasurementError("the follower lag does not grow as VBP rises, or VBP does not fall as Y rises")
+    return 1.0 / (growth * gain)
+
+
+def fit_y_slopes(cell, y_moved, ac_x, load_f, second_order):
+    """Relative change per volt of Y of the follower pole and natural frequency, from the responses to Y moved.
+
+    The X impedance at rest takes the load off both runs.
+    """
+    slopes = frequency_slopes(cell, (-CAPACITANCE_OFFSET, CAPACITANCE_OFFSET), y_moved, [ac_x, ac_x], load_f,
+                              second_order)
+    return {f"{name}_y_slope": slopes[name] for name in ("x_pole", "x_resonance") if name in slopes}
 
 
 def capacitance_slope(low, high, offset_v):
@@ -563,7 +703,8 @@ def characterise(header, netlist, folder, cell):
     folder = Path(folder)
     # a run that stops early must not leave an older run's table to be read
     for name in ("rest", "wells", "ac_y", "ac_x", "ac_z", "transfer", "z_sweep", "ac_y_low", "ac_y_high",
-                 "ac_x_low", "ac_x_high", "ac_y_pushed_low", "ac_y_pushed_high"):
+                 "ac_x_low", "ac_x_high", "ac_y_pushed_low", "ac_y_pushed_high", "vbp_rest", "ac_vbp",
+                 "vbp_low", "vbp_high", "ac_y_vbp_low", "ac_y_vbp_high", "ac_x_vbp_low", "ac_x_vbp_high"):
         (folder / f"{cell}_{name}.txt").unlink(missing_ok=True)
     run_deck(follower_deck(header, netlist, cell), folder, f"{cell}_follower")
     run_deck(well_deck(header, netlist, cell), folder, f"{cell}_wells")
@@ -587,8 +728,23 @@ def characterise(header, netlist, folder, cell):
     y_moved = [read_table(folder / f"{cell}_ac_y_{side}.txt", y_columns, True) for side in ("low", "high")]
     x_pushed = [read_table(folder / f"{cell}_ac_x_{side}.txt", x_columns, True) for side in ("low", "high")]
     y_pushed = [read_table(folder / f"{cell}_ac_y_pushed_{side}.txt", y_columns, True) for side in ("low", "high")]
-    return fit_large_signal(params, rest[0], transfer, z_sweep, y_moved, x_pushed, y_pushed,
-                            0.0 if filter_cell else LOAD_F)
+    load_f = 0.0 if filter_cell else LOAD_F
+    params = fit_large_signal(params, rest[0], transfer, z_sweep, y_moved, x_pushed, y_pushed, load_f)
+    params.update(fit_y_slopes(cell, y_moved, ac_x, load_f, second_order=not filter_cell))
+
+    # replica bias and the pair current
+    sides = ("low", "high")
+    vbp_rest, *vbp_moved = (float(read_table(folder / f"{cell}_vbp_{name}.txt", 1, False, rows=1)[1][0][0])
+                            for name in ("rest", *sides))
+    frequency, (vbp_response,) = read_table(folder / f"{cell}_ac_vbp.txt", 1, True)
+    params["vbp_rest"] = vbp_rest
+    params["replica_gain"], params["replica_pole"], params["replica_feedthrough"] = fit_replica(frequency, vbp_response)
+    params["replica_conductance"] = fit_replica_conductance(*vbp_moved, VBP_CURRENT)
+    y_runs = [read_table(folder / f"{cell}_ac_y_vbp_{side}.txt", y_columns, True) for side in sides]
+    x_runs = [read_table(folder / f"{cell}_ac_x_vbp_{side}.txt", x_columns, True) for side in sides]
+    params.update(fit_pair_slopes(cell, vbp_moved, y_runs, x_runs, load_f, second_order=not filter_cell))
+    params["pair_voltage"] = fit_pair_voltage(params)
+    return params
 
 
 # model netlist
@@ -629,7 +785,7 @@ def model_netlist(parameters):
         values = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters[cell].items()))
         lines += [
             f".subckt {cell} Y X XD Z VBN VDD VSS",
-            f"nconveyor Y X XD Z VBN VDD VSS {cell}_fit",
+            f"nconveyor Y X XD Z VBN VDD VSS VBP {cell}_fit",
             f".model {cell}_fit ccii_model {values}",
             f".ends {cell}",
         ]
@@ -658,6 +814,26 @@ def compile_model(folder, source=MODEL_SOURCE):
     return target
 
 
+def own_y_slopes(header, others, parameters, folder):
+    """The parameters with each pole's Y slope less the part that the model's other terms already give.
+
+    The class-A and well terms also move the poles with Y, so the model, with
+    its Y slopes at zero, is characterised as a cell and the slopes that it
+    shows are taken off those of the transistor cell.
+    """
+    folder = Path(folder).resolve()
+    compile_model(folder)
+    names = ("x_pole_y_slope", "x_resonance_y_slope")
+    bare = {cell: {**values, **{name: 0.0 for name in names if name in values}} for cell, values in parameters.items()}
+    netlist = folder / "model_without_y_slopes.spice"
+    netlist.write_text(Path(others).read_text() + model_netlist(bare))
+    corrected = {}
+    for cell, values in parameters.items():
+        shown = characterise(header, netlist, folder, cell)
+        corrected[cell] = {**values, **{name: values[name] - shown[name] for name in names if name in values}}
+    return corrected
+
+
 def build_model(header, netlists, folder):
     """Fit both conveyors at the header's corner and write the netlist that puts the model in their place.
 
@@ -671,6 +847,7 @@ def build_model(header, netlists, folder):
     parameters = {cell: characterise(header, netlists[0], folder, cell) for cell in CONVEYORS}
     others = folder / "cells_without_conveyors.spice"
     others.write_text(without_subcircuits(Path(netlists[0]).read_text(), CONVEYORS))
+    parameters = own_y_slopes(header, others, parameters, folder / "y_slopes")
     conveyors = folder / "conveyors_model.spice"
     conveyors.write_text(model_netlist(parameters))
     return [others, conveyors], parameters

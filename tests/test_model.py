@@ -33,6 +33,12 @@ Z_LARGE_SIGNAL = {
     "x_capacitance_slope": -5e-13, "x_conductance_slope": -0.04,
     "z_headroom_current": 9e-7, "z_headroom_slope": 0.017, "xd_headroom_current": 8e-7, "xd_headroom_slope": 0.018,
 }
+REPLICA = {
+    "vbp_rest": 0.254, "replica_gain": -0.216, "replica_pole": 10.4e3, "replica_feedthrough": 0.145,
+    "replica_conductance": 141e-9, "x_pole_vbp_slope": -37.0, "x_zero_vbp_slope": -25.5,
+    "x_impedance_pole_vbp_slope": -34.7, "x_pole_y_slope": -0.72,
+}
+BUFFER_RESONANCE = {"x_resonance": 36e3, "x_resonance_vbp_slope": -11.0, "x_resonance_y_slope": 0.3}
 SUPPLY = 0.5
 Y_REST = 0.29
 
@@ -49,7 +55,7 @@ def synthetic(p, load_f=0.0, filter_cell=True):
     x_rest = p["x_gain"] * Y_REST + p["x_offset"]
     x_rest += p["x_resistance"] * well(p["x_well_current"], slope, x_rest)
     well_conductance = well(p["x_well_current"], slope, x_rest) / slope
-    gain = p["x_gain"] / (1 + 1j * f / p["x_pole"])
+    gain = p["x_gain"] / (1 + 1j * f / p["x_pole"] - (f / p.get("x_resonance", math.inf)) ** 2)
     impedance = p["x_resistance"] * (1 + 1j * f / p["x_zero"]) / (1 + 1j * f / p["x_impedance_pole"])
     y_admittance = s * p["y_capacitance"] + well(p["y_well_current"], slope, Y_REST) / slope
 
@@ -209,7 +215,6 @@ class ResponseFits(unittest.TestCase):
     def test_pole(self):
         ratio = 1 / (1 + 1j * self.frequency / 20e3)
         self.assertAlmostEqual(filter_model.fit_pole(self.frequency, ratio) / 20e3, 1.0, delta=0.001)
-        self.assertAlmostEqual(filter_model.fit_pole(self.frequency, ratio, True) / 20e3, 1.0, delta=0.001)
 
     def test_lower_pole(self):
         ratio = 1 / (1 + 1j * self.frequency / 10e3)
@@ -218,6 +223,34 @@ class ResponseFits(unittest.TestCase):
     def test_lead_is_no_pole(self):
         with self.assertRaises(MeasurementError):
             filter_model.fit_pole(self.frequency, 1 + 1j * self.frequency / 20e3)
+
+    def test_second_order(self):
+        # real poles at 19 and 70 kHz
+        ratio = 1 / ((1 + 1j * self.frequency / 19e3) * (1 + 1j * self.frequency / 70e3))
+        pole, resonance = filter_model.fit_second_order(self.frequency, ratio)
+        self.assertAlmostEqual(pole / (1 / (1 / 19e3 + 1 / 70e3)), 1.0, delta=0.001)
+        self.assertAlmostEqual(resonance / math.sqrt(19e3 * 70e3), 1.0, delta=0.001)
+
+    def test_second_order_with_peaking(self):
+        s = 1j * self.frequency / 18e3
+        pole, resonance = filter_model.fit_second_order(self.frequency, 1 / (1 + s / 0.6 + s ** 2))
+        self.assertAlmostEqual(pole / (0.6 * 18e3), 1.0, delta=0.001)
+        self.assertAlmostEqual(resonance / 18e3, 1.0, delta=0.001)
+
+    def test_lead_is_no_second_order(self):
+        s = 1j * self.frequency / 20e3
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_second_order(self.frequency, 1 / (1 + s - 2 * s ** 2))
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_second_order(self.frequency, 1 + s)
+
+    def test_second_order_garbled(self):
+        ratio = 1 / (1 + 1j * self.frequency / 19e3)
+        ratio[4] = numpy.nan
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_second_order(self.frequency, ratio)
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_second_order(self.frequency[:2], ratio[:2])
 
     def test_zero_and_pole(self):
         ratio = (1 + 1j * self.frequency / 430) / (1 + 1j * self.frequency / 26e3)
@@ -270,10 +303,16 @@ class ConveyorFit(unittest.TestCase):
                                       "y_capacitance", "x_offset"])
         self.assertEqual(values["z_gain"], 0.0)
 
+    def test_buffer_resonance(self):
+        buffer = dict(CONVEYOR, x_resonance=36e3)
+        values = fitted(buffer, load_f=2e-12, filter_cell=False)
+        self.check(values, buffer, ["x_pole", "x_resonance"], 0.005)
+
     def test_load_left_on_moves_the_pole(self):
-        rest, wells, ac_y, ac_x, _ = synthetic(CONVEYOR, load_f=2e-12, filter_cell=False)
+        buffer = dict(CONVEYOR, x_resonance=36e3)
+        rest, wells, ac_y, ac_x, _ = synthetic(buffer, load_f=2e-12, filter_cell=False)
         values = filter_model.fit_conveyor("ccii_buffer", rest, wells, ac_y, ac_x, None, 0.0)
-        self.assertGreater(abs(values["x_pole"] / CONVEYOR["x_pole"] - 1), 0.1)
+        self.assertGreater(abs(values["x_resonance"] / buffer["x_resonance"] - 1), 0.1)
 
     def test_inverted_z_fails(self):
         with self.assertRaises(MeasurementError):
@@ -282,6 +321,122 @@ class ConveyorFit(unittest.TestCase):
     def test_inverted_follower_fails(self):
         with self.assertRaises(MeasurementError):
             fitted(dict(CONVEYOR, x_gain=-0.9946))
+
+
+class ReplicaFits(unittest.TestCase):
+    frequency = numpy.geomspace(100, 100e3, 61)
+
+    def response(self, gain, pole, feedthrough):
+        s = 1j * self.frequency / pole
+        return (gain + feedthrough * s) / (1 + s)
+
+    def test_replica(self):
+        gain, pole, feedthrough = filter_model.fit_replica(self.frequency, self.response(-0.216, 10.4e3, 0.145))
+        self.assertAlmostEqual(gain, -0.216, delta=1e-6)
+        self.assertAlmostEqual(pole / 10.4e3, 1.0, delta=1e-4)
+        self.assertAlmostEqual(feedthrough, 0.145, delta=1e-5)
+
+    def test_replica_inverted_and_slower(self):
+        gain, pole, feedthrough = filter_model.fit_replica(self.frequency, self.response(0.432, 5.2e3, -0.29))
+        self.assertAlmostEqual(gain, 0.432, delta=1e-6)
+        self.assertAlmostEqual(pole / 5.2e3, 1.0, delta=1e-4)
+        self.assertAlmostEqual(feedthrough, -0.29, delta=1e-5)
+
+    def test_lead_is_no_replica(self):
+        s = 1j * self.frequency / 10.4e3
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_replica(self.frequency, -0.216 * (1 + s))
+
+    def test_replica_garbled(self):
+        response = self.response(-0.216, 10.4e3, 0.145)
+        response[10] = numpy.nan
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_replica(self.frequency, response)
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_replica(self.frequency[:3], response[:3])
+
+    def test_conductance(self):
+        self.assertAlmostEqual(filter_model.fit_replica_conductance(0.2474, 0.2616, 1e-9) / 140.8e-9, 1.0,
+                               delta=1e-3)
+        self.assertAlmostEqual(filter_model.fit_replica_conductance(0.2474, 0.2616, 2e-9) / 281.7e-9, 1.0,
+                               delta=1e-3)
+
+    def test_conductance_swapped_or_still_fails(self):
+        for low, high in ((0.2616, 0.2474), (0.254, 0.2545)):
+            with self.subTest(low=low, high=high), self.assertRaises(MeasurementError):
+                filter_model.fit_replica_conductance(low, high, 1e-9)
+
+
+class PairFits(unittest.TestCase):
+    frequency = numpy.geomspace(100, 100e3, 61)
+
+    def runs(self, scale, load_f=0.0, second_order=False):
+        """Responses to Y and to a current into X of a follower whose frequencies are scaled as given."""
+        f = self.frequency
+        s = 2j * math.pi * f
+        resonance = 36e3 * scale.get("x_resonance", 1.0) if second_order else math.inf
+        gain = 0.99 / (1 + 1j * f / (15e3 * scale["x_pole"]) - (f / resonance) ** 2)
+        impedance = 45e3 * (1 + 1j * f / (600 * scale["x_zero"])) / (1 + 1j * f / (20e3 * scale["x_impedance_pole"]))
+        return (f, [gain / (1 + s * load_f * impedance)]), (f, [impedance / (1 + s * load_f * impedance)])
+
+    def moved(self, slopes, vbp=(-0.007, 0.008), **options):
+        names = ("x_pole", "x_resonance", "x_zero", "x_impedance_pole")
+        y_runs, x_runs = zip(*(self.runs({name: math.exp(slopes.get(name, 0.0) * v) for name in names}, **options)
+                               for v in vbp))
+        return list(y_runs), list(x_runs)
+
+    def test_filter_conveyor(self):
+        slopes = {"x_pole": -25.0, "x_zero": -27.7, "x_impedance_pole": -35.1}
+        y_runs, x_runs = self.moved(slopes)
+        values = filter_model.fit_pair_slopes("ccii", (-0.007, 0.008), y_runs, x_runs, 0.0, False)
+        self.assertEqual(set(values), {"x_pole_vbp_slope", "x_zero_vbp_slope", "x_impedance_pole_vbp_slope"})
+        for name, slope in slopes.items():
+            self.assertAlmostEqual(values[f"{name}_vbp_slope"] / slope, 1.0, delta=0.01)
+
+    def test_buffer_with_its_load(self):
+        slopes = {"x_pole": -26.0, "x_resonance": -11.0, "x_zero": -51.0, "x_impedance_pole": -34.7}
+        y_runs, x_runs = self.moved(slopes, load_f=2e-12, second_order=True)
+        values = filter_model.fit_pair_slopes("ccii_buffer", (-0.007, 0.008), y_runs, x_runs, 2e-12, True)
+        for name, slope in slopes.items():
+            self.assertAlmostEqual(values[f"{name}_vbp_slope"] / slope, 1.0, delta=0.01)
+
+    def test_runs_swapped_fail(self):
+        y_runs, x_runs = self.moved({"x_pole": -25.0, "x_zero": -27.7, "x_impedance_pole": -35.1})
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_pair_slopes("ccii", (-0.007, 0.008), y_runs[::-1], x_runs[::-1], 0.0, False)
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_pair_slopes("ccii", (0.008, -0.007), y_runs, x_runs, 0.0, False)
+
+    def test_missing_run_fails(self):
+        y_runs, x_runs = self.moved({"x_pole": -25.0, "x_zero": -27.7, "x_impedance_pole": -35.1})
+        with self.assertRaises(MeasurementError):
+            filter_model.fit_pair_slopes("ccii", (-0.007, 0.008), y_runs[:1], x_runs, 0.0, False)
+
+    def test_y_slopes(self):
+        slopes = {"x_pole": -0.72, "x_resonance": 0.3}
+        y_runs, _ = self.moved(slopes, vbp=(-0.05, 0.05), load_f=2e-12, second_order=True)
+        _, ac_x = self.runs({"x_pole": 1.0, "x_zero": 1.0, "x_impedance_pole": 1.0}, 2e-12, True)
+        values = filter_model.fit_y_slopes("ccii_buffer", y_runs, ac_x, 2e-12, True)
+        self.assertEqual(set(values), {"x_pole_y_slope", "x_resonance_y_slope"})
+        self.assertAlmostEqual(values["x_pole_y_slope"] / -0.72, 1.0, delta=0.01)
+        self.assertAlmostEqual(values["x_resonance_y_slope"] / 0.3, 1.0, delta=0.01)
+        values = filter_model.fit_y_slopes("ccii_buffer", y_runs[::-1], ac_x, 2e-12, True)
+        self.assertAlmostEqual(values["x_pole_y_slope"] / 0.72, 1.0, delta=0.01)
+
+
+class PairVoltage(unittest.TestCase):
+    def test_voltage(self):
+        params = {"x_pole": 30e3, "x_pole_vbp_slope": -25.0, "replica_gain": -0.22}
+        self.assertAlmostEqual(filter_model.fit_pair_voltage(params), 1 / (25.0 * 0.22), delta=1e-9)
+        params["replica_gain"] = -0.44
+        self.assertAlmostEqual(filter_model.fit_pair_voltage(params), 1 / (25.0 * 0.44), delta=1e-9)
+
+    def test_sign_swapped_or_missing_fails(self):
+        for params in ({"x_pole": 30e3, "x_pole_vbp_slope": 25.0, "replica_gain": -0.22},
+                       {"x_pole": 30e3, "x_pole_vbp_slope": -25.0, "replica_gain": 0.22},
+                       {"x_pole": 30e3, "replica_gain": -0.22}):
+            with self.subTest(params=params), self.assertRaises(MeasurementError):
+                filter_model.fit_pair_voltage(params)
 
 
 class Tables(unittest.TestCase):
@@ -337,7 +492,7 @@ class Netlists(unittest.TestCase):
 
     def test_model_cards(self):
         text = filter_model.model_netlist({cell: {"x_gain": 0.99} for cell in filter_model.CONVEYORS})
-        self.assertIn(".subckt ccii Y X XD Z VBN VDD VSS\nnconveyor Y X XD Z VBN VDD VSS ccii_fit\n", text)
+        self.assertIn(".subckt ccii Y X XD Z VBN VDD VSS\nnconveyor Y X XD Z VBN VDD VSS VBP ccii_fit\n", text)
         self.assertIn(".model ccii_buffer_fit ccii_model x_gain=0.99\n", text)
 
 
@@ -350,14 +505,18 @@ class RoundTrip(unittest.TestCase):
         filter_model.compile_model(cls.folder)
         buffer = dict(CONVEYOR, z_gain=0.0, x_conductance=0.0, x_capacitance=0.0, z_resistance=1e15,
                       z_capacitance=0.0, z_current=0.0, **LARGE_SIGNAL)
-        cls.parameters = {"ccii": dict(CONVEYOR, x_rest=0.29, z_rest=0.25, **LARGE_SIGNAL, **Z_LARGE_SIGNAL),
-                          "ccii_buffer": dict(buffer, x_rest=0.29, z_rest=0.25)}
+        cls.parameters = {"ccii": dict(CONVEYOR, x_rest=0.29, z_rest=0.25, **LARGE_SIGNAL, **Z_LARGE_SIGNAL,
+                                       **REPLICA),
+                          "ccii_buffer": dict(buffer, x_rest=0.29, z_rest=0.25, **REPLICA, **BUFFER_RESONANCE)}
         netlist = cls.folder / "cells.spice"
         netlist.write_text((CASES / "model_bias.spice").read_text() + filter_model.model_netlist(cls.parameters))
         header = cls.folder / "header.spice"
         header.write_text(".temp 27\n.param vdd=0.5\n")
-        cls.values = {cell: filter_model.characterise(header, netlist, cls.folder, cell)
-                      for cell in filter_model.CONVEYORS}
+        values = {cell: filter_model.characterise(header, netlist, cls.folder, cell)
+                  for cell in filter_model.CONVEYORS}
+        others = cls.folder / "bias.spice"
+        others.write_text((CASES / "model_bias.spice").read_text())
+        cls.values = filter_model.own_y_slopes(header, others, values, cls.folder / "y_slopes")
 
     @classmethod
     def tearDownClass(cls):
@@ -374,8 +533,8 @@ class RoundTrip(unittest.TestCase):
                             "y_well_current", "x_well_current", "well_slope"], 0.02)
 
     def test_buffer(self):
-        self.check("ccii_buffer", ["x_gain", "x_pole", "x_resistance", "x_zero", "x_impedance_pole",
-                                   "y_capacitance"], 0.02)
+        self.check("ccii_buffer", ["x_gain", "x_pole", "x_resonance", "x_resistance", "x_zero",
+                                   "x_impedance_pole", "y_capacitance"], 0.02)
 
     def test_offset(self):
         self.assertAlmostEqual(self.values["ccii"]["x_offset"], CONVEYOR["x_offset"], delta=2e-5)
@@ -383,6 +542,10 @@ class RoundTrip(unittest.TestCase):
     def test_large_signal(self):
         self.check("ccii", [*LARGE_SIGNAL, *Z_LARGE_SIGNAL], 0.05)
         self.check("ccii_buffer", LARGE_SIGNAL, 0.05)
+
+    def test_replica_and_pair(self):
+        self.check("ccii", REPLICA, 0.05)
+        self.check("ccii_buffer", [*REPLICA, *BUFFER_RESONANCE], 0.05)
 
 
 def stand_in_model(ratio):
