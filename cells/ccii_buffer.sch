@@ -22,24 +22,25 @@ C {lab_pin.sym} 60 -120 0 1 {name=l1 lab=Y}
 N 320 -120 360 -120 {}
 C {lab_pin.sym} 360 -120 0 1 {name=l2 lab=X}
 T {mirror} -160 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M7A l=20u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M7B l=20u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M7A l=20u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=M7B l=20u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 90 20 110 {}
 N -20 60 -20 140 {}
 N 20 60 40 60 {}
 N 20 140 40 140 {}
 N 40 60 40 140 {}
 C {lab_pin.sym} 40 140 0 1 {name=l3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M6A l=20u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=M6B l=20u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M6A l=20u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 0 {name=M6B l=20u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 90 320 110 {}
 N 280 60 280 140 {}
 N 320 60 340 60 {}
 N 320 140 340 140 {}
 N 340 60 340 140 {}
 C {lab_pin.sym} 340 140 0 1 {name=l4 lab=VSS}
-T {60 um2 a side against flicker noise, a short stack
-and the filter mirror's W/L keep headroom at ss and 0 C} 60 220 0 0 0.2 0.2 {}
+T {70 um2 a side against flicker noise. a short stack and
+a W/L above the filter mirror's keep N2 low, so M2 holds
+its headroom at ss, 0 C and the top of the input range} 60 220 0 0 0.2 0.2 {}
 N 20 -90 20 -40 {}
 N 20 -40 20 30 {}
 C {lab_wire.sym} 20 -40 0 0 {name=l5 lab=N1}
@@ -51,10 +52,12 @@ N 280 0 280 60 {}
 N 280 0 -20 0 {}
 N -20 0 -20 60 {}
 T {class-a stage and z copy} 560 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=10u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=M3 l=5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=M4 l=5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {Z joins XD above, so M3 and M4
-together drive the 2 pF load} 660 -300 0 0 0.2 0.2 {}
+together drive the 2 pF load.
+3/5 um keeps the W/L of 6/10 with a quarter
+of the gate on N1, for phase margin} 660 -300 0 0 0.2 0.2 {}
 N 620 -120 660 -120 {}
 C {lab_pin.sym} 660 -120 0 1 {name=l7 lab=X}
 N 920 -120 960 -120 {}
@@ -66,10 +69,11 @@ N 560 -120 580 -120 {}
 N 560 -40 860 -40 {}
 N 860 -40 860 -120 {}
 N 860 -120 880 -120 {}
-C {sg13g2_pr/cap_cmim.sym} 450 20 0 0 {name=C1 model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 20 0 0 {name=C1 model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 N 450 -40 450 -10 {}
 C {lab_pin.sym} 450 50 0 1 {name=l9 lab=X}
-T {1.4 pF for 60 deg into 2 pF} 470 60 0 0 0.2 0.2 {}
+T {1.6 pF for 58 deg into 2 pF at ss, 0 C
+and 0.45 V with bcs caps} 470 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M8A l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M8B l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=M8C l=10u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,14 +162,17 @@ N 920 -60 920 30 {}
 N 920 -60 1000 -60 {}
 C {lab_pin.sym} 1000 -60 0 1 {name=l15 lab=Z}
 T {pair bias} -460 -330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=4.8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -120 0 0 {name=M5 l=2.1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -380 -120 -340 -120 {}
 C {lab_pin.sym} -340 -120 0 1 {name=l16 lab=Y}
-T {a seventh of M1's W/L at 4.9 nA, well on Y} -700 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M10A l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=M10B l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M10C l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M10D l=41u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10 nA, well on Y
+twice the filter cell's current moves the VBP pole
+above 4 kHz, and the short channel holds the pair
+at 29 nA without widening a well on B} -700 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=M10A l=41u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=M10B l=41u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 220 0 0 {name=M10C l=41u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M10D l=41u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -380 90 -380 110 {}
 N -420 60 -420 140 {}
 N -380 170 -380 190 {}
@@ -181,7 +188,7 @@ N -360 140 -360 220 {}
 N -360 220 -360 300 {}
 C {lab_pin.sym} -360 300 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} -420 60 0 0 {name=l18 lab=VBN}
-T {as in the filter conveyor} -700 380 0 0 0.2 0.2 {}
+T {twice the filter conveyor's width for 10 nA} -700 380 0 0 0.2 0.2 {}
 N -380 -90 -380 -40 {}
 N -380 -40 -380 30 {}
 C {lab_wire.sym} -380 -40 0 0 {name=l19 lab=VBP}
