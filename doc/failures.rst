@@ -607,23 +607,198 @@ design. The 64-sample runs of the 16 um by 8 um variant read 1.10 and
 1.27 % at slow (two draws, C1 0 and 6 um), so the 16-sample figures scatter
 by about a fifth about the true spread.
 
-Open: distortion and noise at the hot crossings
------------------------------------------------
+Open: distortion at the band edge
+---------------------------------
+
+At 4 kHz and 150 mVpp the thd bench read -31.0, -33.2 and -28.4 dB at
+typical, slow and fast on revision 0c4e270 (production codes 11, 3 and 23),
+almost all of it second harmonic. Copies of the bench's 4 kHz deck with B
+and OUT saved and one thing changed at a time (ngspice run by hand at the
+corner's production code, not project figures) split it as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Typical, B / OUT
+     - Fast, B / OUT
+   * - none
+     - -42.9 / -31.0 dB
+     - -37.7 / -28.4 dB
+   * - buffer VBP from an ideal copy of its replica's DC value
+     - -42.8 / -40.3 dB
+     - -37.6 / -35.2 dB
+   * - buffer replica current doubled
+     - -42.8 / -35.8 dB
+     - -37.5 / -31.8 dB
+   * - buffer hold cmim removed
+     - -42.9 / -33.4 dB
+     - -37.6 / -30.3 dB
+   * - buffer pair current doubled
+     - -43.0 / -33.8 dB
+     - -37.7 / -30.9 dB
+   * - buffer Miller cmim halved
+     - -42.9 / -33.8 dB
+     - -37.7 / -30.8 dB
+   * - buffer Miller cmim doubled
+     - -42.9 / -29.1 dB
+     - -37.6 / -26.9 dB
+   * - 1 pF load in place of 2 pF
+     - -42.9 / -31.4 dB
+     - -37.7 / -28.8 dB
+   * - buffer hold cmim to Y in place of VDD
+     - -43.3 / -31.0 dB
+     - -37.9 / -28.7 dB
+   * - buffer Y from an ideal copy of B
+     - -42.8 / -30.8 dB
+     - -37.6 / -28.2 dB
+   * - CCII1 VBP from an ideal copy of its replica's DC value
+     - -49.5 / -32.0 dB
+     - -40.3 / -29.3 dB
+
+The buffer's replica sets VBP through a pole near 10 kHz, so above a few kHz
+the pair current swings with the signal and modulates the follower error
+that carries the Miller and load currents. With VBP ideal the buffer still
+leaves its loop gain at 4 kHz (about 26 dB), and the buffer's second
+harmonic adds to B's nearly in phase. A hold cmim to Y couples VBP the wrong
+way, because VBP must fall as Y rises. The well leakage of the buffer and of
+CCII1 plays no part at 4 kHz. Node B itself (-42.9 and -37.7 dB) comes mostly
+from the same replica lag in CCII1.
+
+Attempts:
+
+1. Kept: the buffer replica at 10 nA (M10 at 1.6 um, M5 at 1 um by 2.1 um so
+   that the pair stays near 29 nA without more width on B), M3 and M4 at
+   3 um by 5 um (the W/L of 6 um by 10 um with a quarter of the gate on N1)
+   and the Miller cmim at 1.6 pF for phase margin, the mirror at 1.75 um by
+   20 um to win back the common-mode headroom at slow. THD at 4 kHz went to
+   -35.7, -38.1 and -31.6 dB at typical, slow and fast, and the supply to
+   298.4 nA: the replica adds 5.2 nA and the pair gives back 1.3 nA.
+2. A small buffer pair that makes the replica fast enough (4.5 um by 3 um, no
+   hold cmim): -40.5 dB at typical, but 213 uVrms of noise at fast, because
+   the buffer pair's noise is mostly white and set by its current and
+   gm/I. Pairs at W/L 0.75 or less leave weak inversion and give 201 to
+   207 uVrms. Rejected.
+3. Milder replicas: 1.5 times (M5 1 um by 3.2 um) gives -33.9, -30.3 and
+   -36.5 dB, 1.25 times -32.7, -29.5 and -35.2 dB, with no gain at the
+   common-mode end. Rejected for the doubled replica.
+4. The filter conveyors' hold cmim removed (schematic run at typical and
+   fast): 0.6 dB at 4 kHz. Not worth a redrawn cell.
+
+With B at -42.8 dB at typical, OUT reaches -40 dB only with a buffer below
+about -47 dB on its own, and the ideal-replica buffer alone gives -40.2 dB.
+Within 300 nA (1.6 nA left) and 197 uVrms (196.8 uVrms at fast) the row
+thd_4k is out of reach in this topology and stays pending with its figure.
+The next lever is a replica whose pole sits well above the band in every
+conveyor, which needs current that the supply row does not leave.
+
+Open: distortion over the input common mode at 70 C
+---------------------------------------------------
+
+THD at 1 kHz fails at 70 C toward either end of node B's window. On revision
+0c4e270 the fast corner read -37.9 dB with the driver's common mode 20 mV
+under VCM, and ss and ff at 0.45 V and 70 C read -31.1 and -32.4 dB 20 mV
+above it. Copies of the thd bench's decks with one thing idealised (ngspice
+run by hand, not project figures) split it by node and mechanism.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff, 0.55 V, -20 mV, A / B / OUT
+     - ss, 0.45 V, +20 mV, A / B / OUT
+     - ff, 0.45 V, +20 mV, A / B / OUT
+   * - none
+     - -33.4 / -40.0 / -37.9 dB
+     - -27.6 / -30.5 / -31.1 dB
+     - -29.4 / -31.3 / -32.4 dB
+   * - CCII1 Y wells on an ideal copy of B
+     - -36.0 / -42.8 / -40.0 dB
+     - -26.9 / -30.3 / -30.8 dB
+     - -28.8 / -31.0 / -32.0 dB
+   * - buffer Y wells on an ideal copy of B
+     - -35.9 / -42.6 / -39.9 dB
+     - -27.0 / -30.3 / -30.9 dB
+     - -28.9 / -31.1 / -32.1 dB
+   * - CCII1 X wells on an ideal copy of X1
+     - -32.8 / -43.5 / -41.3 dB
+     - -26.4 / -29.6 / -30.2 dB
+     - -28.0 / -30.4 / -31.4 dB
+   * - all wells on B and X1 ideal
+     - -41.6 / -45.8 / -49.4 dB
+     - -25.3 / -29.1 / -29.6 dB
+     - -27.1 / -29.9 / -30.8 dB
+   * - CCII2 Z copy drain held
+     - -32.9 / -39.5 / -37.5 dB
+     - -27.3 / -35.1 / -36.6 dB
+     - -26.9 / -34.5 / -36.3 dB
+   * - CCII1 class-A drain held
+     - -33.5 / -39.8 / -37.7 dB
+     - -26.0 / -34.3 / -34.8 dB
+     - -28.7 / -36.1 / -37.4 dB
+   * - all five drains near B held
+     - -33.0 / -39.1 / -37.1 dB
+     - -43.5 / -49.1 / -45.5 dB
+     - -41.0 / -48.2 / -44.6 dB
+
+A held drain sits on an ideal copy of VCM and its current is fed into its
+node by a controlled source. At the low end the wells make it, already at
+node B: CCII1's X wells are worth 3.4 dB, its Y wells 2.1 dB and the
+buffer's Y wells 2.0 dB. At the high end the PMOS drains near B lose their
+headroom, mainly CCII2's Z copy into B and CCII1's class-A drain at X1.
+
+With VCM from an ideal source at VDD - D, D swept from 175 to 225 mV, the
+window of D that holds -40 dB at both ends is 192 to 197 mV at ff, 0.55 V
+and 70 C, 186 to about 228 mV at the slow corner and above 182 to 185 mV
+at typical and at 0.55 V and 0 C. At 0.45 V and 70 C there is none (ss
+needs D of at least 197 mV for +20 mV and at most 186 mV for -20 mV). At
+70 C node B has about 185 mV of room, from VDD - 285 mV where the wells
+leak to VDD - 100 mV where the drains run out, against 190 mV for 150 mVpp
+and 20 mV either side. The bias cell's VCM, VDD/2 plus a PTAT offset, gives
+D of 214 mV at the fast corner, 174 to 177 mV at 0.45 V and 70 C and 188 mV
+at the slow corner.
+
+Attempts:
+
+1. VCM held ideally at VDD - 190 mV plus 0.3 mV/K below 70 C: it passes at
+   the three corners' cold ends but at 70 C reads -39.7 and -42.0 dB at ff
+   and 0.55 V, -39.5 and -38.5 dB at ff and 0.45 V, -36.7 and -39.3 dB at ss
+   and 0.45 V (+20 and -20 mV). An ideal law alone does not close it.
+2. A VCM with slope one to VDD from a PMOS source follower (two gate-source
+   drops subtracted): D does not move with VDD and ss to ff spreads only 173
+   to 186 mV at 70 C, but it rises with temperature (141 to 181 mV at tt
+   from 0 to 70 C) and costs about 6 nA. Sized for 70 C it gives D of about
+   166 mV at typical, where +20 mV reads -35 dB. Rejected. A PMOS minus an
+   NMOS drop spreads 40 to 68 mV from ss to ff. Rejected.
+3. CCII1's Z copies resized with the ideal law, ss, 0.45 V, 70 C, +20 mV:
+   -36.7 dB as drawn (14 um by 7 um), -35.6 dB at 10 um by 10 um, -35.3 dB
+   at 14 um by 14 um, -37.1 dB at 14 um by 5 um. The drain headroom in weak
+   inversion does not depend on size.
+4. The buffer of the band-edge entry: -38.7 dB at the fast corner's low end
+   (0.8 dB better), but -39.0 dB at ss, 0.45 V, 70 C and the common mode on
+   VCM (0.7 dB worse), because a cleaner buffer cancels less of the core's
+   second harmonic there.
+
+Earlier attempts on the VCM law (the distortion entry at the fast corner)
+found the same bound. thd_cm_low at fast (-38.7 dB), thd_range at ss, 0.45 V
+and 70 C (-39.0 dB), thd_cm_low_range at ss, 0.55 V and 70 C and
+thd_cm_high_range at 0.45 V and 70 C stay pending with their figures. Two
+changes are needed together: a VCM at VDD minus about 190 mV independent of
+supply, temperature and process within a few mV, which needs a reference
+this macro does not have, and about 10 mV more window at 70 C, from less
+well current on X1 and B (at a noise cost that the 197 uVrms budget does not
+leave) or a Z copy and class-A stage that need less drain headroom.
+
+Noise and passband at the hot crossings
+---------------------------------------
 
 The crossings (doc/crossings.rst, ``make crossings`` on revision 93b328e,
-with the ac, noise and thd benches at the code picked for each crossing's
-process and passives) miss the THD limit by up to 0.7 dB where 70 C meets a
-low supply or worst-case passives: -39.75 dB at ss, 70 C and 0.45 V (code 3)
-and -39.30 dB at ff with wcs passives (code 2), while ff, 70 C and 0.45 V
-now holds -41.02 dB (code 23). Earlier runs (revisions 27e4574 and ab3c9f7,
-before the Z copies went to W/L 2) read -38.57, -39.89 and -39.62 dB at the
-same three crossings. At 0.45 V the raised VCM leaves CCII2's Z copy about
-100 mV, so its copy error adds to the well leakage, and wcs resistors raise
-R1 and with it the leakage's effect. Noise misses at ss, 70 C and 0.45 V
-(212.0 uVrms) and at ff with wcs passives (207.7 uVrms), and the passband at
-ff with wcs passives reads -0.5008 dB against -0.5 dB. The wcs passives take
-the code to 2, where the cutoff sits near 4 kHz but R1 and R2 carry their
-larger thermal noise. These cases are listed and not mended in this revision.
+with the ac and noise benches at the code picked for each crossing's process
+and passives) read 212.0 uVrms of noise at ss, 70 C and 0.45 V and
+207.7 uVrms at ff with wcs passives, and a passband of -0.5008 dB at ff with
+wcs passives against -0.5 dB. The wcs passives take the code to 2, where the
+cutoff sits near 4 kHz but R1 and R2 carry their larger thermal noise. These
+cases are listed and not mended in this revision.
 
 Distortion missing from the model
 ---------------------------------
