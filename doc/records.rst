@@ -42,17 +42,17 @@ are from the committed run of ``make records`` on the model.
      - Code 11 (reset)
      - Code 31
    * - typical
-     - 5.26 kHz
-     - 4.00 kHz
+     - 5.27 kHz
+     - 4.01 kHz
      - 2.88 kHz
    * - slow
-     - 4.24 kHz
-     - 3.24 kHz
+     - 4.26 kHz
+     - 3.25 kHz
      - 2.34 kHz
    * - fast
-     - 6.75 kHz
-     - 5.09 kHz
-     - 3.65 kHz
+     - 6.67 kHz
+     - 5.05 kHz
+     - 3.63 kHz
 
 At their own supply and temperature the slow corner comes closest to 4 kHz
 at code 2 and the fast corner at code 24. The production pick at 27 C and
@@ -119,8 +119,9 @@ gain and its phase from 1 to 10 kHz.
 
 For 150 mVpp the model agrees with the transistors within about 3 dB from
 1 to 4 kHz at every corner. The transistor figures come from the thd bench
-on revision 0c4e270 (``signoff sim``, extracted conveyors and bank,
-schematic buffer and bias) at the production code. The model figures come
+of the sign-off run on revision f1af9fe (``signoff run
+signoff/ledgelowpass.toml``, extracted conveyors and bank, schematic buffer
+and bias) at the production code. The model figures come
 from the committed run of ``make records``.
 
 .. list-table::
@@ -134,38 +135,39 @@ from the committed run of ``make records``.
      - Model, 4 kHz
      - Transistors, 4 kHz
    * - typical (11)
-     - -55.0 dB
-     - -57.7 dB
-     - -39.3 dB
-     - -40.2 dB
-     - -30.9 dB
-     - -31.0 dB
+     - -59.2 dB
+     - -60.6 dB
+     - -43.5 dB
+     - -45.1 dB
+     - -35.0 dB
+     - -35.7 dB
    * - slow (3)
-     - -50.5 dB
-     - -48.4 dB
-     - -45.2 dB
-     - -48.3 dB
-     - -32.9 dB
-     - -33.2 dB
+     - -48.5 dB
+     - -46.7 dB
+     - -51.8 dB
+     - -53.6 dB
+     - -37.8 dB
+     - -38.1 dB
    * - fast (23)
-     - -41.5 dB
-     - -41.0 dB
-     - -34.6 dB
-     - -34.4 dB
-     - -28.5 dB
-     - -28.4 dB
+     - -42.6 dB
+     - -42.2 dB
+     - -36.7 dB
+     - -36.7 dB
+     - -31.1 dB
+     - -31.6 dB
 
 The output's second harmonic is the sum of the one at node B and the
 buffer's own, which are of similar size at 1 and 2 kHz and partly cancel, so
 a few degrees of phase at either node move the figure at the output by
-several dB. At slow and 2 kHz, node B agrees within 0.4 dB but its second
-harmonic lags the transistors' by about 25 degrees, and the output reads
-3.1 dB high (thd deck copies with B and OUT saved, run by hand). Run alone
-as CCII1 (Y driven, X through R1 from the input, Z held), the filter
-conveyor's error at twice the tone is 2.8 dB low on the model and 28
-degrees late. The missing part is nearly in phase with the square of Y,
-which points to a curvature that the characterisation, with X open, does
-not see. It is not yet in the model.
+several dB. With the buffer before its replica went to 10 nA, the model
+read 3.1 dB high at slow and 2 kHz, where node B agreed within 0.4 dB but
+its second harmonic lagged the transistors' by about 25 degrees (thd deck
+copies with B and OUT saved, run by hand). Run alone as CCII1 (Y driven, X
+through R1 from the input, Z held), the filter conveyor's error at twice
+the tone is 2.8 dB low on the model and 28 degrees late. The missing part
+is nearly in phase with the square of Y, which points to a curvature that
+the characterisation, with X open, does not see. It is not in the model,
+and with the present buffer the largest gap is 1.8 dB.
 
 With one group of terms taken out at a time (the tone deck of ``make
 records`` rerun by hand at the reset code, with the conveyors drawn before
@@ -186,30 +188,29 @@ rank the terms and do not add up.
      - 150 mVpp at 100 Hz
      - 150 mVpp at 4 kHz
    * - typical
-     - -63.1 dB
-     - -55.0 dB
-     - -33.7 dB
-     - -58.1 dB
-     - -30.9 dB
+     - -69.3 dB
+     - -59.2 dB
+     - -33.1 dB
+     - -57.9 dB
+     - -35.0 dB
    * - slow
-     - -62.5 dB
-     - -50.5 dB
-     - -26.9 dB
-     - -47.2 dB
-     - -32.9 dB
+     - -60.7 dB
+     - -48.5 dB
+     - -26.6 dB
+     - -47.5 dB
+     - -37.8 dB
    * - fast
-     - -50.9 dB
-     - -41.5 dB
-     - -33.3 dB
+     - -52.1 dB
+     - -42.6 dB
+     - -33.4 dB
      - -44.3 dB
-     - -28.5 dB
+     - -31.1 dB
 
-At 1 kHz the model passes -40 dB up to 150 mVpp at every corner, and up to
-200 mVpp at typical and slow. Above 150 mVpp the input is beyond the specified full
+At 1 kHz the model passes -40 dB up to 200 mVpp at every corner. Above 150 mVpp the input is beyond the specified full
 scale. The distortion rises with amplitude far faster than the square law
 beyond 150 mVpp, because the headroom terms grow exponentially.
 
 Above 1 kHz the distortion comes mostly from the pair current, which swings
 with Y once the replica no longer follows, so the record rises by 24 dB from
-1 to 4 kHz at typical and by 13 to 18 dB at fast and slow (see Model
+1 to 4 kHz at typical and by 11 dB at fast and slow (see Model
 distortion above 1 kHz in the design failures).
