@@ -26,7 +26,8 @@ NOT_RUN = "not run"
 LOG = "command.log"
 
 # figures taken at the code that the model picks for the corner, and at the reset code
-PICKED = {"ac.gain_db", "noise.in_uvrms", "thd.thd_db", "trim.fc_error_pct"}
+PICKED = {"ac.gain_db", "noise.in_uvrms", "thd.thd_db", "thd.thd_4k_db", "thd.thd_cm_low_db", "thd.thd_cm_high_db",
+          "trim.fc_error_pct"}
 RESET = {"top.rejection_db", "trim.fc_untrimmed_error_pct"}
 PICK_POINT = f"temp={PICK_TEMP:g} vdd={PICK_VDD:g}"
 
