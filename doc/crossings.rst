@@ -26,6 +26,12 @@ the buffer and the bias cell from their schematics.
    * - slow_hot_low
      - ss, 70 C, 0.45 V, res wcs, cap wcs
      - Slow and hot at low supply
+   * - slow_cold_high
+     - ss, 0 C, 0.55 V, res wcs, cap wcs
+     - Slow and cold at high supply
+   * - fast_cold_high
+     - ff, 0 C, 0.55 V, res bcs, cap bcs
+     - Fast and cold at high supply
    * - slow_bcs
      - ss, 0 C, 0.45 V, res bcs, cap bcs
      - Slow transistors with best-case passives
@@ -41,7 +47,7 @@ keeps the reset code.
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 93b328e by ``make crossings``, which runs
+The figures were made on revision 27f3502 by ``make crossings``, which runs
 
 ::
 
@@ -64,19 +70,55 @@ Slow and cold (slow)
      - Result
    * - ac
      - passband
-     - -0.3821 dB
+     - -0.3731 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -48.38 dB
+     - -46.69 dB
      - at the crossing
      - at most -40
      - met
+   * - thd
+     - thd_4k
+     - -38.08 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_low
+     - -50.56 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_cm_high
+     - -40.17 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_range
+     - -39.02 dB
+     - temp=70 vdd=0.45 (4 values from -66.183 to -39.018, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -37.81 dB
+     - temp=70 vdd=0.55 (4 values from -64.93 to -37.806, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -30.8 dB
+     - temp=70 vdd=0.45 (4 values from -65.574 to -30.798, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
    * - swing
      - class_a_headroom
-     - 40.52 %
+     - 40.49 %
      - at the crossing
      - at least 20
      - met
@@ -88,61 +130,61 @@ Slow and cold (slow)
      - met
    * - loop
      - pm_ccii2
-     - 97.1 deg
+     - 97.11 deg
      - at the crossing
      - at least 55
      - met
    * - loop
      - pm_buffer
-     - 62.6 deg
+     - 62.64 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3637 to 0.55189)
+     - -2.363 mV
+     - temp=0 vdd=0.5 (9 values from -2.3634 to 0.5519)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -2.564 %
-     - temp=0 vdd=0.45 (9 values from -2.564 to 1.919)
+     - 2.604 %
+     - temp=70 vdd=0.55 (9 values from -1.978 to 2.604)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -9.792 %
+     - -9.749 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -17.89 %
+     - -17.46 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 297.6 nA
+     - 308.7 nA
      - at the crossing
      - at most 300
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function_typical
-     - 26.35 dB
+     - 26.31 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 26.35 dB
+     - 26.31 dB
      - at the crossing
      - at least 18
      - met
    * - top
      - vcm_settled
-     - 1.53 mV
+     - 1.534 mV
      - at the crossing
      - at most 2
      - met
@@ -160,12 +202,12 @@ Slow and cold (slow)
      - met
    * - noise
      - noise
-     - 195.4 uVrms
+     - 194.3 uVrms
      - at the crossing
      - at most 200
      - met
 
-No row that holds at every corner is missed here. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
+Missed here: thd_4k at -38.08 dB. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -181,53 +223,53 @@ crossing's process and passives:
    * - 0.4 V
      - 27 C
      - 3
-     - -9.79 %
-     - -8.79 %
+     - -9.75 %
+     - -9.39 %
    * - 0.45 V
      - 0 C
      - 3
-     - -2.56 %
-     - -1.49 %
+     - -1.98 %
+     - -1.59 %
    * - 0.45 V
      - 27 C
      - 3
-     - -1.50 %
-     - -0.41 %
+     - -0.86 %
+     - -0.47 %
    * - 0.45 V
      - 70 C
      - 3
-     - +0.79 %
-     - +1.91 %
+     - +1.45 %
+     - +1.85 %
    * - 0.5 V
      - 0 C
      - 3
-     - -1.48 %
+     - -0.79 %
      - -0.39 %
    * - 0.5 V
      - 27 C
      - 3
-     - -1.09 %
+     - -0.39 %
      - +0.00 %
    * - 0.5 V
      - 70 C
      - 3
-     - +1.21 %
-     - +2.33 %
+     - +1.89 %
+     - +2.29 %
    * - 0.55 V
      - 0 C
      - 3
-     - -1.70 %
-     - -0.61 %
+     - -1.01 %
+     - -0.62 %
    * - 0.55 V
      - 27 C
      - 3
-     - -1.30 %
+     - -0.60 %
      - -0.21 %
    * - 0.55 V
      - 70 C
      - 3
-     - +1.92 %
-     - +3.05 %
+     - +2.60 %
+     - +3.01 %
 
 Fast and hot at low supply (fast_hot_low)
 -----------------------------------------
@@ -244,19 +286,55 @@ Fast and hot at low supply (fast_hot_low)
      - Result
    * - ac
      - passband
-     - -0.3744 dB
+     - -0.3657 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -41.02 dB
+     - -40.52 dB
      - at the crossing
      - at most -40
      - met
+   * - thd
+     - thd_4k
+     - -32.97 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_low
+     - -45.31 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_cm_high
+     - -32.04 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_range
+     - -40.52 dB
+     - temp=70 vdd=0.45 (4 values from -64.263 to -40.518)
+     - at most -40
+     - met (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -38.66 dB
+     - temp=70 vdd=0.55 (4 values from -64.268 to -38.658, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -32.04 dB
+     - temp=70 vdd=0.45 (4 values from -66.306 to -32.044, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
    * - swing
      - class_a_headroom
-     - 25.26 %
+     - 25.04 %
      - at the crossing
      - at least 20
      - met
@@ -274,7 +352,7 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - loop
      - pm_buffer
-     - 64.57 deg
+     - 69.42 deg
      - at the crossing
      - at least 55
      - met
@@ -286,37 +364,37 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - trim
      - cutoff
-     - 1.761 %
-     - temp=70 vdd=0.55 (9 values from -0.3881 to 1.761)
+     - 1.716 %
+     - temp=70 vdd=0.55 (9 values from -0.2234 to 1.716)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 0.7532 %
+     - 0.788 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - 24.41 %
+     - 24.43 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 294.6 nA
+     - 292.2 nA
      - at the crossing
      - at most 300
      - met (typical row only)
    * - top
      - function_typical
-     - 20.64 dB
+     - 21.74 dB
      - at the crossing
      - at least 22.9
      - **missed** (typical row only)
    * - top
      - function
-     - 20.64 dB
+     - 21.74 dB
      - at the crossing
      - at least 18
      - met
@@ -340,12 +418,12 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - noise
      - noise
-     - 198.7 uVrms
+     - 201.7 uVrms
      - at the crossing
      - at most 200
-     - met
+     - **missed**
 
-No row that holds at every corner is missed here. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
+Missed here: thd_4k at -32.97 dB, thd_cm_high at -32.04 dB, noise at 201.7 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -361,53 +439,53 @@ crossing's process and passives:
    * - 0.4 V
      - 27 C
      - 23
-     - +0.75 %
-     - +0.42 %
+     - +0.79 %
+     - +0.35 %
    * - 0.45 V
      - 0 C
      - 23
-     - -0.06 %
-     - -0.40 %
+     - +0.05 %
+     - -0.38 %
    * - 0.45 V
      - 27 C
      - 23
-     - +0.51 %
-     - +0.17 %
+     - +0.58 %
+     - +0.14 %
    * - 0.45 V
      - 70 C
      - 23
-     - +1.54 %
-     - +1.20 %
+     - +1.44 %
+     - +1.00 %
    * - 0.5 V
      - 0 C
      - 23
-     - -0.23 %
-     - -0.56 %
+     - -0.09 %
+     - -0.52 %
    * - 0.5 V
      - 27 C
      - 23
-     - +0.33 %
+     - +0.43 %
      - +0.00 %
    * - 0.5 V
      - 70 C
      - 23
-     - +1.56 %
-     - +1.23 %
+     - +1.50 %
+     - +1.06 %
    * - 0.55 V
      - 0 C
      - 23
-     - -0.39 %
-     - -0.72 %
+     - -0.22 %
+     - -0.65 %
    * - 0.55 V
      - 27 C
      - 23
-     - +0.19 %
-     - -0.15 %
+     - +0.31 %
+     - -0.12 %
    * - 0.55 V
      - 70 C
      - 23
-     - +1.76 %
-     - +1.42 %
+     - +1.72 %
+     - +1.28 %
 
 Slow and hot at low supply (slow_hot_low)
 -----------------------------------------
@@ -424,19 +502,55 @@ Slow and hot at low supply (slow_hot_low)
      - Result
    * - ac
      - passband
-     - -0.4938 dB
+     - -0.4906 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -39.75 dB
+     - -39.02 dB
      - at the crossing
      - at most -40
      - **missed**
+   * - thd
+     - thd_4k
+     - -35.84 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_low
+     - -45.77 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_cm_high
+     - -30.8 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_range
+     - -39.02 dB
+     - temp=70 vdd=0.45 (4 values from -66.183 to -39.018, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -37.81 dB
+     - temp=70 vdd=0.55 (4 values from -64.93 to -37.806, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -30.8 dB
+     - temp=70 vdd=0.45 (4 values from -65.574 to -30.798, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
    * - swing
      - class_a_headroom
-     - 41.19 %
+     - 41.15 %
      - at the crossing
      - at least 20
      - met
@@ -454,49 +568,49 @@ Slow and hot at low supply (slow_hot_low)
      - met
    * - loop
      - pm_buffer
-     - 61.39 deg
+     - 62.5 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3637 to 0.55189)
+     - -2.363 mV
+     - temp=0 vdd=0.5 (9 values from -2.3634 to 0.5519)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - -2.564 %
-     - temp=0 vdd=0.45 (9 values from -2.564 to 1.919)
+     - 2.604 %
+     - temp=70 vdd=0.55 (9 values from -1.978 to 2.604)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -9.792 %
+     - -9.749 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -17.89 %
+     - -17.46 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 298.1 nA
+     - 304.9 nA
      - at the crossing
      - at most 300
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function_typical
-     - 26.25 dB
+     - 26.54 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 26.25 dB
+     - 26.54 dB
      - at the crossing
      - at least 18
      - met
@@ -520,12 +634,12 @@ Slow and hot at low supply (slow_hot_low)
      - met
    * - noise
      - noise
-     - 212 uVrms
+     - 211.6 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: thd at -39.75 dB, noise at 212 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
+Missed here: thd at -39.02 dB, thd_4k at -35.84 dB, thd_cm_high at -30.8 dB, noise at 211.6 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -541,53 +655,485 @@ crossing's process and passives:
    * - 0.4 V
      - 27 C
      - 3
-     - -9.79 %
-     - -8.79 %
+     - -9.75 %
+     - -9.39 %
    * - 0.45 V
      - 0 C
      - 3
-     - -2.56 %
-     - -1.49 %
+     - -1.98 %
+     - -1.59 %
    * - 0.45 V
      - 27 C
      - 3
-     - -1.50 %
-     - -0.41 %
+     - -0.86 %
+     - -0.47 %
    * - 0.45 V
      - 70 C
      - 3
-     - +0.79 %
-     - +1.91 %
+     - +1.45 %
+     - +1.85 %
    * - 0.5 V
      - 0 C
      - 3
-     - -1.48 %
+     - -0.79 %
      - -0.39 %
    * - 0.5 V
      - 27 C
      - 3
-     - -1.09 %
+     - -0.39 %
      - +0.00 %
    * - 0.5 V
      - 70 C
      - 3
-     - +1.21 %
-     - +2.33 %
+     - +1.89 %
+     - +2.29 %
    * - 0.55 V
      - 0 C
      - 3
-     - -1.70 %
-     - -0.61 %
+     - -1.01 %
+     - -0.62 %
    * - 0.55 V
      - 27 C
      - 3
-     - -1.30 %
+     - -0.60 %
      - -0.21 %
    * - 0.55 V
      - 70 C
      - 3
-     - +1.92 %
-     - +3.05 %
+     - +2.60 %
+     - +3.01 %
+
+Slow and cold at high supply (slow_cold_high)
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 16 22 18 18
+
+   * - Bench
+     - Row
+     - Figure
+     - Where
+     - Limit
+     - Result
+   * - ac
+     - passband
+     - -0.2899 dB
+     - at the crossing
+     - at least -0.5, at most 0.2
+     - met
+   * - thd
+     - thd
+     - -66.18 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_4k
+     - -37.99 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_low
+     - -64.93 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_cm_high
+     - -65.57 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_range
+     - -39.02 dB
+     - temp=70 vdd=0.45 (4 values from -66.183 to -39.018, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -37.81 dB
+     - temp=70 vdd=0.55 (4 values from -64.93 to -37.806, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -30.8 dB
+     - temp=70 vdd=0.45 (4 values from -65.574 to -30.798, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - swing
+     - class_a_headroom
+     - 40.47 %
+     - at the crossing
+     - at least 20
+     - met
+   * - loop
+     - pm_ccii1
+     - 94.42 deg
+     - at the crossing
+     - at least 55
+     - met
+   * - loop
+     - pm_ccii2
+     - 95.7 deg
+     - at the crossing
+     - at least 55
+     - met
+   * - loop
+     - pm_buffer
+     - 59.06 deg
+     - at the crossing
+     - at least 55
+     - met
+   * - bias
+     - vcm
+     - -2.363 mV
+     - temp=0 vdd=0.5 (9 values from -2.3634 to 0.5519)
+     - at least -15, at most 15
+     - met
+   * - trim
+     - cutoff
+     - 2.604 %
+     - temp=70 vdd=0.55 (9 values from -1.978 to 2.604)
+     - at least -7, at most 7
+     - met
+   * - trim
+     - cutoff_0v4
+     - -9.749 %
+     - temp=27 vdd=0.4
+     - at least -10, at most 10
+     - met (stretch)
+   * - trim
+     - untrimmed_cutoff
+     - -17.46 %
+     - temp=27 vdd=0.5
+     - no limit
+     - measured (stretch)
+   * - top
+     - supply_current
+     - 312.1 nA
+     - at the crossing
+     - at most 300
+     - **missed** (typical row only)
+   * - top
+     - function_typical
+     - 25.78 dB
+     - at the crossing
+     - at least 22.9
+     - met (typical row only)
+   * - top
+     - function
+     - 25.78 dB
+     - at the crossing
+     - at least 18
+     - met
+   * - top
+     - vcm_settled
+     - 0 mV
+     - at the crossing
+     - at most 2
+     - met
+   * - top
+     - trim_reset
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - top
+     - trim_load
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - noise
+     - noise
+     - 190 uVrms
+     - at the crossing
+     - at most 200
+     - met
+
+Missed here: thd_4k at -37.99 dB. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
+
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 3
+     - -9.75 %
+     - -9.39 %
+   * - 0.45 V
+     - 0 C
+     - 3
+     - -1.98 %
+     - -1.59 %
+   * - 0.45 V
+     - 27 C
+     - 3
+     - -0.86 %
+     - -0.47 %
+   * - 0.45 V
+     - 70 C
+     - 3
+     - +1.45 %
+     - +1.85 %
+   * - 0.5 V
+     - 0 C
+     - 3
+     - -0.79 %
+     - -0.39 %
+   * - 0.5 V
+     - 27 C
+     - 3
+     - -0.39 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 3
+     - +1.89 %
+     - +2.29 %
+   * - 0.55 V
+     - 0 C
+     - 3
+     - -1.01 %
+     - -0.62 %
+   * - 0.55 V
+     - 27 C
+     - 3
+     - -0.60 %
+     - -0.21 %
+   * - 0.55 V
+     - 70 C
+     - 3
+     - +2.60 %
+     - +3.01 %
+
+Fast and cold at high supply (fast_cold_high)
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 16 22 18 18
+
+   * - Bench
+     - Row
+     - Figure
+     - Where
+     - Limit
+     - Result
+   * - ac
+     - passband
+     - -0.208 dB
+     - at the crossing
+     - at least -0.5, at most 0.2
+     - met
+   * - thd
+     - thd
+     - -64.26 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_4k
+     - -35.3 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_low
+     - -62.88 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_cm_high
+     - -66.31 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_range
+     - -40.52 dB
+     - temp=70 vdd=0.45 (4 values from -64.263 to -40.518)
+     - at most -40
+     - met (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -38.66 dB
+     - temp=70 vdd=0.55 (4 values from -64.268 to -38.658, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -32.04 dB
+     - temp=70 vdd=0.45 (4 values from -66.306 to -32.044, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - swing
+     - class_a_headroom
+     - 23.69 %
+     - at the crossing
+     - at least 20
+     - met
+   * - loop
+     - pm_ccii1
+     - 99.25 deg
+     - at the crossing
+     - at least 55
+     - met
+   * - loop
+     - pm_ccii2
+     - 100.4 deg
+     - at the crossing
+     - at least 55
+     - met
+   * - loop
+     - pm_buffer
+     - 68.22 deg
+     - at the crossing
+     - at least 55
+     - met
+   * - bias
+     - vcm
+     - 12.03 mV
+     - temp=70 vdd=0.55 (9 values from -4.4675 to 12.033)
+     - at least -15, at most 15
+     - met
+   * - trim
+     - cutoff
+     - 1.716 %
+     - temp=70 vdd=0.55 (9 values from -0.2234 to 1.716)
+     - at least -7, at most 7
+     - met
+   * - trim
+     - cutoff_0v4
+     - 0.788 %
+     - temp=27 vdd=0.4
+     - at least -10, at most 10
+     - met (stretch)
+   * - trim
+     - untrimmed_cutoff
+     - 24.43 %
+     - temp=27 vdd=0.5
+     - no limit
+     - measured (stretch)
+   * - top
+     - supply_current
+     - 294.1 nA
+     - at the crossing
+     - at most 300
+     - met (typical row only)
+   * - top
+     - function_typical
+     - 20.66 dB
+     - at the crossing
+     - at least 22.9
+     - **missed** (typical row only)
+   * - top
+     - function
+     - 20.66 dB
+     - at the crossing
+     - at least 18
+     - met
+   * - top
+     - vcm_settled
+     - 0 mV
+     - at the crossing
+     - at most 2
+     - met
+   * - top
+     - trim_reset
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - top
+     - trim_load
+     - 0
+     - at the crossing
+     - at most 0
+     - met
+   * - noise
+     - noise
+     - 178.2 uVrms
+     - at the crossing
+     - at most 200
+     - met
+
+Missed here: thd_4k at -35.3 dB. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
+
+The trim bench's cutoff at every supply and temperature, with the code picked for the
+crossing's process and passives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Temperature
+     - Code
+     - Cutoff against 4 kHz
+     - Drift from 27 C and 0.5 V
+   * - 0.4 V
+     - 27 C
+     - 23
+     - +0.79 %
+     - +0.35 %
+   * - 0.45 V
+     - 0 C
+     - 23
+     - +0.05 %
+     - -0.38 %
+   * - 0.45 V
+     - 27 C
+     - 23
+     - +0.58 %
+     - +0.14 %
+   * - 0.45 V
+     - 70 C
+     - 23
+     - +1.44 %
+     - +1.00 %
+   * - 0.5 V
+     - 0 C
+     - 23
+     - -0.09 %
+     - -0.52 %
+   * - 0.5 V
+     - 27 C
+     - 23
+     - +0.43 %
+     - +0.00 %
+   * - 0.5 V
+     - 70 C
+     - 23
+     - +1.50 %
+     - +1.06 %
+   * - 0.55 V
+     - 0 C
+     - 23
+     - -0.22 %
+     - -0.65 %
+   * - 0.55 V
+     - 27 C
+     - 23
+     - +0.31 %
+     - -0.12 %
+   * - 0.55 V
+     - 70 C
+     - 23
+     - +1.72 %
+     - +1.28 %
 
 Slow transistors with best-case passives (slow_bcs)
 ---------------------------------------------------
@@ -604,19 +1150,55 @@ Slow transistors with best-case passives (slow_bcs)
      - Result
    * - ac
      - passband
-     - -0.3272 dB
+     - -0.3182 dB
      - at the crossing
      - at least -0.5, at most 0.2
      - met
    * - thd
      - thd
-     - -48.14 dB
+     - -46.83 dB
      - at the crossing
      - at most -40
      - met
+   * - thd
+     - thd_4k
+     - -38.19 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_low
+     - -50.38 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_cm_high
+     - -40.79 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_range
+     - -40.01 dB
+     - temp=70 vdd=0.45 (4 values from -64.637 to -40.005)
+     - at most -40
+     - met (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -39.08 dB
+     - temp=70 vdd=0.55 (4 values from -63.948 to -39.079, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -31.68 dB
+     - temp=70 vdd=0.45 (4 values from -64.351 to -31.681, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
    * - swing
      - class_a_headroom
-     - 26.29 %
+     - 26.24 %
      - at the crossing
      - at least 20
      - met
@@ -634,55 +1216,55 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - loop
      - pm_buffer
-     - 58.63 deg
+     - 58.19 deg
      - at the crossing
      - at least 55
      - met
    * - bias
      - vcm
-     - -2.364 mV
-     - temp=0 vdd=0.5 (9 values from -2.3635 to 0.55189)
+     - -2.363 mV
+     - temp=0 vdd=0.5 (9 values from -2.3634 to 0.55189)
      - at least -15, at most 15
      - met
    * - trim
      - cutoff
-     - 2.722 %
-     - temp=70 vdd=0.55 (9 values from -1.859 to 2.722)
+     - 3.404 %
+     - temp=70 vdd=0.55 (9 values from -1.341 to 3.404)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - -9.904 %
+     - -9.784 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - 24.33 %
+     - 25.43 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 297.6 nA
+     - 308.6 nA
      - at the crossing
      - at most 300
-     - met (typical row only)
+     - **missed** (typical row only)
    * - top
      - function_typical
-     - 19.5 dB
+     - 19.46 dB
      - at the crossing
      - at least 22.9
      - **missed** (typical row only)
    * - top
      - function
-     - 19.5 dB
+     - 19.46 dB
      - at the crossing
      - at least 18
      - met
    * - top
      - vcm_settled
-     - 0.9052 mV
+     - 0.9083 mV
      - at the crossing
      - at most 2
      - met
@@ -700,12 +1282,12 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - noise
      - noise
-     - 180.8 uVrms
+     - 179.7 uVrms
      - at the crossing
      - at most 200
      - met
 
-No row that holds at every corner is missed here. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
+Missed here: thd_4k at -38.19 dB. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -721,53 +1303,53 @@ crossing's process and passives:
    * - 0.4 V
      - 27 C
      - 23
-     - -9.90 %
-     - -9.87 %
+     - -9.78 %
+     - -10.32 %
    * - 0.45 V
      - 0 C
      - 23
-     - -1.86 %
-     - -1.82 %
+     - -1.34 %
+     - -1.93 %
    * - 0.45 V
      - 27 C
      - 23
-     - -0.57 %
-     - -0.54 %
+     - +0.01 %
+     - -0.58 %
    * - 0.45 V
      - 70 C
      - 23
-     - +1.75 %
-     - +1.79 %
+     - +2.41 %
+     - +1.80 %
    * - 0.5 V
      - 0 C
      - 23
+     - +0.03 %
      - -0.57 %
-     - -0.53 %
    * - 0.5 V
      - 27 C
      - 23
-     - -0.04 %
+     - +0.60 %
      - +0.00 %
    * - 0.5 V
      - 70 C
      - 23
-     - +2.14 %
-     - +2.18 %
+     - +2.82 %
+     - +2.21 %
    * - 0.55 V
      - 0 C
      - 23
+     - -0.16 %
      - -0.75 %
-     - -0.71 %
    * - 0.55 V
      - 27 C
      - 23
-     - -0.20 %
-     - -0.16 %
+     - +0.44 %
+     - -0.17 %
    * - 0.55 V
      - 70 C
      - 23
-     - +2.72 %
-     - +2.76 %
+     - +3.40 %
+     - +2.79 %
 
 Fast transistors with worst-case passives (fast_wcs)
 ----------------------------------------------------
@@ -784,25 +1366,61 @@ Fast transistors with worst-case passives (fast_wcs)
      - Result
    * - ac
      - passband
-     - -0.5008 dB
+     - -0.4909 dB
      - at the crossing
      - at least -0.5, at most 0.2
-     - **missed**
+     - met
    * - thd
      - thd
-     - -39.3 dB
+     - -40.49 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_4k
+     - -31.76 dB
      - at the crossing
      - at most -40
      - **missed**
+   * - thd
+     - thd_cm_low
+     - -37.19 dB
+     - at the crossing
+     - at most -40
+     - **missed**
+   * - thd
+     - thd_cm_high
+     - -45.76 dB
+     - at the crossing
+     - at most -40
+     - met
+   * - thd
+     - thd_range
+     - -39.85 dB
+     - temp=70 vdd=0.45 (4 values from -65.544 to -39.845, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_low_range
+     - -37.19 dB
+     - temp=70 vdd=0.55 (4 values from -64.891 to -37.194, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
+   * - thd
+     - thd_cm_high_range
+     - -31.29 dB
+     - temp=70 vdd=0.45 (4 values from -69.287 to -31.287, 1 outside)
+     - at most -40
+     - **missed** (slow, fast row only)
    * - swing
      - class_a_headroom
-     - 37.91 %
+     - 37.71 %
      - at the crossing
      - at least 20
      - met
    * - loop
      - pm_ccii1
-     - 101.6 deg
+     - 101.7 deg
      - at the crossing
      - at least 55
      - met
@@ -814,7 +1432,7 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - loop
      - pm_buffer
-     - 67.12 deg
+     - 72.01 deg
      - at the crossing
      - at least 55
      - met
@@ -826,37 +1444,37 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - trim
      - cutoff
-     - 3.015 %
-     - temp=70 vdd=0.55 (9 values from 0.5609 to 3.015)
+     - 2.371 %
+     - temp=70 vdd=0.55 (9 values from 0.4224 to 2.371)
      - at least -7, at most 7
      - met
    * - trim
      - cutoff_0v4
-     - 1.681 %
+     - 1.243 %
      - temp=27 vdd=0.4
      - at least -10, at most 10
      - met (stretch)
    * - trim
      - untrimmed_cutoff
-     - -17.88 %
+     - -18 %
      - temp=27 vdd=0.5
      - no limit
      - measured (stretch)
    * - top
      - supply_current
-     - 330.1 nA
+     - 327.6 nA
      - at the crossing
      - at most 300
      - **missed** (typical row only)
    * - top
      - function_typical
-     - 27.49 dB
+     - 28.84 dB
      - at the crossing
      - at least 22.9
      - met (typical row only)
    * - top
      - function
-     - 27.49 dB
+     - 28.84 dB
      - at the crossing
      - at least 18
      - met
@@ -880,12 +1498,12 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - noise
      - noise
-     - 207.7 uVrms
+     - 210.5 uVrms
      - at the crossing
      - at most 200
      - **missed**
 
-Missed here: passband at -0.5008 dB, thd at -39.3 dB, noise at 207.7 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 2 (ac), 2 (thd), 2 (trim), 2 (noise).
+Missed here: thd_4k at -31.76 dB, thd_cm_low at -37.19 dB, noise at 210.5 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 2 (ac), 2 (thd), 2 (trim), 2 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -901,50 +1519,50 @@ crossing's process and passives:
    * - 0.4 V
      - 27 C
      - 2
-     - +1.68 %
-     - +0.51 %
+     - +1.24 %
+     - +0.39 %
    * - 0.45 V
      - 0 C
      - 2
-     - +0.96 %
-     - -0.21 %
+     - +0.73 %
+     - -0.12 %
    * - 0.45 V
      - 27 C
      - 2
-     - +1.38 %
-     - +0.21 %
+     - +1.01 %
+     - +0.15 %
    * - 0.45 V
      - 70 C
      - 2
-     - +2.54 %
-     - +1.36 %
+     - +1.79 %
+     - +0.93 %
    * - 0.5 V
      - 0 C
      - 2
-     - +0.76 %
-     - -0.40 %
+     - +0.58 %
+     - -0.27 %
    * - 0.5 V
      - 27 C
      - 2
-     - +1.17 %
+     - +0.85 %
      - +0.00 %
    * - 0.5 V
      - 70 C
      - 2
-     - +2.67 %
-     - +1.48 %
+     - +1.98 %
+     - +1.11 %
    * - 0.55 V
      - 0 C
      - 2
-     - +0.56 %
-     - -0.60 %
+     - +0.42 %
+     - -0.43 %
    * - 0.55 V
      - 27 C
      - 2
-     - +0.99 %
-     - -0.18 %
+     - +0.72 %
+     - -0.13 %
    * - 0.55 V
      - 70 C
      - 2
-     - +3.02 %
-     - +1.82 %
+     - +2.37 %
+     - +1.51 %
