@@ -50,7 +50,10 @@ Each conveyor is a non-tailed PMOS pair driven at its n-wells (M1 at Y, M2 at
 X) with an NMOS mirror as its load. A class-A PMOS (M3) in the X well drives X,
 and a copy of it (M4) in the same well delivers the Z current. The pair's gate
 bias comes from a replica of M1 with about a quarter of its W/L, whose well
-also sits on Y, so the pair current holds as the input common mode moves. The bias cell derives VBN
+also sits on Y, so the pair current holds as the input common mode moves.
+The replica sets VBP through a pole of its own, above which the pair current
+follows the signal. The buffer's replica therefore runs at 10 nA, twice the
+filter conveyors', which keeps its pole above the band. The bias cell derives VBN
 for every current sink from the 10 nA reference on IBIAS, and VCM from two
 PMOS diodes of unequal size. VCM sits 40.7 mV above VDD/2 at the typical
 corner (bias bench of the datasheet run, extracted conveyors and bank).
@@ -62,6 +65,15 @@ the fast corner. The raised VCM and the narrow devices in the wells that follow
 node B keep it small. In CCII1's X well, which follows node B too, the charge
 that M3 and M4 draw through their gate-to-well capacitance adds distortion as
 well, and it bounds their area (98 um2 each).
+
+At 70 C node B has about 185 mV of room, from about 285 mV under VDD, where
+the well leakage takes over, to about 100 mV under VDD, where the PMOS drains
+of the Z copy into B and of CCII1's class-A stage run out of headroom. A
+150 mVpp signal fills most of it, so THD at 70 C depends on where VCM sits
+in that room and on the driver's common mode. The stated input range is
+20 mV either side of VCM. It holds -40 dB at both ends at the typical and
+slow corners, and at the fast corner the low end reads -38.7 dB. At 0.45 V
+and 70 C the room does not fit the full range, as the rows below show.
 
 Every transistor of the macro is an sg13_lv device except the trim switches.
 These are thick-oxide sg13_hv_nmos devices, because a thin-oxide switch leaks
@@ -169,17 +181,24 @@ and THD) and the cutoff rows are measured at the code that the model picks for
 each corner, as described under Trim: 11 at typical, 3 at slow and 23 at fast.
 The function rows and the untrimmed cutoff describe the part before its first
 load and use the reset code 11. The table names the code of each such row as
-its bench printed it. Cutoff under mismatch holds the specification's 7 % at
-every corner, at worst -6.66 % at the slow corner (0.45 V, 0 C, sample 15 of
-16), and without mismatch the trimmed cutoff stays within -2.56 to +2.57 % at
-every supply and temperature. The spread of the trimmed cutoff, 1.37 to
-1.66 % (one sigma of the 16 samples), is above the 1.0 % that the design aims
+its bench printed it. THD is also held at 4 kHz, at both ends of the input
+common-mode range and at the four ends of supply and temperature at the slow
+and fast corners, in rows of the project's own. Of these only the high end
+of the common-mode range is met at every corner. The others stand on the
+project's pending list with the figures below, because the buffer and CCII1
+leave the band edge at -31.6 dB at fast and node B's room at 70 C is
+narrower than the signal and its common-mode range (see Description).
+
+Cutoff under mismatch holds the specification's 7 % at every corner, at worst -6.11 % at the slow corner (0.45 V, 0 C, sample 15 of
+16), and without mismatch the trimmed cutoff stays within -1.98 to +2.96 % at
+every supply and temperature. The spread of the trimmed cutoff, 1.35 to
+1.68 % (one sigma of the 16 samples), is above the 1.0 % that the design aims
 at, and that row stays on the project's pending list. The stretch row at
-0.4 V reads -9.79 % at the slow corner, inside its 10 %. The model row
+0.4 V reads -9.75 % at the slow corner, inside its 10 %. The model row
 compares the Verilog-A model filter with the transistor filter at the same
 code. The logic and flow rows belong to the trim register and are taken once,
 with no analog corner. The table and the transistor curves come from
-``signoff run signoff/ledgelowpass.toml`` on revision f6be0ff, which ended
+``signoff run signoff/ledgelowpass.toml`` on revision f1af9fe, which ended
 SIGNOFF OPEN.
 
 .. include:: characteristics.rst
@@ -193,11 +212,12 @@ beside the untrimmed spread at the reset code, and the noise density is taken
 at the picked code. The THD and cutoff curves come from the Verilog-A model,
 with each corner's conveyors fitted at that corner's own supply and
 temperature, and the THD panel against frequency marks the transistors of the
-same run at 1, 2 and 4 kHz. Note that above 1 kHz the model leaves out part of
-the buffer's distortion, so its THD curve against frequency reads low there.
-At 4 kHz the thd bench reads -30.4 dB at typical, -33.3 dB at slow and
--28.1 dB at fast on transistors at the picked code, against -45.1, -45.9 and
--41.0 dB on the model. The specification's THD row is held at 1 kHz only.
+same run at 1, 2 and 4 kHz. The model carries the replica's lag, so its THD
+rises toward the band edge as the transistors' does. At 4 kHz the thd bench
+reads -35.7 dB at typical, -38.1 dB at slow and -31.6 dB at fast on
+transistors at the picked code, against -35.0, -37.8 and -31.1 dB on the
+model (``make records``), and the two agree within 1.8 dB at every point of
+the panel. The specification's THD row is held at 1 kHz only.
 
 .. include:: figures.rst
 

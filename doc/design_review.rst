@@ -264,13 +264,16 @@ run yet, as their rows say.
      - Targets that no free lever reaches go back near the specification's
        figures. The supply current stays under 300 nA, and every change
        names its cost in nA.
-     - top bench, row supply_current: 294.8 nA at typical in the run on
-       revision f6be0ff, where noise at the picked code reads 191.5, 195.4
-       and 193.9 uVrms at the three corners. The noise, loop and
-       swing rows at the crossings (Crossings, made on revision 93b328e at
-       the code picked for each crossing) reach 207.7 uVrms at fast_wcs and
-       212.0 uVrms at slow_hot_low, 58.63 deg of buffer margin at slow_bcs
-       and 25.26 % of class-A headroom at fast_hot_low.
+     - top bench, row supply_current: 298.4 nA at typical in the run on
+       revision f1af9fe, where the buffer's replica at 10 nA takes 5.2 nA
+       and its pair gives back 1.3 nA. Noise at the picked code reads
+       191.8, 194.3 and 196.8 uVrms at the three corners in that run. The
+       noise, loop and swing rows at the crossings (Crossings, made on
+       revision 27f3502 at the code picked for each crossing) reach
+       211.6 uVrms at slow_hot_low, 210.5 uVrms at fast_wcs and
+       201.7 uVrms at fast_hot_low, 58.19 deg of buffer margin at slow_bcs
+       and 23.69 % of class-A headroom at fast_cold_high. The noise at those
+       three crossings is listed in the failures record and not mended.
    * - R3-3
      - In a fourth-order channel with one buffer at OUT, the second
        section's R1 loads node B of the first (-13.7 dB at 4 kHz with ideal
@@ -301,7 +304,15 @@ run yet, as their rows say.
      - medium
      - An input common-mode range of at least plus or minus 20 mV about VCM,
        with THD held at both of its ends at every corner, in rows of the
-       project's own. The datasheet does not state the range yet, because
-       no run supports it.
-     - No run yet, because the thd bench does not yet run at the ends of
-       the input common-mode range.
+       project's own. The datasheet states the range and the THD at its
+       ends.
+     - thd bench, rows thd_cm_low and thd_cm_high at every corner and
+       thd_cm_low_range and thd_cm_high_range at 0.45 and 0.55 V and 0 and
+       70 C of the slow and fast corners. In the run on revision f1af9fe
+       the high end holds at every corner (-40.17 dB at slow), the low end
+       reads -38.66 dB at fast, and at 70 C the range rows read -37.81 dB
+       (ss, 0.55 V, 20 mV low) and -30.80 dB (ss, 0.45 V, 20 mV high). The
+       three missed rows are pending. The failures record gives the split
+       by node and mechanism, the window of VDD - VCM that each point
+       allows, and why VCM's VDD/2 law cannot place node B in it at both
+       supplies.

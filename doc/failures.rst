@@ -789,16 +789,20 @@ this macro does not have, and about 10 mV more window at 70 C, from less
 well current on X1 and B (at a noise cost that the 197 uVrms budget does not
 leave) or a Z copy and class-A stage that need less drain headroom.
 
-Noise and passband at the hot crossings
----------------------------------------
+Noise at the hot crossings
+--------------------------
 
-The crossings (doc/crossings.rst, ``make crossings`` on revision 93b328e,
+The crossings (doc/crossings.rst, ``make crossings`` on revision 27f3502,
 with the ac and noise benches at the code picked for each crossing's process
-and passives) read 212.0 uVrms of noise at ss, 70 C and 0.45 V and
-207.7 uVrms at ff with wcs passives, and a passband of -0.5008 dB at ff with
-wcs passives against -0.5 dB. The wcs passives take the code to 2, where the
-cutoff sits near 4 kHz but R1 and R2 carry their larger thermal noise. These
-cases are listed and not mended in this revision.
+and passives) read 211.6 uVrms of noise at ss, 70 C and 0.45 V,
+210.5 uVrms at ff with wcs passives and 201.7 uVrms at ff, 70 C and 0.45 V.
+On revision 93b328e, before the buffer's replica went to 10 nA, they read
+212.0, 207.7 and under 200 uVrms, so the faster replica costs about 3 uVrms
+where the buffer's white noise dominates. The wcs passives take the code to
+2, where the cutoff sits near 4 kHz but R1 and R2 carry their larger
+thermal noise. The passband at ff with wcs passives, -0.5008 dB on 93b328e,
+reads -0.4909 dB with the new buffer. The noise cases are listed and not
+mended in this revision.
 
 Distortion missing from the model
 ---------------------------------
@@ -899,9 +903,14 @@ second harmonic within 2 degrees. The model filter (``make records``) now
 reads -55.0, -39.3 and -30.9 dB at typical, -50.5, -45.2 and -32.9 dB at slow
 and -41.5, -34.6 and -28.5 dB at fast at 1, 2 and 4 kHz. The model bench
 reads +0.22, +0.23 and +0.11 % at typical, slow and fast.
+With the buffer's replica at 10 nA the refitted model reads -59.2, -43.5 and
+-35.0 dB at typical, -48.5, -51.8 and -37.8 dB at slow and -42.6, -36.7 and
+-31.1 dB at fast (``make records`` on revision f1af9fe), within 1.8 dB of
+the thd bench of the sign-off run on the same revision at every point.
 
-At slow and 2 kHz the model is 3.1 dB above the thd bench. Node B agrees in
+With the earlier buffer, at slow and 2 kHz the model was 3.1 dB above the
+thd bench. Node B agrees in
 size and lags by about 25 degrees, and the filter conveyor run alone as
 CCII1 shows an error at twice the tone 2.8 dB low and 28 degrees late, with
 the missing part nearly in phase with the square of Y. This is listed and
-not mended.
+not mended, and with the present buffer it leaves 1.8 dB.

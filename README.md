@@ -2,7 +2,7 @@
 
 ledgelowpass is a second-order Butterworth low-pass analog hard macro with a
 4 kHz cutoff, built on IHP SG13G2 for the baseband of an always-on wake-up
-receiver. It runs from 0.45 to 0.55 V and draws about 295 nA. Two bulk-driven
+receiver. It runs from 0.45 to 0.55 V and draws about 298 nA. Two bulk-driven
 current conveyors (CCII+) with rppd resistors and trimmed cap_cmim banks form
 the filter, a third conveyor buffers the output into 2 pF, and a 5-bit code
 held in a serial register beside the macro (trim_reg) sets the cutoff in
@@ -39,51 +39,68 @@ value use the reset code 11. The filter conveyors (ccii) and the trim bank
 the bias cell from their schematics.
 
 Every figure below comes from `signoff run signoff/ledgelowpass.toml` on
-revision f6be0ff, which ended SIGNOFF OPEN. The worst figure is the one
+revision f1af9fe, which ended SIGNOFF OPEN. The worst figure is the one
 nearest its limit over every corner, supply, temperature and sample of the
 row, and for the reported row the one furthest from 0 %. The corners are
 typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 70 C).
 
-| row | limit | worst | where | code | bench of run f6be0ff |
+| row | limit | worst | where | code | bench of run f1af9fe |
 |---|---|---|---|---|---|
-| cutoff | -7 to 7 % | 2.57 % | typical, 0.55 V, 70 C | 11, picked | trim |
-| cutoff_mismatch | -7 to 7 % | -6.66 % | slow, 0.45 V, 0 C, sample 15 of 16 | 3, picked | trim |
-| cutoff_sigma (own row) | at most 1.0 % | **1.66 %**, pending | slow, 16 samples | 3, picked | trim |
-| cutoff_0v4 (stretch) | -10 to 10 % | -9.79 % | slow, 0.4 V, 27 C | 3, picked | trim |
-| passband | -0.5 to 0.2 dB | -0.398 dB | fast | 23, picked | ac |
-| supply_current | at most 300 nA | 294.8 nA | typical | 11, reset | top |
-| noise | at most 200 uVrms | 195.4 uVrms | slow | 3, picked | noise |
-| thd | at most -40 dB | -40.99 dB | fast | 23, picked | thd |
+| cutoff | -7 to 7 % | 2.96 % | typical, 0.55 V, 70 C | 11, picked | trim |
+| cutoff_mismatch | -7 to 7 % | -6.11 % | slow, 0.45 V, 0 C, sample 15 of 16 | 3, picked | trim |
+| cutoff_sigma (own row) | at most 1.0 % | **1.68 %**, pending | slow, 16 samples | 3, picked | trim |
+| cutoff_0v4 (stretch) | -10 to 10 % | -9.75 % | slow, 0.4 V, 27 C | 3, picked | trim |
+| passband | -0.5 to 0.2 dB | -0.388 dB | fast | 23, picked | ac |
+| supply_current | at most 300 nA | 298.4 nA | typical | 11, reset | top |
+| noise | at most 200 uVrms | 196.8 uVrms | fast | 23, picked | noise |
+| thd | at most -40 dB | -42.15 dB | fast | 23, picked | thd |
+| thd_4k (own row) | at most -40 dB | **-31.60 dB**, pending | fast | 23, picked | thd |
+| thd_cm_low (own row) | at most -40 dB | **-38.66 dB**, pending | fast, 20 mV under VCM | 23, picked | thd |
+| thd_cm_high (own row) | at most -40 dB | -40.17 dB | slow, 20 mV over VCM | 3, picked | thd |
+| thd_range (own row) | at most -40 dB | **-39.02 dB**, pending | slow, 0.45 V, 70 C | 3, picked | thd |
+| thd_cm_low_range (own row) | at most -40 dB | **-37.81 dB**, pending | slow, 0.55 V, 70 C | 3, picked | thd |
+| thd_cm_high_range (own row) | at most -40 dB | **-30.80 dB**, pending | slow, 0.45 V, 70 C | 3, picked | thd |
 | pm_ccii1 | at least 55 deg | 95.9 deg | slow | 11, reset | loop |
 | pm_ccii2 | at least 55 deg | 97.1 deg | slow | 11, reset | loop |
-| pm_buffer | at least 55 deg | 61.9 deg | typical | 11, reset | loop |
-| model_agreement | -3 to 3 % | 0.237 % | slow | 2, picked at the corner's own point | model |
-| function_typical | at least 22.9 dB | 23.24 dB | typical | 11, reset | top |
-| function | at least 18 dB | 20.31 dB | fast | 11, reset | top |
+| pm_buffer | at least 55 deg | 62.6 deg | slow | 11, reset | loop |
+| model_agreement | -3 to 3 % | -0.236 % | fast | 24, picked at the corner's own point | model |
+| function_typical | at least 22.9 dB | 23.61 dB | typical | 11, reset | top |
+| function | at least 18 dB | 21.37 dB | fast | 11, reset | top |
 | logic_bench | at most 0 failures | 0 | RTL and gate netlist | loads of 0, 31, the reset code and random codes | logic |
 | logic_reset | at most 0 unknowns | 0 | RTL and gate netlist | reset code | logic |
 | flow_routed | at most 0 violations | 0 | routed trim_reg | none | flow |
 | flow_slack_slow | at least 0 ns | 1.075 ns | slow flow corner, 5 % derate | none | flow |
 | flow_slack_fast | at least 0 ns | 0.167 ns | fast flow corner, 5 % derate | none | flow |
-| untrimmed_cutoff (stretch) | reported | 24.41 % (-17.89 % at slow) | fast, 0.5 V, 27 C | 11, reset | trim |
+| untrimmed_cutoff (stretch) | reported | 24.43 % (-17.46 % at slow) | fast, 0.5 V, 27 C | 11, reset | trim |
 
 Cutoff under mismatch holds 7 % at every corner, and without mismatch the
-trimmed cutoff stays within -2.56 to +2.57 % at every supply and temperature.
-The samples spread with a sigma of 1.37 to 1.66 %, so the project's own
+trimmed cutoff stays within -1.98 to +2.96 % at every supply and temperature.
+The samples spread with a sigma of 1.35 to 1.68 %, so the project's own
 cutoff_sigma row (at most 1.0 % at every corner) stands on the pending list
 ([signoff/pending](signoff/pending)). Each filter conveyor's Z copy moves the
 cutoff one to one, and the area that would bring the spread to 1.0 % costs
 THD at the fast corner in the first conveyor; doc/failures.rst gives the
 shares of the spread, the causes of the drift, the attempts and that
-analysis. The typical function row holds 23.24 dB against its 22.9 dB with
-the reset code that centres the typical corner.
-Outside CI, `make crossings` (doc/crossings.rst, revision 93b328e) runs each
-short bench where 70 C meets 0.45 V or worst-case passives meet ff. The
-trimmed cutoff holds -2.56 to +3.02 % at every crossing. THD misses there by
-up to 0.7 dB (-39.30 dB at ff with wcs passives), noise reaches 212.0 uVrms
-and the passband -0.5008 dB, all at the picked codes. These cases are listed
-in doc/failures.rst and not yet mended.
+analysis.
+
+THD at 1 kHz holds at the three corners. The project's own THD rows at 4 kHz,
+at the low end of the input common-mode range (20 mV under VCM) and at 70 C
+toward either end of the supply are pending with the figures above. The
+band edge is set by the replica lag of CCII1 and the buffer, and a buffer
+fast enough costs noise or current that the other rows do not leave. At
+70 C node B has about 185 mV of room between well leakage and drain
+headroom, less than the signal and its common-mode range need, and VCM's
+VDD/2 law does not centre it at both supplies. doc/failures.rst gives the
+splits, the attempts and the analysis.
+
+Outside CI, `make crossings` (doc/crossings.rst, revision 27f3502) runs each
+short bench where 70 C meets 0.45 V, 0 C meets 0.55 V, or worst-case
+passives meet ff. The trimmed cutoff holds -1.98 to +3.40 % at every
+crossing. THD at 1 kHz misses only at ss, 70 C and 0.45 V (-39.02 dB), and
+noise reaches 211.6 uVrms there, 210.5 uVrms at ff with wcs passives and
+201.7 uVrms at ff, 70 C and 0.45 V, all at the picked codes. These cases are
+listed in doc/failures.rst and not yet mended.
 
 ## Running
 
