@@ -72,7 +72,8 @@ of the Z copy into B and of CCII1's class-A stage run out of headroom. A
 150 mVpp signal fills most of it, so THD at 70 C depends on where VCM sits
 in that room and on the driver's common mode. The stated input range is
 20 mV either side of VCM. It holds -40 dB at both ends at the typical and
-slow corners, and at the fast corner the low end reads -38.7 dB. At 0.45 V
+slow corners, and at the fast corner the low end reads -38.7 dB (thd bench
+of the run on revision f1af9fe). At 0.45 V
 and 70 C the room does not fit the full range, as the rows below show.
 
 Every transistor of the macro is an sg13_lv device except the trim switches.
