@@ -785,7 +785,9 @@ length, gives D = s VDD + k T with no constant term (s at most 1, k of
 either sign from the W/L ratios). Holding D within 192 to 197 mV at 0.55 V
 and 343 K and at least 186 mV at 0.45 V and 273 K then needs s of at least
 2.4, so no such law meets the fast corner's low end without costing the
-slow corner's high end. A constant term means a voltage reference. thd_cm_low at fast (-38.7 dB), thd_range at ss, 0.45 V
+slow corner's high end. A constant term means a voltage reference.
+
+thd_cm_low at fast (-38.7 dB), thd_range at ss, 0.45 V
 and 70 C (-39.0 dB), thd_cm_low_range at ss, 0.55 V and 70 C and
 thd_cm_high_range at 0.45 V and 70 C stay pending with their figures. Two
 changes are needed together: a VCM at VDD minus about 190 mV independent of
