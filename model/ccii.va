@@ -35,7 +35,7 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS, VBP);
     parameter real x_impedance_pole = 25e3 from (0:inf);
     parameter real class_a_current = 1.0 from (0:inf);
 
-    // Z output: copy of the X current with a lead, and the X load that the class-A stage carries
+    // Z output: copy of the X current with a phase lead, and the X load that the class-A stage carries
     parameter real z_gain = 1.0;
     parameter real z_zero = 200e3 from (0:inf);
     parameter real z_current = 0.0;
@@ -122,7 +122,7 @@ module ccii_model(Y, X, XD, Z, VBN, VDD, VSS, VBP);
         error = error + pow(error, 2) / (2 * pair_voltage);
 
         // class-A drive, set by X against the open-circuit voltage (XD current times x_resistance when small)
-        // the lead of x_impedance_pole is written with the lag's own equation in place of its derivative,
+        // the phase lead of x_impedance_pole is written with the lag's own equation in place of its derivative,
         // so that both frequencies can scale with the pair current and no derivative is multiplied by a signal
         I(lag, VSS) <+ zero_scale * (V(lag, VSS) - V(X, VSS) + target + error);
         I(lag, VSS) <+ ddt(V(lag, VSS)) / (`M_TWO_PI * x_zero);
