@@ -166,6 +166,12 @@ Cases from the second reading
        1 Hz and 100.0 deg at 89 kHz, CCII2 68.8 dB and 101.6 deg at 88 kHz
        (typical).
 
+   * - Passband at ss, 0.55 V and 70 C
+     - Source junctions in the wells on B and X1 draw 307 pA through R1:
+       -0.539 dB against -0.5 dB.
+     - Open: row passband_range pending; three attempts failed (failures
+       record).
+
 Findings on the revised plan
 ----------------------------
 

@@ -796,6 +796,100 @@ this macro does not have, and about 10 mV more window at 70 C, from less
 well current on X1 and B (at a noise cost that the 197 uVrms budget does not
 leave) or a Z copy and class-A stage that need less drain headroom.
 
+Open: passband at the slow process, 0.55 V and 70 C
+----------------------------------------------------
+
+The passband_range row (the passband at every supply and temperature of the
+slow and fast corners) reads -0.539 dB at ss with wcs passives, 0.55 V and
+70 C, against at least -0.5 dB (ac bench at code 3, extracted conveyors and
+bank, revision 0d3e384). The rest of its grid holds; the nearest points are
+-0.491 dB at ss, 0.45 V, 70 C and -0.485 dB at ss, 0.5 V, 70 C, and the slow
+process reads -0.289 dB at 0.55 V and 27 C. Copies of the ac bench's deck at
+ss, 0.55 V and 70 C with one thing changed (ngspice run by hand, not project
+figures) split the loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - gain at 100 Hz
+   * - none
+     - -0.539 dB
+   * - CCII1's X wells (M2, M3, M4) on an ideal copy of X1
+     - -0.391 dB
+   * - CCII1's M3 and M4 alone on that copy
+     - -0.431 dB
+   * - CCII1's Y wells (M1, M5) on an ideal copy of B
+     - -0.485 dB
+   * - the buffer's Y wells (M1, M5) on an ideal copy of B
+     - -0.486 dB
+   * - all wells on B and X1 on ideal copies
+     - -0.278 dB
+   * - VCM 20 mV higher, from an ideal shift
+     - -0.476 dB
+   * - 27 C
+     - -0.289 dB
+
+At that point the sources on VDD put 180 pA into X1 (M2 47 pA, M3 and M4
+66 pA each) and 127 pA into B (CCII1's M1 49 pA and M5 15 pA, the buffer's
+M1 58 pA and M5 5 pA), op analysis of the same deck. In the kit's junction
+model this current comes from the gate edge of each source: a source's area
+and perimeter move it by under 1 %, so it scales with W and grows e-fold
+for every 57 mV of VDD - VCM. The wells cost 0.26 dB of the 0.54 dB,
+about 0.004 dB for every um of source edge in a well on B or X1; the rest is
+the loss that the slow corner has at 27 C.
+
+Attempts (the extracted conveyors with devices edited in a copy of their
+netlist, or ``signoff sim --schematic`` in scratch copies of the project;
+phase margins from a copy of the loop bench opened at M2's bulk, which every
+path of the follower loop crosses):
+
+1. M3 and M4 of the filter conveyors in a well of their own on VDD, which
+   takes 28 of the 64 um of source edge in the wells on B and X1 off X1.
+   Their gate-to-well capacitance, about 190 fF each, was the followers'
+   Miller capacitor, and their forward body bias was 33 mV of N1's headroom
+   at ss, 0 C. With C1 at 6 um the gain reads -0.472 dB at ss, 0.55 V, 70 C,
+   but -0.498 dB at ss, 0.45 V, 70 C and -0.472 dB at the slow corner (from
+   -0.373 dB): CCII1's follower gain rises from 0.986 to 0.996, because M3's
+   bulk on X1 had held it under one and so lifted B 0.12 dB over X1. Two 14
+   um fingers each (196 um2) bring N1 back to 124 mV and read -0.467, -0.488
+   and -0.457 dB at those points. The loops then need a Miller capacitor:
+   with those devices C1 of 6 to 10 um gives 24 to 44 deg, and with the
+   drawn 14 um devices C1 of 17 um gives 50 to 62 deg at 21 to 25 kHz, 20 um
+   55 to 68 deg at 17 to 20 kHz and 24 um 59 to 74 deg at 13 to 14 kHz,
+   against 63 to 69 deg at 18 to 25 kHz as drawn. With C1 at 17 um thd_4k
+   reads -34.6 dB at typical and -30.5 dB at fast (from -36.1 and -31.8 dB
+   on schematics). Rejected: no C1 gives both a margin over 55 deg and the
+   followers' speed, and the slow corner's margin falls from 0.13 to 0.03 or
+   0.04 dB. Above 14 um a single finger of lv PMOS raises its threshold in
+   the kit's model (0.40 V at 14 um, 0.48 V at 42 um, ss, 0 C), so wider
+   devices need fingers.
+2. The filter conveyors' pair at 7 um by 14 um (98 um2, W/L 0.5) with the
+   replica at 1.6 um by 12 um, which takes 4.6 um of source edge off B and
+   3 um off X1: -0.507 dB at ss, 0.55 V, 70 C, but VBP at ss, 0 C falls from
+   133 to 113 mV, and the pair leaves weak inversion. With attempt 3 in the
+   same run the input noise reads 198.0, 200.7 and 204.2 uVrms at the three
+   corners (from 191.8, 194.4 and 196.6 uVrms on schematics), the filter's
+   share rising from 163.7 to 171.0 uVrms at typical while the buffer's
+   stays near 95 uVrms. Rejected.
+3. The buffer's M3 and M4 in a well on VDD instead of OUT. Their bulk on
+   OUT held the buffer's gain under one, as M3's did in CCII1, so the
+   buffer's loss goes: -0.476 dB at ss, 0.55 V, 70 C and -0.249 dB at the
+   slow corner. The well loss in the core stays as it is, and pm_buffer
+   falls from 64.4 to 51.7 deg at typical on the loop bench. Rejected; with
+   attempt 2 the gain reads -0.443 dB at ss, 0.55 V, 70 C, with that
+   attempt's noise.
+
+VCM cannot take the forward bias off at 0.55 V alone. The 20 mV shift above
+is worth 0.063 dB, so the passband needs VDD - VCM under about 210 mV at
+0.55 V and 70 C, while the slow corner's thd_cm_high needs at least 186 mV
+at 0.45 V and 0 C. A divider's law VDD - VCM = s VDD + k T meets both only
+with s of at least 1.5, and a divider gives s of at most 1 (the common-mode
+entry above). passband_range stays pending at -0.539 dB. Closing it needs
+less source edge in the wells on B and X1 without losing the Miller
+capacitance and headroom that M3 and M4 give in the X well, or a VCM at a
+fixed distance under VDD, which needs a reference.
+
 Noise at the hot crossings
 --------------------------
 
