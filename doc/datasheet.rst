@@ -73,7 +73,7 @@ of the Z copy into B and of CCII1's class-A stage run out of headroom. A
 in that room and on the driver's common mode. The stated input range is
 20 mV either side of VCM. It holds -40 dB at both ends at the typical and
 slow corners, and at the fast corner the low end reads -38.7 dB (thd bench
-of the run on revision f1af9fe). At 0.45 V
+of the run on revision e014a74). At 0.45 V
 and 70 C the room does not fit the full range, as the rows below show.
 
 Every transistor of the macro is an sg13_lv device except the trim switches.
@@ -189,6 +189,12 @@ of the common-mode range is met at every corner. The others stand on the
 project's pending list with the figures below, because the buffer and CCII1
 leave the band edge at -31.6 dB at fast and node B's room at 70 C is
 narrower than the signal and its common-mode range (see Description).
+The passband is also held at every supply and temperature of the slow and
+fast corners, in a row of the project's own, and it fails at one point: the
+slow process at 0.55 V and 70 C reads -0.539 dB against the specification's
+-0.5 dB, because the forward-biased source junctions in the wells on node B
+and X1 draw their current through R1 there. That row stands on the
+project's pending list.
 
 Cutoff under mismatch holds the specification's 7 % at every corner, at worst -6.11 % at the slow corner (0.45 V, 0 C, sample 15 of
 16), and without mismatch the trimmed cutoff stays within -1.98 to +2.96 % at
@@ -199,7 +205,7 @@ at, and that row stays on the project's pending list. The stretch row at
 compares the Verilog-A model filter with the transistor filter at the same
 code. The logic and flow rows belong to the trim register and are taken once,
 with no analog corner. The table and the transistor curves come from
-``signoff run signoff/ledgelowpass.toml`` on revision f1af9fe, which ended
+``signoff run signoff/ledgelowpass.toml`` on revision e014a74, which ended
 SIGNOFF OPEN.
 
 .. include:: characteristics.rst

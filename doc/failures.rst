@@ -878,7 +878,11 @@ path of the follower loop crosses):
    slow corner. The well loss in the core stays as it is, and pm_buffer
    falls from 64.4 to 51.7 deg at typical on the loop bench. Rejected; with
    attempt 2 the gain reads -0.443 dB at ss, 0.55 V, 70 C, with that
-   attempt's noise.
+   attempt's noise. With attempt 1 instead (C1 of 17 um, schematics) the
+   common mode's low end holds at 70 C (thd_cm_low -41.5 dB at fast, from
+   -38.5 dB), but the noise at slow reads 200.0 uVrms (from 194.4), thd at
+   ss, 0.45 V and 70 C -37.9 dB (from -39.0) and pm_buffer stays at
+   51.7 deg.
 
 VCM cannot take the forward bias off at 0.55 V alone. The 20 mV shift above
 is worth 0.063 dB, so the passband needs VDD - VCM under about 210 mV at

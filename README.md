@@ -39,19 +39,20 @@ value use the reset code 11. The filter conveyors (ccii) and the trim bank
 the bias cell from their schematics.
 
 Every figure below comes from `signoff run signoff/ledgelowpass.toml` on
-revision f1af9fe, which ended SIGNOFF OPEN. The worst figure is the one
+revision e014a74, which ended SIGNOFF OPEN. The worst figure is the one
 nearest its limit over every corner, supply, temperature and sample of the
 row, and for the reported row the one furthest from 0 %. The corners are
 typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 70 C).
 
-| row | limit | worst | where | code | bench of run f1af9fe |
+| row | limit | worst | where | code | bench of run e014a74 |
 |---|---|---|---|---|---|
 | cutoff | -7 to 7 % | 2.96 % | typical, 0.55 V, 70 C | 11, picked | trim |
 | cutoff_mismatch | -7 to 7 % | -6.11 % | slow, 0.45 V, 0 C, sample 15 of 16 | 3, picked | trim |
 | cutoff_sigma (own row) | at most 1.0 % | **1.68 %**, pending | slow, 16 samples | 3, picked | trim |
 | cutoff_0v4 (stretch) | -10 to 10 % | -9.75 % | slow, 0.4 V, 27 C | 3, picked | trim |
 | passband | -0.5 to 0.2 dB | -0.388 dB | fast | 23, picked | ac |
+| passband_range (own row) | -0.5 to 0.2 dB | **-0.539 dB**, pending | slow, 0.55 V, 70 C | 3, picked | ac |
 | supply_current | at most 300 nA | 298.4 nA | typical | 11, reset | top |
 | noise | at most 200 uVrms | 196.8 uVrms | fast | 23, picked | noise |
 | thd | at most -40 dB | -42.15 dB | fast | 23, picked | thd |
@@ -93,6 +94,13 @@ fast enough costs noise or current that the other rows do not leave. At
 headroom, less than the signal and its common-mode range need, and VCM's
 VDD/2 law does not centre it at both supplies. doc/failures.rst gives the
 splits, the attempts and the analysis.
+
+The passband holds at the three corners and at every supply and temperature
+of the fast corner, but the project's own passband_range row misses at the
+slow process, 0.55 V and 70 C (-0.539 dB), where the forward-biased source
+junctions in the wells on node B and X1 draw about 0.3 nA through R1. It is
+pending; doc/failures.rst gives the split and three attempts that cost
+phase margin or noise elsewhere.
 
 Outside CI, `make crossings` (doc/crossings.rst, revision 27f3502) runs each
 short bench where 70 C meets 0.45 V, 0 C meets 0.55 V, or worst-case
