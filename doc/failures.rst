@@ -892,7 +892,11 @@ with s of at least 1.5, and a divider gives s of at most 1 (the common-mode
 entry above). passband_range stays pending at -0.539 dB. Closing it needs
 less source edge in the wells on B and X1 without losing the Miller
 capacitance and headroom that M3 and M4 give in the X well, or a VCM at a
-fixed distance under VDD, which needs a reference.
+fixed distance under VDD, which needs a reference. A driver that holds M3
+and M4's well on a copy of X1 would keep both and take their 132 pA off R1
+(the table's row for M3 and M4 alone, -0.431 dB), but it has to follow a
+150 mVpp tone into about 0.5 pF of well, and the supply current leaves
+1.6 nA.
 
 Noise at the hot crossings
 --------------------------
