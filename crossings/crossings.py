@@ -9,6 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+# rows whose bench figure does not measure what the row names, with the words that stand in its place
+from characteristics import WITHDRAWN
 CONFIG = "crossings/ledgelowpass.toml"
 DOC = ROOT / "doc" / "crossings.rst"
 OUT = "build/crossings"
@@ -174,8 +178,11 @@ def table(results, corner, config_rows, benches=BENCHES):
             where = row["where"] or "at the crossing"
             if row["spread"]:
                 where += f" ({row['spread']})"
-            lines += [f"   * - {bench}", f"     - {row['name']}", f"     - {figure_text(row)}", f"     - {where}",
-                      f"     - {row['limit']}", f"     - {result_text(row, config_rows)}"]
+            figure, result = figure_text(row), result_text(row, config_rows)
+            if row["name"] in WITHDRAWN:
+                figure, result = "withdrawn", f"{result} by signoff, but the figure is withdrawn: {WITHDRAWN[row['name']]}"
+            lines += [f"   * - {bench}", f"     - {row['name']}", f"     - {figure}", f"     - {where}",
+                      f"     - {row['limit']}", f"     - {result}"]
         if not run["rows"]:
             lines += [f"   * - {bench}", "     - none", "     -", "     -", "     -", "     - **failed**"]
     return lines

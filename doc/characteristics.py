@@ -31,6 +31,11 @@ PICKED = {"ac.gain_db", "noise.in_uvrms", "thd.thd_db", "thd.thd_4k_db", "thd.th
 RESET = {"top.rejection_db", "trim.fc_untrimmed_error_pct"}
 PICK_POINT = f"temp={PICK_TEMP:g} vdd={PICK_VDD:g}"
 
+# rows whose bench figure does not measure what the row names: the table gives these words in its place
+BYPASSED_BREAK = ("read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the "
+                  "follower loop's phase margin")
+WITHDRAWN = {"pm_ccii1": BYPASSED_BREAK, "pm_ccii2": BYPASSED_BREAK}
+
 # the run folder, not this word, tells which cells were extracted
 STATUS = re.compile(r"^(met|missed|measured)(?: on the [\w ]+?)?( \(stretch\))?$")
 
@@ -442,6 +447,14 @@ def table(lines, corners):
             out += [f"     - {NOT_RUN}"] * 3
             out.append(cell(row.get("unit", "")))
             out += [f"     - {NOT_RUN}"] * 3
+            continue
+        withdrawn = WITHDRAWN.get(row["name"])
+        if withdrawn:
+            out += ["     - withdrawn"] * 3
+            out.append(cell(row.get("unit", "")))
+            out.append(f"     - {line['status']} by signoff, but the figure is withdrawn: {withdrawn}")
+            out.append(f"     - {line['run']}")
+            out.append(f"     - {line['source']}")
             continue
         middle = line["typical"]
         if middle is None:

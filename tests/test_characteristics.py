@@ -4,6 +4,7 @@ import shutil
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
@@ -141,6 +142,20 @@ class StandInRun(unittest.TestCase):
         self.assertEqual(cells["Status"], "met (stretch), not run at typical, slow")
         self.assertEqual(cells["Limit"], "at least 20 (stretch)")
         self.assertEqual(cells["Typical"], "not run at typical")
+
+    def test_withdrawn_figure(self):
+        with unittest.mock.patch.dict(characteristics.WITHDRAWN, {"vcm": "read where the test says"}):
+            table = table_rows(characteristics.document(self.rows, self.corners, [load(RUN, self.corners)], "test"))
+        cells = dict(zip(table["Parameter"], table["vcm"]))
+        self.assertEqual([cells[column] for column in ("Typical", "Minimum", "Maximum")], ["withdrawn"] * 3)
+        self.assertEqual(cells["Status"], "met by signoff, but the figure is withdrawn: read where the test says")
+        self.assertEqual((cells["Unit"], cells["Run"]), ("mV", "datasheet_run"))
+        self.assertEqual(self.cells("passband")["Typical"], "-0.2500")
+
+    def test_filter_margins_withdrawn(self):
+        for name in ("pm_ccii1", "pm_ccii2"):
+            self.assertIn("a break that the Miller capacitor bypasses", characteristics.WITHDRAWN[name])
+        self.assertNotIn("pm_buffer", characteristics.WITHDRAWN)
 
     def test_run_named(self):
         self.assertIn("datasheet_run", self.text)
