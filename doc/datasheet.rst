@@ -73,7 +73,7 @@ of the Z copy into B and of CCII1's class-A stage run out of headroom. A
 in that room and on the driver's common mode. The stated input range is
 20 mV either side of VCM. It holds -40 dB at both ends at the typical and
 slow corners, and at the fast corner the low end reads -38.7 dB (thd bench
-of the run on revision e014a74). At 0.45 V
+of the run on revision d13f6c2). At 0.45 V
 and 70 C the room does not fit the full range, as the rows below show.
 
 Every transistor of the macro is an sg13_lv device except the trim switches.
@@ -194,7 +194,13 @@ fast corners, in a row of the project's own, and it fails at one point: the
 slow process at 0.55 V and 70 C reads -0.539 dB against the specification's
 -0.5 dB, because the forward-biased source junctions in the wells on node B
 and X1 draw their current through R1 there. That row stands on the
-project's pending list.
+project's pending list. The noise is likewise held at every supply and
+temperature of each corner, in the project's row noise_range, which reads
+up to 211.6 uVrms with slow transistors at 0.45 V and 70 C and fails with
+fast transistors at 0.45 V and 70 C (201.7 uVrms). Noise also fails at 70 C
+with typical transistors at 0.45 and 0.5 V and with slow transistors at
+every supply, and with slow transistors at 0.45 V and 27 C. These cases are
+not mended, and the row stands on the project's pending list.
 
 Cutoff under mismatch holds the specification's 7 % at every corner, at worst -6.11 % at the slow corner (0.45 V, 0 C, sample 15 of
 16), and without mismatch the trimmed cutoff stays within -1.98 to +2.96 % at
@@ -205,7 +211,7 @@ at, and that row stays on the project's pending list. The stretch row at
 compares the Verilog-A model filter with the transistor filter at the same
 code. The logic and flow rows belong to the trim register and are taken once,
 with no analog corner. The table and the transistor curves come from
-``signoff run signoff/ledgelowpass.toml`` on revision e014a74, which ended
+``signoff run signoff/ledgelowpass.toml`` on revision d13f6c2, which ended
 SIGNOFF OPEN.
 
 .. include:: characteristics.rst

@@ -162,9 +162,13 @@ Cases from the second reading
        two crossings.
      - Fixed. In both filter copies of the loop bench Y1 is held at its
        operating point through 1 GH to B and 1 F to ground, and the margin
-       is taken at the last falling crossing. CCII1 now reads 43.7 dB at
-       1 Hz and 100.0 deg at 89 kHz, CCII2 68.8 dB and 101.6 deg at 88 kHz
-       (typical).
+       is taken at the last falling crossing. The filter margins that it
+       gives are withdrawn (next row).
+   * - Filter follower margins
+     - pm_ccii1 and pm_ccii2 are read between XD and X, a break that the
+       Miller capacitor bypasses, so the figure is not the follower loop's
+       phase margin.
+     - Withdrawn. At M2's bulk: 63 to 69 deg, scratch copies.
 
    * - Passband at ss, 0.55 V and 70 C
      - Source junctions in the wells on B and X1 draw 307 pA through R1:
@@ -278,8 +282,11 @@ run yet, as their rows say.
        revision 27f3502 at the code picked for each crossing) reach
        211.6 uVrms at slow_hot_low, 210.5 uVrms at fast_wcs and
        201.7 uVrms at fast_hot_low, 58.19 deg of buffer margin at slow_bcs
-       and 23.69 % of class-A headroom at fast_cold_high. The noise at those
-       three crossings is listed in the failures record and not mended.
+       and 23.69 % of class-A headroom at fast_cold_high. Row noise_range,
+       at every supply and temperature of each corner, misses at 7 of 27
+       points, at worst 211.6 uVrms at slow, 0.45 V and 70 C (run on
+       revision d13f6c2). These noise cases are in the failures record and
+       not mended.
    * - R3-3
      - In a fourth-order channel with one buffer at OUT, the second
        section's R1 loads node B of the first (-13.7 dB at 4 kHz with ideal

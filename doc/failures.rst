@@ -76,8 +76,10 @@ with its well on Y, fed with 4 nA from VBN, so VBP follows the input common
 mode and the pair current stays put. THD is -46.3 dB at typical and
 -45.0 dB at slow. The bias cell lost its two VBP branches. The replica node
 picked up the X swing through the pair's gate-to-well capacitance and cost
-up to 46 deg of margin (CCII1 at 63 deg at typical), so each cell holds its
-VBP to VDD with 1 pF.
+up to 46 deg of margin on the loop bench (CCII1 at 63 deg at typical), so
+each cell holds its VBP to VDD with 1 pF. Those margins were read between XD
+and X, a break that the Miller capacitor bypasses, so the figure is not the
+follower loop's phase margin.
 
 Class-A gate headroom at the slow corner
 ----------------------------------------
@@ -530,7 +532,9 @@ and top benches at the three corners.
    M3 and M4 (24 um by 12 um), the model a pin for that well's current, and
    the replica 3 um by 12 um, all on the schematic. CCII1's phase margin
    needs C1 of 20 um (69.6 deg at worst; 57.1 deg with 14 um, under the
-   plan's 58 deg), and thd at fast read -40.94 dB. But with M3's bulk off X the class-A stage loses its
+   plan's 58 deg), and thd at fast read -40.94 dB. The record does not say
+   where the loop was opened; a figure read between XD and X, a break that
+   the Miller capacitor bypasses, is not the follower loop's phase margin. But with M3's bulk off X the class-A stage loses its
    local feedback: the fitted X impedance of CCII at typical rises from a
    zero at 164 Hz instead of 429 Hz, about 0.74 Mohm at 4 kHz against
    0.30 Mohm, so the untrimmed cutoff at typical moved +13 %, the drift
@@ -910,8 +914,16 @@ On revision 93b328e, before the buffer's replica went to 10 nA, they read
 where the buffer's white noise dominates. The wcs passives take the code to
 2, where the cutoff sits near 4 kHz but R1 and R2 carry their larger
 thermal noise. The passband at ff with wcs passives, -0.5008 dB on 93b328e,
-reads -0.4909 dB with the new buffer. The noise cases are listed and not
-mended in this revision.
+reads -0.4909 dB with the new buffer.
+
+The project's row noise_range runs the noise bench at every supply and
+temperature of each corner, with the code picked for the corner's process
+(``signoff run`` on revision d13f6c2). Seven of its 27 points miss
+200 uVrms, at worst 211.6 uVrms with slow transistors at 0.45 V and 70 C.
+Fast misses only at 0.45 V and 70 C, as at the crossing (201.7 uVrms), and
+typical reads 199.9 uVrms at 0.55 V and 70 C. Noise also fails at 70 C with typical transistors at 0.45 and 0.5 V
+and with slow transistors at every supply, and with slow transistors at
+0.45 V and 27 C. These cases are not mended.
 
 Distortion missing from the model
 ---------------------------------

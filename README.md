@@ -39,13 +39,13 @@ value use the reset code 11. The filter conveyors (ccii) and the trim bank
 the bias cell from their schematics.
 
 Every figure below comes from `signoff run signoff/ledgelowpass.toml` on
-revision e014a74, which ended SIGNOFF OPEN. The worst figure is the one
+revision d13f6c2, which ended SIGNOFF OPEN. The worst figure is the one
 nearest its limit over every corner, supply, temperature and sample of the
 row, and for the reported row the one furthest from 0 %. The corners are
 typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 70 C).
 
-| row | limit | worst | where | code | bench of run e014a74 |
+| row | limit | worst | where | code | bench of run d13f6c2 |
 |---|---|---|---|---|---|
 | cutoff | -7 to 7 % | 2.96 % | typical, 0.55 V, 70 C | 11, picked | trim |
 | cutoff_mismatch | -7 to 7 % | -6.11 % | slow, 0.45 V, 0 C, sample 15 of 16 | 3, picked | trim |
@@ -55,6 +55,7 @@ typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 | passband_range (own row) | -0.5 to 0.2 dB | **-0.539 dB**, pending | slow, 0.55 V, 70 C | 3, picked | ac |
 | supply_current | at most 300 nA | 298.4 nA | typical | 11, reset | top |
 | noise | at most 200 uVrms | 196.8 uVrms | fast | 23, picked | noise |
+| noise_range (own row) | at most 200 uVrms | **211.6 uVrms**, pending | slow, 0.45 V, 70 C | 3, picked | noise |
 | thd | at most -40 dB | -42.15 dB | fast | 23, picked | thd |
 | thd_4k (own row) | at most -40 dB | **-31.60 dB**, pending | fast | 23, picked | thd |
 | thd_cm_low (own row) | at most -40 dB | **-38.66 dB**, pending | fast, 20 mV under VCM | 23, picked | thd |
@@ -62,8 +63,8 @@ typical (tt, 0.5 V, 27 C), slow (ss, 0.45 V, 0 C) and fast (ff, 0.55 V,
 | thd_range (own row) | at most -40 dB | **-39.02 dB**, pending | slow, 0.45 V, 70 C | 3, picked | thd |
 | thd_cm_low_range (own row) | at most -40 dB | **-37.81 dB**, pending | slow, 0.55 V, 70 C | 3, picked | thd |
 | thd_cm_high_range (own row) | at most -40 dB | **-30.80 dB**, pending | slow, 0.45 V, 70 C | 3, picked | thd |
-| pm_ccii1 | at least 55 deg | 95.9 deg | slow | 11, reset | loop |
-| pm_ccii2 | at least 55 deg | 97.1 deg | slow | 11, reset | loop |
+| pm_ccii1 | at least 55 deg | withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin | none | 11, reset | loop |
+| pm_ccii2 | at least 55 deg | withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin | none | 11, reset | loop |
 | pm_buffer | at least 55 deg | 62.6 deg | slow | 11, reset | loop |
 | model_agreement | -3 to 3 % | -0.236 % | fast | 24, picked at the corner's own point | model |
 | function_typical | at least 22.9 dB | 23.61 dB | typical | 11, reset | top |
@@ -107,8 +108,12 @@ short bench where 70 C meets 0.45 V, 0 C meets 0.55 V, or worst-case
 passives meet ff. The trimmed cutoff holds -1.98 to +3.40 % at every
 crossing. THD at 1 kHz misses only at ss, 70 C and 0.45 V (-39.02 dB), and
 noise reaches 211.6 uVrms there, 210.5 uVrms at ff with wcs passives and
-201.7 uVrms at ff, 70 C and 0.45 V, all at the picked codes. These cases are
-listed in doc/failures.rst and not yet mended.
+201.7 uVrms at ff, 70 C and 0.45 V, all at the picked codes. Noise also
+fails at 70 C with typical transistors at 0.45 and 0.5 V and with slow
+transistors at every supply, and with slow transistors at 0.45 V and 27 C.
+These cases are not mended. The project's own noise_range row holds the
+noise bench at every supply and temperature of each corner and is pending
+with the figure above; doc/failures.rst lists the cases.
 
 ## Running
 
