@@ -2,10 +2,10 @@ ledgelowpass loop bench: follower loops of ccii1, ccii2 and the buffer, by Tian'
 .include $ROOT/spice/lpf_core.spice
 
 * the whole circuit in its bench, with a Tian probe between each xd and x
-* in ccii1 and ccii2 the Miller capacitor c1 (n1 to x) and m2's well at x close
-* a second loop that does not pass through the probe, so pm_ccii1 and pm_ccii2 are
-* read between XD and X, a break that the Miller capacitor bypasses, so the figure
-* is not the follower loop's phase margin
+* pm_ccii1 and pm_ccii2 are read between XD and X, a break that the Miller
+* capacitor bypasses, so the figure is not the follower loop's phase margin:
+* in ccii1 and ccii2, c1 (n1 to x) and m2's well at x close a second loop
+* that does not pass through the probe
 * a probe is a plain short until an instance gives it an ac level
 .subckt copy y1 b vprobe1=0 iprobe1=0 vprobe2=0 iprobe2=0 vprobe3=0 iprobe3=0
 vdd vdd 0 dc {vdd}

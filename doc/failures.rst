@@ -534,9 +534,10 @@ and top benches at the three corners.
    needs C1 of 20 um (69.6 deg at worst; 57.1 deg with 14 um, under the
    plan's 58 deg), and thd at fast read -40.94 dB. The record does not say
    where the loop was opened; a figure read between XD and X, a break that
-   the Miller capacitor bypasses, is not the follower loop's phase margin. But with M3's bulk off X the class-A stage loses its
-   local feedback: the fitted X impedance of CCII at typical rises from a
-   zero at 164 Hz instead of 429 Hz, about 0.74 Mohm at 4 kHz against
+   the Miller capacitor bypasses, is not the follower loop's phase margin.
+   But with M3's bulk off X the class-A stage loses its local feedback:
+   the fitted X impedance of CCII at typical rises from a zero at 164 Hz
+   instead of 429 Hz, about 0.74 Mohm at 4 kHz against
    0.30 Mohm, so the untrimmed cutoff at typical moved +13 %, the drift
    reached +6.1 % at 70 C, the model missed the transistors by 7.5 % at
    slow, the class-A headroom fell to 16.1 % at fast, and fast ran out of
@@ -921,9 +922,10 @@ temperature of each corner, with the code picked for the corner's process
 (``signoff run`` on revision d13f6c2). Seven of its 27 points miss
 200 uVrms, at worst 211.6 uVrms with slow transistors at 0.45 V and 70 C.
 Fast misses only at 0.45 V and 70 C, as at the crossing (201.7 uVrms), and
-typical reads 199.9 uVrms at 0.55 V and 70 C. Noise also fails at 70 C with typical transistors at 0.45 and 0.5 V
-and with slow transistors at every supply, and with slow transistors at
-0.45 V and 27 C. These cases are not mended.
+typical reads 199.9 uVrms at 0.55 V and 70 C. Noise also fails at 70 C
+with typical transistors at 0.45 and 0.5 V and with slow transistors at
+every supply, and with slow transistors at 0.45 V and 27 C. These cases are
+not mended.
 
 Distortion missing from the model
 ---------------------------------
