@@ -47,7 +47,7 @@ keeps the reset code.
 Mismatch rows are left out. Rows that the sign-off holds at typical only are judged
 here too, and are marked so. A miss is in bold.
 
-The figures were made on revision 27f3502 by ``make crossings``, which runs
+The figures were made on revision ee8cb75 by ``make crossings``, which runs
 
 ::
 
@@ -74,6 +74,12 @@ Slow and cold (slow)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.5395 dB
+     - temp=70 vdd=0.55 (9 values from -0.53945 to -0.28947, 1 outside)
+     - at least -0.5, at most 0.2
+     - **missed** (slow, fast row only)
    * - thd
      - thd
      - -46.69 dB
@@ -124,16 +130,16 @@ Slow and cold (slow)
      - met
    * - loop
      - pm_ccii1
-     - 95.86 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 97.11 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 62.64 deg
@@ -206,8 +212,14 @@ Slow and cold (slow)
      - at the crossing
      - at most 200
      - met
+   * - noise
+     - noise_range
+     - 211.6 uVrms
+     - temp=70 vdd=0.45 (9 values from 189.96 to 211.58, 4 outside)
+     - at most 200
+     - **missed**
 
-Missed here: thd_4k at -38.08 dB. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
+Missed here: thd_4k at -38.08 dB, noise_range at 211.6 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -290,6 +302,12 @@ Fast and hot at low supply (fast_hot_low)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.3877 dB
+     - temp=70 vdd=0.55 (9 values from -0.38767 to -0.20447)
+     - at least -0.5, at most 0.2
+     - met (slow, fast row only)
    * - thd
      - thd
      - -40.52 dB
@@ -340,16 +358,16 @@ Fast and hot at low supply (fast_hot_low)
      - met
    * - loop
      - pm_ccii1
-     - 104.3 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 105.1 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 69.42 deg
@@ -422,8 +440,14 @@ Fast and hot at low supply (fast_hot_low)
      - at the crossing
      - at most 200
      - **missed**
+   * - noise
+     - noise_range
+     - 201.7 uVrms
+     - temp=70 vdd=0.45 (9 values from 178.22 to 201.75, 1 outside)
+     - at most 200
+     - **missed**
 
-Missed here: thd_4k at -32.97 dB, thd_cm_high at -32.04 dB, noise at 201.7 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
+Missed here: thd_4k at -32.97 dB, thd_cm_high at -32.04 dB, noise at 201.7 uVrms, noise_range at 201.7 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -506,6 +530,12 @@ Slow and hot at low supply (slow_hot_low)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.5395 dB
+     - temp=70 vdd=0.55 (9 values from -0.53945 to -0.28947, 1 outside)
+     - at least -0.5, at most 0.2
+     - **missed** (slow, fast row only)
    * - thd
      - thd
      - -39.02 dB
@@ -556,16 +586,16 @@ Slow and hot at low supply (slow_hot_low)
      - met
    * - loop
      - pm_ccii1
-     - 98.77 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 100.1 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 62.5 deg
@@ -638,8 +668,14 @@ Slow and hot at low supply (slow_hot_low)
      - at the crossing
      - at most 200
      - **missed**
+   * - noise
+     - noise_range
+     - 211.6 uVrms
+     - temp=70 vdd=0.45 (9 values from 189.96 to 211.58, 4 outside)
+     - at most 200
+     - **missed**
 
-Missed here: thd at -39.02 dB, thd_4k at -35.84 dB, thd_cm_high at -30.8 dB, noise at 211.6 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
+Missed here: thd at -39.02 dB, thd_4k at -35.84 dB, thd_cm_high at -30.8 dB, noise at 211.6 uVrms, noise_range at 211.6 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -722,6 +758,12 @@ Slow and cold at high supply (slow_cold_high)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.5395 dB
+     - temp=70 vdd=0.55 (9 values from -0.53945 to -0.28947, 1 outside)
+     - at least -0.5, at most 0.2
+     - **missed** (slow, fast row only)
    * - thd
      - thd
      - -66.18 dB
@@ -772,16 +814,16 @@ Slow and cold at high supply (slow_cold_high)
      - met
    * - loop
      - pm_ccii1
-     - 94.42 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 95.7 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 59.06 deg
@@ -854,8 +896,14 @@ Slow and cold at high supply (slow_cold_high)
      - at the crossing
      - at most 200
      - met
+   * - noise
+     - noise_range
+     - 211.6 uVrms
+     - temp=70 vdd=0.45 (9 values from 189.96 to 211.58, 4 outside)
+     - at most 200
+     - **missed**
 
-Missed here: thd_4k at -37.99 dB. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
+Missed here: thd_4k at -37.99 dB, noise_range at 211.6 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 3 (ac), 3 (thd), 3 (trim), 3 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -938,6 +986,12 @@ Fast and cold at high supply (fast_cold_high)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.3877 dB
+     - temp=70 vdd=0.55 (9 values from -0.38767 to -0.20447)
+     - at least -0.5, at most 0.2
+     - met (slow, fast row only)
    * - thd
      - thd
      - -64.26 dB
@@ -988,16 +1042,16 @@ Fast and cold at high supply (fast_cold_high)
      - met
    * - loop
      - pm_ccii1
-     - 99.25 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 100.4 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 68.22 deg
@@ -1070,8 +1124,14 @@ Fast and cold at high supply (fast_cold_high)
      - at the crossing
      - at most 200
      - met
+   * - noise
+     - noise_range
+     - 201.7 uVrms
+     - temp=70 vdd=0.45 (9 values from 178.22 to 201.75, 1 outside)
+     - at most 200
+     - **missed**
 
-Missed here: thd_4k at -35.3 dB. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
+Missed here: thd_4k at -35.3 dB, noise_range at 201.7 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 23 (ac), 23 (thd), 23 (trim), 23 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:
@@ -1154,6 +1214,12 @@ Slow transistors with best-case passives (slow_bcs)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.4469 dB
+     - temp=70 vdd=0.55 (9 values from -0.44692 to -0.24134)
+     - at least -0.5, at most 0.2
+     - met (slow, fast row only)
    * - thd
      - thd
      - -46.83 dB
@@ -1204,16 +1270,16 @@ Slow transistors with best-case passives (slow_bcs)
      - met
    * - loop
      - pm_ccii1
-     - 97.13 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 98.22 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 58.19 deg
@@ -1284,6 +1350,12 @@ Slow transistors with best-case passives (slow_bcs)
      - noise
      - 179.7 uVrms
      - at the crossing
+     - at most 200
+     - met
+   * - noise
+     - noise_range
+     - 197.2 uVrms
+     - temp=70 vdd=0.45 (9 values from 175 to 197.23)
      - at most 200
      - met
 
@@ -1370,6 +1442,12 @@ Fast transistors with worst-case passives (fast_wcs)
      - at the crossing
      - at least -0.5, at most 0.2
      - met
+   * - ac
+     - passband_range
+     - -0.4909 dB
+     - temp=70 vdd=0.55 (9 values from -0.49089 to -0.24983)
+     - at least -0.5, at most 0.2
+     - met (slow, fast row only)
    * - thd
      - thd
      - -40.49 dB
@@ -1420,16 +1498,16 @@ Fast transistors with worst-case passives (fast_wcs)
      - met
    * - loop
      - pm_ccii1
-     - 101.7 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_ccii2
-     - 102.8 deg
+     - withdrawn
      - at the crossing
      - at least 55
-     - met
+     - met by signoff, but the figure is withdrawn: read between XD and X, a break that the Miller capacitor bypasses, so the figure is not the follower loop's phase margin
    * - loop
      - pm_buffer
      - 72.01 deg
@@ -1502,8 +1580,14 @@ Fast transistors with worst-case passives (fast_wcs)
      - at the crossing
      - at most 200
      - **missed**
+   * - noise
+     - noise_range
+     - 215.1 uVrms
+     - temp=70 vdd=0.45 (9 values from 192.18 to 215.13, 5 outside)
+     - at most 200
+     - **missed**
 
-Missed here: thd_4k at -31.76 dB, thd_cm_low at -37.19 dB, noise at 210.5 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 2 (ac), 2 (thd), 2 (trim), 2 (noise).
+Missed here: thd_4k at -31.76 dB, thd_cm_low at -37.19 dB, noise at 210.5 uVrms, noise_range at 215.1 uVrms. Codes picked at 27 C and 0.5 V for this process and passives: 2 (ac), 2 (thd), 2 (trim), 2 (noise).
 
 The trim bench's cutoff at every supply and temperature, with the code picked for the
 crossing's process and passives:

@@ -279,7 +279,7 @@ run yet, as their rows say.
        and its pair gives back 1.3 nA. Noise at the picked code reads
        191.8, 194.3 and 196.8 uVrms at the three corners in that run. The
        noise, loop and swing rows at the crossings (Crossings, made on
-       revision 27f3502 at the code picked for each crossing) reach
+       revision ee8cb75 at the code picked for each crossing) reach
        211.6 uVrms at slow_hot_low, 210.5 uVrms at fast_wcs and
        201.7 uVrms at fast_hot_low, 58.19 deg of buffer margin at slow_bcs
        and 23.69 % of class-A headroom at fast_cold_high. Row noise_range,

@@ -906,7 +906,7 @@ and M4's well on a copy of X1 would keep both and take their 132 pA off R1
 Noise at the hot crossings
 --------------------------
 
-The crossings (doc/crossings.rst, ``make crossings`` on revision 27f3502,
+The crossings (doc/crossings.rst, ``make crossings`` on revision ee8cb75,
 with the ac and noise benches at the code picked for each crossing's process
 and passives) read 211.6 uVrms of noise at ss, 70 C and 0.45 V,
 210.5 uVrms at ff with wcs passives and 201.7 uVrms at ff, 70 C and 0.45 V.
@@ -922,10 +922,11 @@ temperature of each corner, with the code picked for the corner's process
 (``signoff run`` on revision d13f6c2). Seven of its 27 points miss
 200 uVrms, at worst 211.6 uVrms with slow transistors at 0.45 V and 70 C.
 Fast misses only at 0.45 V and 70 C, as at the crossing (201.7 uVrms), and
-typical reads 199.9 uVrms at 0.55 V and 70 C. Noise also fails at 70 C
-with typical transistors at 0.45 and 0.5 V and with slow transistors at
-every supply, and with slow transistors at 0.45 V and 27 C. These cases are
-not mended.
+typical reads 199.9 uVrms at 0.55 V and 70 C. The crossings run the same
+grid with their own process and passives, where ff with wcs passives reads
+215.1 uVrms at 0.45 V and 70 C. Noise also fails at 70 C with typical
+transistors at 0.45 and 0.5 V and with slow transistors at every supply,
+and with slow transistors at 0.45 V and 27 C. These cases are not mended.
 
 Distortion missing from the model
 ---------------------------------

@@ -103,17 +103,18 @@ junctions in the wells on node B and X1 draw about 0.3 nA through R1. It is
 pending; doc/failures.rst gives the split and three attempts that cost
 phase margin or noise elsewhere.
 
-Outside CI, `make crossings` (doc/crossings.rst, revision 27f3502) runs each
+Outside CI, `make crossings` (doc/crossings.rst, revision ee8cb75) runs each
 short bench where 70 C meets 0.45 V, 0 C meets 0.55 V, or worst-case
 passives meet ff. The trimmed cutoff holds -1.98 to +3.40 % at every
 crossing. THD at 1 kHz misses only at ss, 70 C and 0.45 V (-39.02 dB), and
-noise reaches 211.6 uVrms there, 210.5 uVrms at ff with wcs passives and
-201.7 uVrms at ff, 70 C and 0.45 V, all at the picked codes. Noise also
-fails at 70 C with typical transistors at 0.45 and 0.5 V and with slow
-transistors at every supply, and with slow transistors at 0.45 V and 27 C.
-These cases are not mended. The project's own noise_range row holds the
-noise bench at every supply and temperature of each corner and is pending
-with the figure above; doc/failures.rst lists the cases.
+noise reaches 211.6 uVrms there, 210.5 uVrms at ff with wcs passives
+(215.1 uVrms with them at 0.45 V and 70 C) and 201.7 uVrms at ff, 70 C and
+0.45 V, all at the picked codes. Noise also fails at 70 C with typical
+transistors at 0.45 and 0.5 V and with slow transistors at every supply,
+and with slow transistors at 0.45 V and 27 C. These cases are not mended.
+The project's own noise_range row holds the noise bench at every supply and
+temperature of each corner and is pending with the figure above;
+doc/failures.rst lists the cases.
 
 ## Running
 
