@@ -180,7 +180,8 @@ def table(results, corner, config_rows, benches=BENCHES):
                 where += f" ({row['spread']})"
             figure, result = figure_text(row), result_text(row, config_rows)
             if row["name"] in WITHDRAWN:
-                figure, result = "withdrawn", f"{result} by signoff, but the figure is withdrawn: {WITHDRAWN[row['name']]}"
+                figure = "withdrawn"
+                result = f"{result} by signoff, but the figure is withdrawn: {WITHDRAWN[row['name']]}"
             lines += [f"   * - {bench}", f"     - {row['name']}", f"     - {figure}", f"     - {where}",
                       f"     - {row['limit']}", f"     - {result}"]
         if not run["rows"]:

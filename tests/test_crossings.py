@@ -177,10 +177,6 @@ class WholeDocument(unittest.TestCase):
         table = "\n".join(crossings.table(results, "slow", self.rows, ["top"]))
         self.assertIn("**missed** (typical row only)", table)
 
-
-if __name__ == "__main__":
-    unittest.main()
-
     def test_withdrawn_figure(self):
         output = ("row pm_ccii1, met on the schematic: 95.86 deg (at least 55) at slow\n"
                   "row pm_buffer, met on the schematic: 62.64 deg (at least 55) at slow\n")
@@ -190,3 +186,7 @@ if __name__ == "__main__":
         self.assertIn("   * - loop\n     - pm_ccii1\n     - withdrawn\n", table)
         self.assertIn("met by signoff, but the figure is withdrawn: read between XD and X", table)
         self.assertIn("     - 62.64 deg\n", table)
+
+
+if __name__ == "__main__":
+    unittest.main()
