@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
-# rows whose bench figure does not measure what the row names, with the words that stand in its place
-from characteristics import WITHDRAWN
+# the status of a row whose bench figure does not measure what the row names
+from characteristics import withdrawn_status
 CONFIG = "crossings/ledgelowpass.toml"
 DOC = ROOT / "doc" / "crossings.rst"
 OUT = "build/crossings"
@@ -179,9 +179,9 @@ def table(results, corner, config_rows, benches=BENCHES):
             if row["spread"]:
                 where += f" ({row['spread']})"
             figure, result = figure_text(row), result_text(row, config_rows)
-            if row["name"] in WITHDRAWN:
-                figure = "withdrawn"
-                result = f"{result} by signoff, but the figure is withdrawn: {WITHDRAWN[row['name']]}"
+            withdrawn = withdrawn_status(row["name"], result)
+            if withdrawn:
+                figure, result = "withdrawn", withdrawn
             lines += [f"   * - {bench}", f"     - {row['name']}", f"     - {figure}", f"     - {where}",
                       f"     - {row['limit']}", f"     - {result}"]
         if not run["rows"]:

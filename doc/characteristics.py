@@ -36,6 +36,13 @@ BYPASSED_BREAK = ("read between XD and X, a break that the Miller capacitor bypa
                   "follower loop's phase margin")
 WITHDRAWN = {"pm_ccii1": BYPASSED_BREAK, "pm_ccii2": BYPASSED_BREAK}
 
+
+def withdrawn_status(name, status):
+    """The status cell of a row whose figure is withdrawn, or None for a row whose figure stands."""
+    words = WITHDRAWN.get(name)
+    return None if words is None else f"{status} by signoff, but the figure is withdrawn: {words}"
+
+
 # the run folder, not this word, tells which cells were extracted
 STATUS = re.compile(r"^(met|missed|measured)(?: on the [\w ]+?)?( \(stretch\))?$")
 
@@ -448,11 +455,11 @@ def table(lines, corners):
             out.append(cell(row.get("unit", "")))
             out += [f"     - {NOT_RUN}"] * 3
             continue
-        withdrawn = WITHDRAWN.get(row["name"])
+        withdrawn = withdrawn_status(row["name"], line["status"])
         if withdrawn:
             out += ["     - withdrawn"] * 3
             out.append(cell(row.get("unit", "")))
-            out.append(f"     - {line['status']} by signoff, but the figure is withdrawn: {withdrawn}")
+            out.append(f"     - {withdrawn}")
             out.append(f"     - {line['run']}")
             out.append(f"     - {line['source']}")
             continue
